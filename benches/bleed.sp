@@ -1,0 +1,41 @@
+Kazmix bleed bench: the bleed pair with its tail coil must be lossy at every frequency (R7)
+* Design review R7: with the quads removed, the real part of the differential admittance of a
+* bleed pair, its tail coil (tap MIM to ground) and the transconductor collectors must stay
+* above 0 from 10 to 300 GHz, so the pair can't oscillate even while the quads are cut off.
+* First the whole mixer's quiescent point (LO off) gives the I channel's bleed gate bias, tail
+* voltage and transconductor base bias; then a copy of those blocks alone is held at them (the
+* tails through a 1 uH DC feed, an open above 10 MHz) and driven by a differential ac
+* current. Prints min_conductance_ms, the lowest Re(Y) over the sweep.
+.param f_rf=79g f_lo=78.5g p_rf=-40 rf_on=0 lo_on=0 ac_rf=0 f_rf2=76g f_rf3=81g rf23_on=0
+.include fixture.sp
+.include ../cells/kazmix.sp
+.include ../cells/core.sp
+.include ../models/coil.sp
+Xdut rfp rfn loip loin loqp loqn ifip ifin ifqp ifqn iref vdd 0 kazmix
+
+* the fixture: bleed pair, tail coil with its tap MIM, transconductor (bases held at VBG)
+Xfb fp fn fgb vdd bleed
+Xfc fp fn fct coil_ct l=34p k=0.5
+Xft fct 0 cap_cmim w=40u l=40u
+Xfg fbg fbg fp fn 0 gm
+Vfgb fgb 0 dc 1
+Vfbg fbg 0 dc 0.9
+Vft ftail 0 dc 0.9
+Lfeed ftail fct 1u
+Iac fn fp dc 0 ac 1
+
+.control
+op
+let vgb = v(xdut.vgbi)
+let vbg = v(xdut.xtop.vbg)
+let vtail = (v(xdut.xtop.tip) + v(xdut.xtop.tin)) / 2
+alter vfgb dc = $&vgb
+alter vfbg dc = $&vbg
+alter vft dc = $&vtail
+ac dec 40 10g 300g
+let zd = v(fp) - v(fn)
+set wr_singlescale
+set wr_vecnames
+wrdata bleed.txt zd
+.endc
+.end

@@ -1,0 +1,24 @@
+Kazmix iq bench: I/Q gain mismatch, phase error and IF DC offsets, one mismatch sample a run
+* RF -40 dBm at 79 GHz, LO 78.5 GHz; read as in the conversion bench. Prints
+* gain_mismatch_db, phase_error_deg (R9: an inverted Q reads 180), offset_i_mv, offset_q_mv
+* (the IF differential DC level over the window, LO on).
+.param f_rf=79g f_lo=78.5g p_rf=-40 rf_on=1 lo_on=1 ac_rf=0 f_rf2=76g f_rf3=81g rf23_on=0
+.include fixture.sp
+.include ../cells/kazmix.sp
+.include ../cells/core.sp
+.include ../models/coil.sp
+Xdut rfp rfn loip loin loqp loqn ifip ifin ifqp ifqn iref vdd 0 kazmix
+
+.control
+save rfp rfn ifip ifin ifqp ifqn xdut.vgbi xdut.vgbq
+tran 0.5p 5n 0 0.5p
+let rf = v(rfp) - v(rfn)
+let ifi = v(ifip) - v(ifin)
+let ifq = v(ifqp) - v(ifqn)
+let vgbi = v(xdut.vgbi)
+let vgbq = v(xdut.vgbq)
+set wr_singlescale
+set wr_vecnames
+wrdata iq.txt rf ifi ifq vgbi vgbq
+.endc
+.end

@@ -1,0 +1,110 @@
+Kazmix design review table
+==========================
+
+The project's review table. Rows R1-R13 are the findings of the first review of the plan
+("Design review of the Kazmix plan", the project's design-review record); rows C1-C2 are the
+cases of the second review of the plan. Each row: the failing case, its severity, the fix (or
+the reason for none) and the test or run that covers it. "Run" names a bench of
+``signoff/kazmix.toml``; its figures are schematic figures from ngspice unless said otherwise.
+Where a figure is quoted, it names the run that made it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 32 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - IF drop at slow_hot: 0.136 V x 1.10 (rppd) x 1.02 (125 C) x 1.10 (quad current as the
+       difference of two unrelated mirrors) = 0.168 V against 0.15 V.
+     - serious
+     - An IF common-mode loop per channel (``cells/cm_loop.sp``) senses the IF common mode
+       and drives the bleed gates (VGBI, VGBQ) so the drop holds at VREF = IREF x R (rppd
+       matched to the IF loads, ``cells/bias.sp``).
+     - rows ``if_drop``, ``quad_vbc`` (headroom bench, LO off and on), ``cm_loop_pm``
+       (cmloop bench), at every corner
+   * - R2
+     - The tails must follow the higher LO base at 2 f_LO (148 V/ns) but the quad current
+       discharges them at only 29 V/ns: the quads conduct in pulses.
+     - serious
+     - Centre-tapped tail coil (``models/coil.sp`` coil_ct, k = 0.6) with its tap to a MIM:
+       differential resonance at 79 GHz with the tail capacitance, common-mode resonance
+       near 2 f_LO. Switching and tail efficiency are read from the whole circuit's
+       transient, not assumed.
+     - rows ``function_tt``, ``conversion_gain`` (conversion bench)
+   * - R3
+     - Gain at slow_hot 2.9-4.1 dB before extraction (Gm -2.85 dB from Vt, rb, fT and the
+       rsil TC).
+     - serious
+     - 16 units a side at 0.25 mA (more Gm per mA than fewer, denser units); rppd emitter
+       resistors (+170 ppm/K, not rsil's +3100 ppm/K); the cm_loop holds the IF drop, so
+       R_L keeps 0.13 V at every corner.
+     - row ``conversion_gain`` at every corner
+   * - R4
+     - Transconductor Vce at the LO peak at fast_hot 1.53 V; LO pair 1.52 V at slow_cold;
+       avalanche reverses the base current into VBG.
+     - serious
+     - LO swing <= 0.25 V a side, VLI = VDD - 0.5 V, LO drop about 0.2 V; VBG from a buffer
+       that sources and sinks, decoupled by the match's MIM.
+     - row ``hbt_vce`` (headroom bench, LO-on transient, every HBT's Vce, every corner)
+   * - R5
+     - One device a side gives I/Q gain sigma 0.6 dB, worst of 20 about 1.4 dB.
+     - serious
+     - 16 separate Nx = 1 units a side, each with its own emitter resistor; never m=.
+     - row ``iq_gain_mismatch`` (iq bench, 20 samples x 5 corners)
+   * - R6
+     - LO tank capacitance mismatch with a high-Q load: 4.8 deg sigma.
+     - serious
+     - Low-Q LO load: rppd series resistor with each coil (``cells/lo_buffer.sp``);
+       minimum-size quad and buffer devices.
+     - row ``iq_phase_error`` (iq bench)
+   * - R7
+     - The kick bench can't fail with the quads loading the tails; in operation the quads
+       are cut off part of each cycle.
+     - serious
+     - Row ``bleed_margin``: Re(Y) of the bleed pair with its coil and the transconductor
+       collectors, no quad, 10-300 GHz, > 0; the kick also in common mode; the conversion
+       spectrum is checked for lines off the 0.5 GHz grid (``kazmix.measure.if_tones``).
+     - rows ``bleed_margin`` (bleed bench), ``bleed_kick`` (kick bench); the off-grid check
+       voids any LO-on run that fails it; tests ``test_off_grid_line_is_found``
+   * - R8
+     - At -22 dBm the RF current approaches the quad current and the gain compresses.
+     - minor
+     - RF peak current <= 0.6 I_q kept in the sizing (b about 0.5, match step-up <= 1 dB).
+     - row ``compression`` at every corner
+   * - R9
+     - An up-chirp echo lies below the LO while every bench has the RF above it: the sign of
+       the IF decides the range's sign.
+     - serious
+     - Benches keep the RF above the LO; phase error = abs(wrap(angle I - angle Q - 90 deg)),
+       so an inverted Q reads 180 deg; the model (not built yet) takes the sign measured from
+       the circuit.
+     - tests ``test_iq_inverted_q_reads_180``, ``test_iq_q_leading_reads_180``,
+       ``test_iq_cli_offsets_and_inversion``; row ``chirp_range`` pending with the model
+   * - R10
+     - CPU: about 165 transients; with extraction over the 30-minute aim.
+     - minor
+     - Rows of one bench share its runs; the CI wall time is recorded in each closing note.
+     - CI wall time (closing note)
+   * - R11
+     - A planted bleed fault turning off one PMOS is a marginal catch.
+     - minor
+     - Faults are chosen once the circuit exists, each confirmed to fail its row without
+       weakening the design. Not built in this stage: listed in ``signoff/pending``.
+     - signoff's faults check (pending)
+   * - R12
+     - S11 at the quiescent point misses the LO-on Miller change of the transconductor Cbc.
+     - minor
+     - The s11 figure is the worse of the .ac sweep and the reflection from an LO-on
+       transient with tones at 76, 79 and 81 GHz.
+     - row ``s11`` (s11 bench); test ``test_reflection_from_waves``
+   * - R13
+     - The bleed gates recover slowly after the LO starts, so a 1 ns settle leaves the
+       window aperiodic.
+     - minor
+     - R_g (C_mim + C_gs) <= 0.2 ns (``cells/bleed.sp``); every LO-on bench reads two
+       successive 2 ns windows and fails the run unless they agree.
+     - tests ``test_periodicity``, ``test_if_tones_rejects_a_drifting_run``; every LO-on bench

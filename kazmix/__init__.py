@@ -1,0 +1,1 @@
+"""Kazmix: a 76-81 GHz quadrature down-conversion mixer on IHP SG13G2 (measurement and model code)."""
