@@ -13,7 +13,7 @@ Xdut rfp rfn loip loin loqp loqn ifip ifin ifqp ifqn iref vdd 0 kazmix
 set wr_singlescale
 set wr_vecnames
 save rfp rfn ifip ifin ifqp ifqn
-tran 0.5p 5n 0 0.5p
+tran 0.5p 6n 0 0.5p
 let rf = v(rfp) - v(rfn)
 let ifi = v(ifip) - v(ifin)
 let ifq = v(ifqp) - v(ifqn)
@@ -23,7 +23,7 @@ alterparam f_rf = 79e9
 alterparam f_lo = 78.5e9
 reset
 save rfp rfn ifip ifin ifqp ifqn
-tran 0.5p 5n 0 0.5p
+tran 0.5p 6n 0 0.5p
 let rf = v(rfp) - v(rfn)
 let ifi = v(ifip) - v(ifin)
 let ifq = v(ifqp) - v(ifqn)
@@ -33,7 +33,7 @@ alterparam f_rf = 81e9
 alterparam f_lo = 80.5e9
 reset
 save rfp rfn ifip ifin ifqp ifqn
-tran 0.5p 5n 0 0.5p
+tran 0.5p 6n 0 0.5p
 let rf = v(rfp) - v(rfn)
 let ifi = v(ifip) - v(ifin)
 let ifq = v(ifqp) - v(ifqn)

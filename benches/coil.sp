@@ -1,19 +1,23 @@
 Kazmix coil bench: Q of every lumped coil at 79 GHz, as it is used
-* The LO load coil alone, and the tail coil differentially (tap open to AC ground through
-* nothing: the differential current does not flow in the tap).
+* Each coil alone, driven by an ac current: Q = Im(Z) / Re(Z). The LO buffer load (200 pH)
+* and the match's shunt coil (19 pH) end to end; the tail coil (34 pH a half, k = 0.5)
+* differentially, across its ends, as the tails drive it (its tap carries no differential
+* current). Prints q once for each coil.
 .include ../models/coil.sp
-XL1 a 0 coil l=60p
-XL2 d 0 tap coil_ct l=45p k=0.6
+XLlo a 0 coil l=200p
+XLrf b 0 coil l=19p
+XLtail d 0 tap coil_ct l=34p k=0.5
 Ia 0 a dc 0 ac 1
+Ib 0 b dc 0 ac 1
 Id 0 d dc 0 ac 1
 Rtap tap 0 1e9
 .control
 ac lin 1 79g 79g
-let za = v(a)
-let zd = v(d)
-let qa = imag(za)/real(za)
-let qd = imag(zd)/real(zd)
+let qa = imag(v(a))/real(v(a))
+let qb = imag(v(b))/real(v(b))
+let qd = imag(v(d))/real(v(d))
 echo "q = $&qa"
+echo "q = $&qb"
 echo "q = $&qd"
 .endc
 .end

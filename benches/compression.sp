@@ -12,7 +12,7 @@ Xdut rfp rfn loip loin loqp loqn ifip ifin ifqp ifqn iref vdd 0 kazmix
 set wr_singlescale
 set wr_vecnames
 save rfp rfn ifip ifin ifqp ifqn
-tran 0.5p 5n 0 0.5p
+tran 0.5p 6n 0 0.5p
 let rf = v(rfp) - v(rfn)
 let ifi = v(ifip) - v(ifin)
 let ifq = v(ifqp) - v(ifqn)
@@ -21,7 +21,7 @@ destroy all
 alterparam p_rf = -22
 reset
 save rfp rfn ifip ifin ifqp ifqn
-tran 0.5p 5n 0 0.5p
+tran 0.5p 6n 0 0.5p
 let rf = v(rfp) - v(rfn)
 let ifi = v(ifip) - v(ifin)
 let ifq = v(ifqp) - v(ifqn)

@@ -1,5 +1,5 @@
 Kazmix conversion bench: gain of I and Q at 79 GHz, supply power, LO on
-* RF -40 dBm at 79 GHz, LO 78.5 GHz: IF 0.5 GHz. 1 ns to settle, then two coherent 2 ns
+* RF -40 dBm at 79 GHz, LO 78.5 GHz: IF 0.5 GHz. 2 ns to settle, then two coherent 2 ns
 * windows: kazmix.measure reads the figures from the second and fails the run unless the two
 * agree (settled, R13) and the IF holds no line off the 0.5 GHz grid (stability c, R7).
 * Prints gain_i_db, gain_q_db, gain_min_db, power_mw.
@@ -12,7 +12,7 @@ Xdut rfp rfn loip loin loqp loqn ifip ifin ifqp ifqn iref vdd 0 kazmix
 
 .control
 save rfp rfn ifip ifin ifqp ifqn vdd vdd#branch xdut.vgbi xdut.vgbq
-tran 0.5p 5n 0 0.5p
+tran 0.5p 6n 0 0.5p
 let rf = v(rfp) - v(rfn)
 let ifi = v(ifip) - v(ifin)
 let ifq = v(ifqp) - v(ifqn)

@@ -1,6 +1,6 @@
 Kazmix headroom bench: bias and headroom of every stage, LO off and LO on
 * The quiescent point (LO and RF at zero amplitude: the sources' DC is 0) writes hd_op.txt;
-* an LO-on transient (RF -40 dBm, 5 ns; means and maxima over the last 2 ns window) writes
+* an LO-on transient (RF -40 dBm, 6 ns; means and maxima over the last 2 ns window) writes
 * hd_tran.txt. Vectors, one per device or side (kazmix.measure.headroom takes the worst):
 *   vbc_*    quad base-collector voltage (LO net less IF net)         -> quad_vbc_max_v
 *   vce_*    collector-emitter voltage of every HBT: 64 transconductor
@@ -69,7 +69,7 @@ save rfp rfn ifip ifin ifqp ifqn vdd xdut.xtop.lip xdut.xtop.lin xdut.xtop.lqp x
 foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
   save xdut.xtop.xcore.xgm_i.ep$k xdut.xtop.xcore.xgm_i.en$k xdut.xtop.xcore.xgm_q.ep$k xdut.xtop.xcore.xgm_q.en$k
 end
-tran 0.5p 5n 0 0.5p
+tran 0.5p 6n 0 0.5p
 let vbc_i1 = v(xdut.xtop.lip) - v(ifip)
 let vbc_i2 = v(xdut.xtop.lin) - v(ifin)
 let vbc_i3 = v(xdut.xtop.lip) - v(ifin)

@@ -1,8 +1,13 @@
 Kazmix iq bench: I/Q gain mismatch, phase error and IF DC offsets, one mismatch sample a run
-* RF -40 dBm at 79 GHz, LO 78.5 GHz; read as in the conversion bench. Prints
+* RF -30 dBm at 79 GHz, LO 78.5 GHz; read as in the conversion bench. Prints
 * gain_mismatch_db, phase_error_deg (R9: an inverted Q reads 180), offset_i_mv, offset_q_mv
 * (the IF differential DC level over the window, LO on).
-.param f_rf=79g f_lo=78.5g p_rf=-40 rf_on=1 lo_on=1 ac_rf=0 f_rf2=76g f_rf3=81g rf23_on=0
+* -30 dBm, not -40: under mismatch each channel's IF offset (up to 12 mV) still drifts by
+* tens of uV a window as the HBTs warm after the LO turns on (thermal time constant about
+* 5 ns), and at -40 dBm that drift leaked 0.05-0.1 dB into the 0.5 GHz bin, voiding 12 of
+* 100 runs. At -30 dBm the tone is 3.2 times larger and still small-signal (the compression
+* bench reads under 0.1 dB of drop at -22 dBm).
+.param f_rf=79g f_lo=78.5g p_rf=-30 rf_on=1 lo_on=1 ac_rf=0 f_rf2=76g f_rf3=81g rf23_on=0
 .include fixture.sp
 .include ../cells/kazmix.sp
 .include ../cells/core.sp
@@ -11,7 +16,7 @@ Xdut rfp rfn loip loin loqp loqn ifip ifin ifqp ifqn iref vdd 0 kazmix
 
 .control
 save rfp rfn ifip ifin ifqp ifqn xdut.vgbi xdut.vgbq
-tran 0.5p 5n 0 0.5p
+tran 0.5p 6n 0 0.5p
 let rf = v(rfp) - v(rfn)
 let ifi = v(ifip) - v(ifin)
 let ifq = v(ifqp) - v(ifqn)

@@ -26,7 +26,7 @@ setplot noise1
 write nz_if.raw
 destroy all
 save ifip ifin xdut.xtop.tip xdut.xtop.tin xdut.xtop.lip xdut.xtop.lin
-tran 0.5p 3n 0 0.5p
+tran 0.5p 4n 0 0.5p
 let ifi = v(ifip) - v(ifin)
 let tid = v(xdut.xtop.tip) - v(xdut.xtop.tin)
 let lod = v(xdut.xtop.lip) - v(xdut.xtop.lin)

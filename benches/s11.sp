@@ -19,7 +19,7 @@ let zin = (v(rfp) - v(rfn)) / ((-i(vrfp) + i(vrfn)) / 2)
 wrdata s11_ac.txt zin
 destroy all
 save rfp rfn vrfp#branch vrfn#branch
-tran 0.5p 5n 0 0.5p
+tran 0.5p 6n 0 0.5p
 let vd = v(rfp) - v(rfn)
 let id = (-i(vrfp) + i(vrfn)) / 2
 wrdata s11_tran.txt vd id

@@ -5,7 +5,7 @@
 * is built from the same rppd width (20 um), so the cm_loop target tracks this load's sheet corner
 * (0.117-0.143 V over res_bcs..res_wcs).
 * R = 260 ohm/sq * l / (w + 6 nm) + 2 * 35 ohm.um / w = 68.5 + 3.5 = 72.0 ohm at w=20u l=5.27u
-* (kit model res_rppd; checked by op in scratch C/r1.sp).
+* (kit model res_rppd; checked by an operating point of the block).
 * Wide (20 um, 105 um2 each): 90 uA/um, far below the poly current limit; large area keeps the
 * two sides matched (rsh mismatch scales with 1/sqrt(area)), so little IF offset comes from here.
 * Body node (substrate side of the poly's oxide capacitance, about 10 fF) goes to VDD: the cell

@@ -108,3 +108,56 @@ Where a figure is quoted, it names the run that made it.
      - R_g (C_mim + C_gs) <= 0.2 ns (``cells/bleed.sp``); every LO-on bench reads two
        successive 2 ns windows and fails the run unless they agree.
      - tests ``test_periodicity``, ``test_if_tones_rejects_a_drifting_run``; every LO-on bench
+   * - C1
+     - (second review, case 1) LO-on figures read before the bias loops settle: each run
+       starts from the LO-off point, and with a 1 ns settle the bleed gate bias was still
+       17 mV (about 105 uA) from its final value; one 2 ns window can't show periodicity and
+       holds no off-grid bin.
+     - serious
+     - Every LO-on transient runs 6 ns: 2 ns of settling, then two successive coherent 2 ns
+       windows; figures come from the second, and the run is void unless the two agree
+       (0.05 dB and 0.5 deg on each IF tone, 0.5 mV on each IF DC level, 2 mV on the bleed
+       gate bias) and the IF holds no line off the 0.5 GHz grid within 40 dB of its tone
+       (the 4 ns span has bins at 0.25 GHz). With a 1 ns settle 15 of 20 mismatch samples at
+       tt and three corners of the conversion bench were void; with 2 ns none of the
+       conversion corners is. The iq bench drives -30 dBm so that the slow thermal drift of
+       each channel's IF offset under mismatch can't leak into the IF tone (doc/failures.md,
+       3b). The loop itself stays slow (unity-gain frequency 0.25-0.58 GHz):
+       a faster IF common-mode loop is stage 2 work.
+     - tests ``test_periodicity``, ``test_if_tones_rejects_a_drifting_run``,
+       ``test_off_grid_line_is_found``; every LO-on bench at every corner
+   * - C2
+     - (second review, case 2) A fallback I/Q gain trim would exist only in a bench: the macro
+       has no trim pins, so a delivered part keeps its error.
+     - serious
+     - No bench trims. The row is held untrimmed, with 16 separate units a side (twice the
+       plan's 8); if it still misses, the next step is more units or trim pins with a user
+       calibration procedure and one code a sample across all corners, not a bench search.
+     - row ``iq_gain_mismatch`` (iq bench, 20 samples x 5 corners, untrimmed)
+   * - A1
+     - (review of the first cut's departures) With the 1 ns settle the IF common-mode loop
+       overshoots inside the first window; under mismatch the moving IF offset leaks into the
+       0.5 GHz bin (0.28-0.33 dB, 1.5-2 deg between windows); the void runs are the loop's
+       0.33 ns settling tail, not self-heating (rth cth = 4.9 ns, but the nominal runs agree
+       within 0.003 dB).
+     - serious
+     - Settle 2 ns before the windows (row C1). A 17 ns run of one mismatch sample at tt
+       showed the gains flat within 0.015 dB from the window at 2 ns on.
+     - as C1
+   * - A2
+     - (review of the first cut's departures) The I/Q phase error at tt reads up to 3.18 deg
+       over 20 samples (limit 3), gain mismatch up to 0.41 dB (limit 0.4): the phase spread
+       comes mostly from the transconductor units (-0.12 deg for +10 % on one unit, about
+       0.96 deg sigma between I and Q) and tail capacitance (-0.67 deg for 1.5 fF), not from
+       the LO path (about 0.3 deg sigma: the detuned LO load of R6 works).
+     - serious
+     - Open: listed in ``signoff/pending`` with its figure. Next: confirm by switching the
+       mismatch off per block (mm_ok=0), then more units at the same current or a lower base
+       resistance per unit.
+     - rows ``iq_phase_error``, ``iq_gain_mismatch`` (iq bench)
+   * - A3
+     - (review of the first cut's departures) The LO swing at the quad bases falls to 0.15 V a
+       side at slow_hot (0.20 V at tt): both quad devices conduct 30 % of the cycle.
+     - minor
+     - Open: part of the slow_hot gain shortfall (row conversion_gain), stage 2.
+     - rows ``conversion_gain``, ``gain_spread`` at slow_hot

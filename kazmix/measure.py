@@ -19,10 +19,13 @@ import numpy as np
 
 GRID_HZ = 0.5e9         # every tone of the benches is a multiple of this
 DT = 0.25e-12           # resampling step of transient waveforms, finer than the 0.5 ps step
-SETTLE_S = 1e-9         # the benches' settling time before the first window
+SETTLE_S = 2e-9         # the benches' settling time before the first window (see below)
 WINDOW_S = 2e-9         # one coherent window: one period of the 0.5 GHz grid
 # Two successive windows agree within these, or the run is not settled (R13, second review
-# case 1): 0.05 dB and 0.5 deg on a tone, 0.5 mV on a DC level.
+# case 1): 0.05 dB and 0.5 deg on a tone, 0.5 mV on a DC level. Each run starts from the
+# LO-off operating point; the IF common-mode loop and the bias nodes take 1-2 ns to follow the
+# LO's turn-on (a 1 ns settle left 15 of 20 mismatch samples and three corners unsettled), so
+# the windows start at 2 ns: a run of 6 ns holds two.
 PERIODIC_DB = 0.05
 PERIODIC_DEG = 0.5
 PERIODIC_V = 0.5e-3

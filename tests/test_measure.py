@@ -11,7 +11,7 @@ from kazmix import measure as m
 DT = 0.1e-12
 
 
-def grid(t1=5e-9):
+def grid(t1=6e-9):
     return np.arange(0.0, t1 + DT / 2, DT)
 
 
@@ -139,7 +139,7 @@ def test_periodicity():
 def test_if_tones_rejects_a_drifting_run():
     t = grid()
     d = {"time": t, "rf": cos(t, 0.005, 79e9, 0),
-         "ifi": cos(t, 0.01, 0.5e9, 0) * (1 + 0.05 * t / 5e-9), "ifq": cos(t, 0.01, 0.5e9, -90)}
+         "ifi": cos(t, 0.01, 0.5e9, 0) * (1 + 0.05 * t / 6e-9), "ifq": cos(t, 0.01, 0.5e9, -90)}
     with pytest.raises(m.MeasureError, match="not settled"):
         m.if_tones(d, 79e9)
 

@@ -1,0 +1,89 @@
+# Kazmix design failures
+
+Each failure met while designing, with its cause and fix. Block figures come from block
+benches run while the first cut was sized (typical corner unless named); whole-circuit
+figures name the `signoff sim` bench that made them (schematic).
+
+## Stage 1: first cut
+
+### Whole circuit
+1. **Gear integration read the gain 0.4-0.5 dB low.** The conversion bench at tt with
+   `method=gear` gave 4.00 dB at the default reltol and 4.40 dB at reltol 1e-4 (225 s a run),
+   against 4.44 dB with trapezoidal integration at a 0.5 ps step and 4.49 dB at 0.25 ps.
+   Cause: gear's numerical damping of the 79 GHz tones at about 25 points a cycle. Fix:
+   `method=trap` in `[spice]` (70 s a run), within 0.05 dB of the 0.25 ps run.
+2. **First whole-circuit gain 4.4 dB at tt, against 6.5 dB planned.** Cause: a placeholder
+   tail coil (40 pH, k 0.6, 150 fF tap) left the tails tuned off 79 GHz. Fix: the tail coil
+   sized with all the tail capacitance (34 pH a half, k 0.5, 2.4 pF tap): 5.58 dB.
+3. **The bleed gate bias drifts 0.6 mV between the first and second settled windows.** Cause:
+   the IF common-mode loop's slow tail after the LO turns on (VGB 929 mV at 0.5 ns, 944 mV at
+   1 ns, 950.2-950.3 mV from 3 ns on). The IF tones agree within 0.003 dB and the IF DC level
+   within 15 uV. Fix: the periodicity check holds a bias node to 2 mV between windows
+   (12 uA of bleed current, under 1 % of the quad current) and the IF levels to 0.5 mV; the
+   figures come from the second window.
+
+3a. **A 1 ns settle left the IF common-mode loop moving inside the first window.** With
+   mismatch, 15 of 20 iq runs at tt were void (0.28-0.33 dB, 1.5-2 deg between windows),
+   and the conversion bench at slow_hot, fast_cold and fast_hot (bleed gate bias 2.9-4.5 mV
+   apart). Cause: the loop settles with about 0.33 ns and overshoots (unity-gain frequency
+   0.25-0.58 GHz). Fix: 2 ns of settling before the two windows (6 ns runs); a 17 ns run of
+   one sample showed the gains flat within 0.015 dB from 2 ns on.
+3b. **With 2 ns of settling, 12 of 100 iq runs were still void (0.06-0.08 dB between
+   windows).** Cause: under mismatch each channel's IF offset (up to 12 mV) drifts by tens
+   of uV a window as the HBTs warm after the LO starts (thermal time constant about 5 ns),
+   and the drift leaks into the 0.5 GHz bin of a -40 dBm tone; the same pattern came back
+   with reltol 1e-4 and with a 0.25 ps step, so it is the circuit, not the solver. Fix: the
+   iq bench drives -30 dBm (3.2 times the IF tone, still small-signal: under 0.1 dB of
+   compression at -22 dBm); three void samples then agreed within 0.03 dB.
+
+### rf_match and gm
+4. **Miller multiplication of Cbc through the quad tails.** Without neutralization the quad-
+   loaded input was 38-76 mS real a side and moved with the LO state, and the gm collectors
+   showed a negative conductance (-3.4 mS at 58 GHz). Cause: Cbc of 16 units a side
+   (1.8 fF each) seen through a lagging tail impedance of about 30 ohm. Fix: cross-coupled
+   28 fF MIMs from each base to the opposite collector in `cells/gm.sp`; the differential
+   Y12 stays within -0.6 to +0.1 mS of zero at every corner.
+5. **A transconductance measured single-ended read 80 mS where the differential Gm is 74 mS.**
+   Cause: the neutralization MIMs' feed-forward. Fix: Gm is measured with differential drive.
+6. **A 50 ohm termination a side spoiled the match (S11 -7.6 dB).** Cause: the two
+   transconductors already load the bases with about 15 mS a side at 79 GHz. Fix: a light
+   rsil termination of about 190 ohm a side to VBG (the specification's resistively
+   terminated match); it costs 0.05 dB of conversion gain (conversion bench, tt).
+
+### quad, bleed and tail coil
+7. **With k = 0.6 no tap MIM put the tails' common mode near 2 f_LO.** Cause: the
+   common-mode tail capacitance is about 20 % below the differential one, since the bleed
+   pair's Miller effect acts differentially only. Fix: k = 0.5 with a 2.4 pF tap:
+   common-mode resonance 159-163 GHz at tt.
+8. **Servo-biased block benches failed their operating point at slow_hot and fast_cold.**
+   Cause: ideal servo loops of 1e9 gain. Fix: bias found once with bounded servos, then fixed
+   sources.
+
+### lo_buffer, bias, cm_loop, if_load
+9. **Plain l = 2 um NMOS copies of IREF ran 5.6 % high at 1.86 V Vds** (VREF drop 0.137 V).
+   Fix: self-cascoded mirror and a shortened last VREF unit.
+10. **VLI 27-31 mV low.** Cause: the LO pairs' base current (about 29 uA) loading the
+    follower. Fix: a 300 uA follower, 27 um wide.
+11. **The VBG replica carried 231 uA instead of 250.** Cause: mirror Vds errors and the base
+    current. Fix: the sourcing mirror raised to 8 x IREF.
+12. **VBG's output impedance peaked at 240 ohm near 1.4 GHz with 1 pF inside.** Fix: 2 pF in
+    the bias block (the match adds 4.1 pF).
+13. **The LO tail gave 7.8 mA instead of 7 mA.** Cause: 5 um fingers against a 2.5 um diode.
+    Fix: 2.5 um fingers, 70 of them.
+14. **An LO load near resonance swung 0.44-0.69 V and moved 2-3.4 deg per 1.5 fF.** Cause:
+    a high-Q tuned load (R6). Fix: a detuned, mostly capacitive load (47 ohm rppd + 200 pH +
+    37.5 fF): 0.21-0.43 deg per 1.5 fF.
+15. **The IF drop at slow_hot reached 0.1505 V with the real bleed pair.** Cause: the loop's
+    low DC gain. Fix: the OTA's mirror PMOS narrowed from 8 um to 5 um, which moves its
+    resting output to the VGB the bleed needs.
+16. **Doubling the OTA current moved the loop's unity-gain frequency only from 0.39 to
+    0.45 GHz and dropped the phase margin to 43 deg.** Cause: the input followers' pole. Fix:
+    followers at 200 uA (+5 deg); the unity-gain frequency stays 0.25-0.58 GHz (open).
+
+### Measurement code
+17. **ngspice writes a complex vector's two columns under one name**, and the first reader
+    took them as two real vectors: the bleed bench read -94 mS and the S11 sweep +2.6 dB.
+    Fix: `read_wrdata` joins a repeated name into one complex vector; test
+    `test_complex_columns_and_bleed_conductance`.
+18. **`wrdata all` of a noise plot with 5371 device contributions wrote truncated, duplicated
+    names.** Fix: the noise bench writes ASCII raw files, read by `read_raw_ascii`.
