@@ -570,17 +570,15 @@ def noise(run):
 
 def main(argv=None):
     benches = {"conversion": conversion, "band": band, "iq": iq, "compression": compression,
-               "s11": s11, "headroom": headroom, "kick": kick, "bleed": bleed, "cmloop": cmloop}
+               "s11": s11, "headroom": headroom, "kick": kick, "bleed": bleed, "cmloop": cmloop,
+               "noise": noise}
     ap = argparse.ArgumentParser(description="Figures of a Kazmix bench from its run folder.")
-    ap.add_argument("bench", choices=sorted(benches) + ["noise"])
+    ap.add_argument("bench", choices=sorted(benches))
     ap.add_argument("--run", default=os.environ.get("SIGNOFF_DIR", "."),
                     help="the run folder (default $SIGNOFF_DIR)")
     args = ap.parse_args(argv)
     try:
-        if args.bench == "noise":
-            figs = noise(args.run)
-        else:
-            figs = benches[args.bench](args.run)
+        figs = benches[args.bench](args.run)
     except MeasureError as e:
         print(f"kazmix.measure {args.bench}: error: {e}", file=sys.stderr)
         return 1
