@@ -26,8 +26,8 @@ XM2 TN G2 VDD VDD sg13_lv_pmos w=16u l=0.13u ng=8
 XC1 TN G1 cap_cmim w=5u l=5u
 XC2 TP G2 cap_cmim w=5u l=5u
 * Gate resistors rppd 1u x 9u, about 2.4 kohm: R_g (C_mim + C_gg) = 2.36k x 59 fF = 0.14 ns
-* (0.12-0.17 ns over corners; R13 <= 0.2 ns, so the gates recover within the 1 ns settle when
-* the LO starts); its admittance is 1/30 of the gate's at 79 GHz, so the coupling is not loaded.
+* (0.12-0.17 ns over corners; R13 <= 0.2 ns, so the gates recover within the benches' 2 ns
+* settle when the LO starts); its admittance is 1/30 of the gate's at 79 GHz, so the coupling is not loaded.
 XR1 VGB G1 VDD rppd w=1u l=9u
 XR2 VGB G2 VDD rppd w=1u l=9u
 .ends bleed

@@ -14,7 +14,8 @@
 * capacitance (C_gs + cross-coupling MIM, 50-100 fF a gate) is then the loop's dominant pole, and
 * the gate resistors add no pole (the OTA's current charges the gate C through R_g whatever R_g):
 * UGF = gm1 x 0.87 x 0.5 / (2 pi C_gates), 0.25-0.7 GHz, PM 50-70 deg over corners (block
-* bench); the whole circuit's cmloop bench reads 52-76 deg. CC only holds the pole if the gate network is light. DC loop gain is only 6-10
+* bench); the whole circuit's cmloop bench reads 52-76 deg. CC only holds the pole if the gate
+* network is light. DC loop gain is only 6-10
 * (a 5-T stage at this headroom); the error it leaves is (VGB needed - D1) / 15, a few mV, because
 * the mirror diode's Vsg is sized near the bleed PMOS's. Both inputs are first shifted down 0.77 V
 * by matched NMOS followers (the IF common mode and VREF sit 0.13 V below VDD: too high for an NMOS
