@@ -28,3 +28,9 @@ test: tables pytest signoff
 
 clean:
 	rm -rf build spec
+
+# core layout: build/gds/core.gds and its picture (KLayout with the kit's PCells)
+KIT_DIR = $(if $(wildcard $(PDK_ROOT)/libs.tech),$(PDK_ROOT),$(PDK_ROOT)/ihp-sg13g2)
+.PHONY: layout
+layout:
+	KLAYOUT_PATH=$(KIT_DIR)/libs.tech/klayout CORE_PNG=doc/plots/core_layout.png klayout -zz -r layout/core.py

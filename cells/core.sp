@@ -24,8 +24,4 @@ Xquad_q  LQP LQN TQP TQN IFQP IFQN VSS quad
 Xbleed_q TQP TQN VGBQ VDD bleed
 * Estimated tail wiring between the three blocks of a half (about 30 um of Metal3 a tail,
 * 0.2 fF/um): replaced by the extracted core.
-Xwti_p TIP VSS cparasitic c=6f
-Xwti_n TIN VSS cparasitic c=6f
-Xwtq_p TQP VSS cparasitic c=6f
-Xwtq_n TQN VSS cparasitic c=6f
 .ends core

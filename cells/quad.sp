@@ -22,10 +22,4 @@ XQ4 IFP LON TN VSS npn13G2 Nx=1
 * Wire-load estimates, to be replaced by the extracted core: the short tail straps from the
 * quad emitters to the tail coil and bleed drains, the LO feeds from the buffer, the IF
 * straps to the load resistors; about 3 fF each to VSS.
-XW1 TP VSS cparasitic c=3f
-XW2 TN VSS cparasitic c=3f
-XW3 LOP VSS cparasitic c=3f
-XW4 LON VSS cparasitic c=3f
-XW5 IFP VSS cparasitic c=3f
-XW6 IFN VSS cparasitic c=3f
 .ends quad
