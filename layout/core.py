@@ -27,19 +27,19 @@ BLEED_RG_L = 9.0     # gate rppd l
 
 # ---- placement ----------------------------------------------------------------------------
 PITCH = 7.0          # HBT column pitch: ring 6.3 um plus the emitter resistor's 6.4 um
-GM_COLS = 8          # 4 rows of 8 units a transconductor, P and N common-centroid
+GM_COLS = 8          # 4 rows of 8 units a transconductor
 GM_ROWS = 4
-GM_X0 = -8.0         # first column, right of it the base spines
-ROW_PATTERN = ("PNNPPNNP", "NPPNNPPN")
-QUAD_X0 = -68.0      # quad row, left of the collector spines
+GM_X0 = -10.0        # first column, right of it the base spines
+ROW_SIDES = "PNNP"   # one side a row, common-centroid in y; P and N wires never run side by side
+QUAD_X0 = -71.0      # quad row, left of the collector spines
 QUAD_ORDER = (("IFP", "LOP", "TP"), ("IFN", "LON", "TP"), ("IFN", "LOP", "TN"), ("IFP", "LON", "TN"))
-EDGE = -98.0         # outer edge of a half
+EDGE = -101.0        # outer edge of a half
 
 # buses inside an HBT row (offsets from the row's y)
-Y_B1, Y_B2 = -1.9, -2.8      # base buses (P, N) on Metal3
-Y_C1, Y_C2 = 1.9, 3.0        # collector buses (P, N) on Metal3
+Y_B1, Y_B2 = -1.9, -2.8      # base buses on Metal3 (quad: LOP, LON)
+Y_C1, Y_C2 = 1.9, 3.0        # collector buses on Metal3 (quad: IFP, IFN)
 BUS_W = 0.5                  # base and LO buses: RF, kept narrow for low capacitance
-CBUS_W = 0.8                 # collector and IF buses: 1 mA a row
+CBUS_W = 0.6                 # collector and IF buses: 1 mA a row, narrow for the tail tank
 
 L = {}                       # name -> layer index
 LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0),
@@ -162,29 +162,24 @@ ROW_PITCH = RING_TOP + 0.5 - (re_y + re_box.bottom)
 
 gm_x = [GM_X0 - PITCH * c for c in range(GM_COLS)]
 row_y = [-ROW_PITCH * r for r in range(GM_ROWS)]
-x_bn, x_bp = -3.0, -4.6                      # base spines (Metal4)
-x_cp, x_cn = gm_x[-1] - 3.6, gm_x[-1] - 5.2  # collector spines (Metal4)
-x_vss = x_cn - 1.6                           # VSS strap (Metal2) and ptaps
+x_bp, x_bn = -3.0, -6.5                      # base spines (Metal4), apart: little P-N coupling
+x_cp, x_cn = gm_x[-1] - 3.6, gm_x[-1] - 7.1  # collector spines (Metal4)
+x_vss = -5.0                                 # VSS strap (Metal2) and ptaps, under the base spines
 SPINE_W = 1.0
 
 for r, y in enumerate(row_y):
+    xb, xc = (x_bp, x_cp) if ROW_SIDES[r] == "P" else (x_bn, x_cn)
     for c, x in enumerate(gm_x):
-        side = ROW_PATTERN[r % 2][c]
-        by, cy = (Y_B1, Y_C1) if side == "P" else (Y_B2, Y_C2)
-        hbt(x, y, by, cy, emit_to=y + re_top_contact - 0.2, fill_left=c < GM_COLS - 1)
+        hbt(x, y, Y_B1, Y_C1, emit_to=y + re_top_contact - 0.2, fill_left=c < GM_COLS - 1)
         place(half, re_gm, x - GM_RE_W / 2, y + re_y)
         cuts(half, "V1", x - 0.35, y + re_top_contact - 0.1, x + 0.35, y + re_top_contact + 0.1)
     # row buses: bases to the right-hand spines, collectors to the left-hand ones
-    wire(half, "M3", gm_x[-1] - 2.4, y + Y_B1, x_bp, y + Y_B1, BUS_W)
-    wire(half, "M3", gm_x[-1] - 2.4, y + Y_B2, x_bn, y + Y_B2, BUS_W)
-    wire(half, "M3", gm_x[0] + 2.4, y + Y_C1, x_cp, y + Y_C1, CBUS_W)
-    wire(half, "M3", gm_x[0] + 2.4, y + Y_C2, x_cn, y + Y_C2, CBUS_W)
-    stack(half, x_bp, y + Y_B1, "M3", "M4", SPINE_W, BUS_W)
-    stack(half, x_bn, y + Y_B2, "M3", "M4", SPINE_W, BUS_W)
-    stack(half, x_cp, y + Y_C1, "M3", "M4", SPINE_W, CBUS_W)
-    stack(half, x_cn, y + Y_C2, "M3", "M4", SPINE_W, CBUS_W)
+    wire(half, "M3", gm_x[-1] - 2.4, y + Y_B1, xb, y + Y_B1, BUS_W)
+    wire(half, "M3", gm_x[0] + 2.4, y + Y_C1, xc, y + Y_C1, CBUS_W)
+    stack(half, xb, y + Y_B1, "M3", "M4", SPINE_W, BUS_W)
+    stack(half, xc, y + Y_C1, "M3", "M4", SPINE_W, CBUS_W)
     # VSS rail under the resistors, a ptap at its outer end
-    box(half, "M1", x_vss - 0.5, y + rail_y1, gm_x[0] + 4.0, y + rail_y2)
+    box(half, "M1", gm_x[-1] - 3.5, y + rail_y1, x_vss + 0.5, y + rail_y2)
     place(half, ptap, x_vss - 0.5, y + rail_y1)
     stack(half, x_vss, y + (rail_y1 + rail_y2) / 2, "M1", "M2", 1.0, 0.6)
 
@@ -209,16 +204,17 @@ for my, coll, base, xb in ((ny_p, x_cn, "BP", x_bp), (ny_n, x_cp, "BN", x_bn)):
     stack(half, xb, yc, "M4", "TM1", SPINE_W, 1.0)
 Y_BP, Y_BN = ny_p + tm_c, ny_n + tm_c
 
-# spines
+# spines, each from its first row down to its neutralization MIM
 top_y = row_y[0] + Y_C2
-wire(half, "M4", x_bp, row_y[0] + Y_B1, x_bp, Y_BP, SPINE_W)
-wire(half, "M4", x_bn, row_y[0] + Y_B2, x_bn, Y_BN, SPINE_W)
-wire(half, "M4", x_cp, row_y[0] + Y_C1, x_cp, Y_BN, SPINE_W)
-wire(half, "M4", x_cn, row_y[0] + Y_C2, x_cn, Y_BP, SPINE_W)
+first = {s: row_y[ROW_SIDES.index(s)] for s in "PN"}
+wire(half, "M4", x_bp, first["P"] + Y_B1, x_bp, Y_BP, SPINE_W)
+wire(half, "M4", x_bn, first["N"] + Y_B1, x_bn, Y_BN, SPINE_W)
+wire(half, "M4", x_cp, first["P"] + Y_C1, x_cp, Y_BN, SPINE_W)
+wire(half, "M4", x_cn, first["N"] + Y_C1, x_cn, Y_BP, SPINE_W)
 
 # ==== quad ==================================================================================
 yq = row_y[1]
-Y_TP, Y_TN = yq - 4.6, yq - 5.8             # tail buses (Metal3)
+Y_TP, Y_TN = yq - 4.6, yq - 6.6             # tail buses (Metal3), 1.2 um apart
 TAIL_W = 0.8
 quad_x = [QUAD_X0 - PITCH * q for q in range(4)]
 for x, (coll, base, tail) in zip(quad_x, QUAD_ORDER):
@@ -256,7 +252,7 @@ rb = rg.dbbox()
 m_y = gate_y - 1.0 - mb.top                 # MIM origin, its Metal5 under the gate bar
 r_y = gate_y - (BLEED_RG_L + 0.28)          # gate resistor origin: upper terminal on the gate bar
 vgb_y = r_y - 0.28                          # its lower terminal and the VGB rail
-px = {"1": -73.0, "2": -88.0}               # PMOS origins: 1 drains to TP, 2 to TN
+px = {"1": QUAD_X0 - 5.0, "2": QUAD_X0 - 20.0}   # PMOS origins: 1 drains to TP, 2 to TN
 rx = {"1": px["1"] + p_act + 1.8, "2": px["2"] - 1.8 - BLEED_RG_W}
 for k, drain_y, cross_y in (("1", Y_TP, Y_TN), ("2", Y_TN, Y_TP)):
     x0 = px[k]
