@@ -1,0 +1,75 @@
+Kazmix core bench: conversion gain of the drawn core between its own ports
+* ==========================================================================
+* core.sp    core alone: gain from BP/BN to the IF load
+* ==========================================================================
+* RF -40 dBm at 79 GHz from 100 ohm differential, AC-coupled into the bases; LO 78.5 GHz from
+* 50 ohm sources at VDD - 0.2 V. Gain is the IF over v(BP) - v(BN). Run length and windows as
+* conversion.sp, so kazmix.measure reads conv.txt the same way.
+.param f_rf=79g f_lo=78.5g p_rf=-40
+.param a_rf = {sqrt(0.8*10**(p_rf/10))/2}
+.param a_lo = 0.25
+.include ../cells/bias.sp
+.include ../cells/cm_loop.sp
+.include ../cells/if_load.sp
+.include ../models/coil.sp
+
+* supply and bias
+Vdd vdd 0 {vdd}
+Iref vdd iref dc 100u
+Xbias iref vbg vbl vli vref vdd 0 bias
+Xdvbg vbg 0 cap_cmim w=40u l=40u              ; 2.4 pF: the match's MIMs on VBG, absent here
+
+* RF: 50 ohm a side, AC-coupled; bases biased from VBG through 1 kohm (5 mV of base current)
+Vrfp rsp 0 dc 0 sin(0 {a_rf} {f_rf} 0 0 0)
+Rsp rsp rfp 50
+Ccp rfp bp 2p
+Vrfn rsn 0 dc 0 sin(0 {a_rf} {f_rf} 0 0 180)
+Rsn rsn rfn 50
+Ccn rfn bn 2p
+Rbp vbg bp 1k
+Rbn vbg bn 1k
+
+* LO: 0.25 V EMF a side behind 50 ohm (about 0.22 V at the quad bases, as lo_buffer gives at tt),
+* DC VDD - 0.2 V; Q leads I by 90 deg at the LO
+Vlip lsip vdd dc -0.2 sin(-0.2 {a_lo} {f_lo} 0 0 0)
+Rlip lsip lip 50
+Vlin lsin vdd dc -0.2 sin(-0.2 {a_lo} {f_lo} 0 0 180)
+Rlin lsin lin 50
+Vlqp lsqp vdd dc -0.2 sin(-0.2 {a_lo} {f_lo} 0 0 90)
+Rlqp lsqp lqp 50
+Vlqn lsqn vdd dc -0.2 sin(-0.2 {a_lo} {f_lo} 0 0 270)
+Rlqn lsqn lqn 50
+
+* the core, its tail coils, IF loads and common-mode loops, as in kazmix.sp
+Xdut bp bn lip lin lqp lqn ifip ifin ifqp ifqn tip tin tqp tqn vgbi vgbq vdd 0 core
+Xtc_i tip tin tci coil_ct l=34p k=0.5
+Xtap_i tci 0 cap_cmim w=40u l=40u
+Xtc_q tqp tqn tcq coil_ct l=34p k=0.5
+Xtap_q tcq 0 cap_cmim w=40u l=40u
+Xifl_i ifip ifin vdd if_load
+Xifl_q ifqp ifqn vdd if_load
+Xcm_i ifip ifin vref vgbi vbl vdd 0 cm_loop
+Xcm_q ifqp ifqn vref vgbq vbl vdd 0 cm_loop
+
+* IF: 1 kohm differential and 100 fF a side
+Rlif ifip ifin 1k noisy=0
+Cifip ifip 0 100f
+Cifin ifin 0 100f
+Rlqf ifqp ifqn 1k noisy=0
+Cifqp ifqp 0 100f
+Cifqn ifqn 0 100f
+
+.control
+save bp bn ifip ifin ifqp ifqn vdd vdd#branch vgbi vgbq
+tran 0.5p 6n 0 0.5p
+let rf = v(bp) - v(bn)
+let ifi = v(ifip) - v(ifin)
+let ifq = v(ifqp) - v(ifqn)
+let p = -i(vdd) * v(vdd)
+let vgbi = v(vgbi)
+let vgbq = v(vgbq)
+set wr_singlescale
+set wr_vecnames
+wrdata conv.txt rf ifi ifq p vgbi vgbq
+.endc
+.end
