@@ -15,7 +15,7 @@ Xdut rfp rfn loip loin loqp loqn ifip ifin ifqp ifqn iref vdd 0 kazmix
 
 * the fixture: bleed pair, tail coil with its tap MIM, transconductor (bases held at VBG)
 Xfb fp fn fgb vdd bleed
-Xfc fp fn fct coil_ct l=34p k=0.5
+Xfc fp fn fct tail_coil
 Xft fct 0 cap_cmim w=40u l=40u
 Xfg fbg fbg fp fn 0 gm
 Vfgb fgb 0 dc 1

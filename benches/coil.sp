@@ -1,12 +1,12 @@
 Kazmix coil bench: Q of every lumped coil at 79 GHz, as it is used
 * Each coil alone, driven by an ac current: Q = Im(Z) / Re(Z). The LO buffer load (200 pH)
-* and the match's shunt coil (19 pH) end to end; the tail coil (34 pH a half, k = 0.5)
+* and the match's shunt coil (17.5 pH) end to end; the tail coil (tail_coil)
 * differentially, across its ends, as the tails drive it (its tap carries no differential
 * current). Prints q once for each coil.
 .include ../models/coil.sp
 XLlo a 0 coil l=200p
-XLrf b 0 coil l=19p
-XLtail d 0 tap coil_ct l=34p k=0.5
+XLrf b 0 coil l=17.5p
+XLtail d 0 tap tail_coil
 Ia 0 a dc 0 ac 1
 Ib 0 b dc 0 ac 1
 Id 0 d dc 0 ac 1

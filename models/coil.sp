@@ -1,18 +1,17 @@
-* Lumped coil models for Kazmix. Magic extracts no inductance, so every coil stays a lumped
-* model beside the drawn core. Each has Q = 10 at 79 GHz as it is used:
-*   coil    : one winding, series loss R = 2 pi f0 L / q (LO buffer loads).
-*   coil_ct : centre-tapped differential coil (tail coil, design review R2): two halves of l
-*             each, coupled by k; the loss of each half is set so that the differential Q,
-*             omega 2 l (1 + k) / (2 r), is q at f0. Differentially it resonates the tail
-*             capacitance at 79 GHz; in common mode each tail sees l (1 - k) to the tap, whose
-*             MIM (outside this model) sets the common-mode resonance near 2 f_LO.
-* Not named inductor*: that is a kit device name.
+* ==========================================================================
+* coil.sp    lumped coils, Q of 10 at 79 GHz as used
+* ==========================================================================
+* Magic extracts no inductance, so every coil stays a lumped model beside the drawn core. No
+* name starts with inductor: that is a kit device name.
 
+* single winding: series loss 2 pi f0 L / q
 .subckt coil a b l=100p q=10 f0=79g
 L1 a m {l}
 R1 m b {6.283185307*f0*l/q}
 .ends coil
 
+* centre-tapped winding: each half's loss makes the differential Q, omega 2 l (1 + k) / 2 r, q
+* at f0; in common mode each end sees l (1 - k) to the tap
 .subckt coil_ct a b ct l=100p k=0.6 q=10 f0=79g
 L1 a m1 {l}
 R1 m1 ct {6.283185307*f0*l*(1+k)/q}
@@ -20,3 +19,12 @@ L2 ct m2 {l}
 R2 m2 b {6.283185307*f0*l*(1+k)/q}
 K12 L1 L2 {k}
 .ends coil_ct
+
+* tail coil of one quad
+* 72 pH differential, 2 l (1 + k): chosen on the conversion bench's 79 GHz gain at tt and
+* slow_hot (102 pH tuned the tails below the band: 2.8 dB less at slow_hot); 17 pH to the tap
+* in common mode, l (1 - k), as before the change, so the tap MIM keeps the common mode near
+* 2 f_LO
+.subckt tail_coil a b ct
+Xw a b ct coil_ct l=26.5p k=0.36
+.ends tail_coil
