@@ -42,9 +42,9 @@ Rlqn lsqn lqn 50
 
 * the core, its tail coils, IF loads and common-mode loops, as in kazmix.sp
 Xdut bp bn lip lin lqp lqn ifip ifin ifqp ifqn tip tin tqp tqn vgbi vgbq vdd 0 core
-Xtc_i tip tin tci coil_ct l=34p k=0.5
+Xtc_i tip tin tci tail_coil
 Xtap_i tci 0 cap_cmim w=40u l=40u
-Xtc_q tqp tqn tcq coil_ct l=34p k=0.5
+Xtc_q tqp tqn tcq tail_coil
 Xtap_q tcq 0 cap_cmim w=40u l=40u
 Xifl_i ifip ifin vdd if_load
 Xifl_q ifqp ifqn vdd if_load

@@ -18,28 +18,24 @@ OUT = os.environ.get("CORE_GDS", "build/gds/core.gds")
 GM_RE_W = 6.0        # gm emitter rppd w: 59 ohm with GM_RE_L, 14.8 mV at 0.25 mA
 GM_RE_L = 1.1        # gm emitter rppd l
 NEUT_MIM = 4.3       # neutralization MIM side: 28.4 fF, the 16 units' Cbc
-BLEED_W = 16.0       # bleed PMOS total width: 2.2 mA at Vsg 1.04 V
+BLEED_W = 20.0       # bleed PMOS total width: 2.8 mA at Vsg 1.0-1.15 V
 BLEED_L = 0.13       # minimum L: least tail capacitance
-BLEED_NG = 8         # fingers of 2 um
+BLEED_NG = 10        # fingers of 2 um
 BLEED_MIM = 5.0      # cross-coupling MIM side: 38 fF, coupling 0.65
 BLEED_RG_W = 1.0     # gate rppd w: 2.4 kohm with BLEED_RG_L, gate RC 0.14 ns
 BLEED_RG_L = 9.0     # gate rppd l
 
 # ---- placement ----------------------------------------------------------------------------
 PITCH = 7.0          # HBT column pitch: ring 6.3 um plus the emitter resistor's 6.4 um
-GM_COLS = 8          # 4 rows of 8 units a transconductor
-GM_ROWS = 4
+GM_COLS = 8          # 8 columns; each side is one double row of 2 x 8 units
 GM_X0 = -10.0        # first column, right of it the base spines
-ROW_SIDES = "PNNP"   # one side a row, common-centroid in y; P and N wires never run side by side
-QUAD_X0 = -71.0      # quad row, left of the collector spines
-QUAD_ORDER = (("IFP", "LOP", "TP"), ("IFN", "LON", "TP"), ("IFN", "LOP", "TN"), ("IFP", "LON", "TN"))
-EDGE = -101.0        # outer edge of a half
-
-# buses inside an HBT row (offsets from the row's y)
-Y_B1, Y_B2 = -1.9, -2.8      # base buses on Metal3 (quad: LOP, LON)
-Y_C1, Y_C2 = 1.9, 3.0        # collector buses on Metal3 (quad: IFP, IFN)
-BUS_W = 0.5                  # base and LO buses: RF, kept narrow for low capacitance
-CBUS_W = 0.6                 # collector and IF buses: 1 mA a row, narrow for the tail tank
+DR = 3.78            # HBT centre to the shared collector bus: the two rows' rings touch
+RING = 3.33          # npn13G2 ring pSD below the centre (3.78 above)
+CBUS_W = 0.6         # collector bus = tail, 79 GHz: narrow for the tail tank
+BUS_W = 0.5          # base buses
+LINE_W = 0.5         # LO and IF lines of the quad
+SPINE_W = 1.0
+TM_W = 1.64          # TopMetal1 minimum width
 
 L = {}                       # name -> layer index
 LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0),
@@ -102,8 +98,12 @@ def pcell(name, **params):
     return ly.create_cell(name, "SG13_dev", {k: (v if isinstance(v, int) else f"{v:g}u") for k, v in params.items()})
 
 
-def place(parent, child, x, y, mirror=False):
-    t = pya.DCplxTrans(1.0, 180.0 if mirror else 0.0, mirror, x, y)   # mirror: x -> -x
+def place(parent, child, x, y, mirror=False, flip=False):
+    """mirror: x -> -x (the Q half); flip: y -> -y."""
+    if mirror:
+        t = pya.DCplxTrans(1.0, 180.0, True, x, y)
+    else:
+        t = pya.DCplxTrans(1.0, 0.0, flip, x, y)
     parent.insert(pya.DCellInstArray(child.cell_index(), t))
 
 
@@ -129,174 +129,162 @@ half = ly.create_cell("core_half")
 top = ly.create_cell("core")
 
 
-# ---- one HBT with its row connections -----------------------------------------------------
-def hbt(x, y, base_y, coll_y, emit_to=None, fill_left=True):
-    """npn13G2 at (x, y): base via on the Metal3 bus at base_y, collector via on coll_y.
-    The emitter (Metal2) runs down to emit_to (y), where the caller lands it."""
-    place(half, npn, x, y)
-    # rings of neighbours closer than pSD.b: fill the gap
-    if fill_left:
-        box(half, "pSD", x - PITCH + 3.3, y - 3.33, x - 3.3, y + 3.78)
-    # base: Metal1 strip out to the left, stub to the bus
-    box(half, "M1", x - 2.4, y - 1.25, x - 0.9, y - 1.01)
-    box(half, "M1", x - 2.4, min(y + base_y - 0.25, y - 1.25), x - 1.9, y - 1.01)
-    stack(half, x - 2.15, y + base_y, "M1", "M3")
-    # collector: Metal1 strip out to the right, stub to the bus
-    box(half, "M1", x + 0.9, y + 1.01, x + 2.4, y + 1.25)
-    box(half, "M1", x + 1.9, y + 1.01, x + 2.4, max(y + coll_y + 0.25, y + 1.25))
-    stack(half, x + 2.15, y + coll_y, "M1", "M3")
-    # emitter: Metal2 down from the device's emitter plate
-    if emit_to is not None:
-        box(half, "M2", x - 0.4, emit_to, x + 0.4, y)
+# ---- one HBT ------------------------------------------------------------------------------
+def hbt(x, y, s, fill_left=True):
+    """npn13G2 at (x, y), mirrored in y for s = -1 (collector towards -y)."""
+    place(half, npn, x, y, flip=s < 0)
+    if fill_left:   # rings of neighbours closer than pSD.b: fill the gap
+        box(half, "pSD", x - PITCH + 3.3, y - s * RING, x - 3.3, y + s * 3.78)
 
 
-# ==== transconductor ========================================================================
-re_box = re_gm.dbbox()                      # rppd: contacts at its bottom and top ends
+def sbox(layer, x1, y, s, dy1, x2, dy2):
+    """Box between x1 and x2, from y + s*dy1 to y + s*dy2."""
+    box(half, layer, x1, y + s * dy1, x2, y + s * dy2)
+
+
+def scuts(via, x1, y, s, dy1, x2, dy2):
+    y1, y2 = sorted((y + s * dy1, y + s * dy2))
+    cuts(half, via, x1, y1, x2, y2)
+
+
+# ==== transconductors: P double row below y = 0, N double row above ===========================
+re_box = re_gm.dbbox()
 RE_GAP = 0.6                                # resistor pSD to the HBT ring
-RING_BOTTOM, RING_TOP = -3.33, 3.78         # npn13G2 ring pSD
-re_y = RING_BOTTOM - RE_GAP - re_box.top    # resistor origin below its HBT
-re_top_contact = re_y + GM_RE_L + 0.28      # centre of its upper Metal1 terminal
-re_bot_contact = re_y - 0.28
-rail_y1, rail_y2 = re_bot_contact - 0.6, re_bot_contact + 0.15
-ROW_PITCH = RING_TOP + 0.5 - (re_y + re_box.bottom)
+re_y = -RING - RE_GAP - re_box.top          # resistor origin below its HBT
+re_top = re_y + GM_RE_L + 0.28              # centre of its upper terminal (emitter)
+re_bot = re_y - 0.28                        # centre of its lower terminal (VSS)
+rail_in, rail_out = re_bot + 0.15, re_bot - 0.6
+YC = {"P": -(DR - rail_out), "N": DR - rail_out}   # collector buses; the inner rails meet at 0
 
 gm_x = [GM_X0 - PITCH * c for c in range(GM_COLS)]
-row_y = [-ROW_PITCH * r for r in range(GM_ROWS)]
 x_bp, x_bn = -3.0, -6.5                      # base spines (Metal4), apart: little P-N coupling
-x_cp, x_cn = gm_x[-1] - 3.6, gm_x[-1] - 7.1  # collector spines (Metal4)
-x_vss = -5.0                                 # VSS strap (Metal2) and ptaps, under the base spines
-SPINE_W = 1.0
+x_vss = -5.0                                 # VSS strap (Metal2) and ptaps, under the spines
+Y_BPL, Y_BNL = YC["N"] + DR - rail_out + 2.4, YC["P"] - DR + rail_out - 2.4   # base lines
+EDGE = gm_x[-1] - 28.0                       # outer edge of a half
 
-for r, y in enumerate(row_y):
-    xb, xc = (x_bp, x_cp) if ROW_SIDES[r] == "P" else (x_bn, x_cn)
-    for c, x in enumerate(gm_x):
-        hbt(x, y, Y_B1, Y_C1, emit_to=y + re_top_contact - 0.2, fill_left=c < GM_COLS - 1)
-        place(half, re_gm, x - GM_RE_W / 2, y + re_y)
-        cuts(half, "V1", x - 0.35, y + re_top_contact - 0.1, x + 0.35, y + re_top_contact + 0.1)
-    # row buses: bases to the right-hand spines, collectors to the left-hand ones
-    wire(half, "M3", gm_x[-1] - 2.4, y + Y_B1, xb, y + Y_B1, BUS_W)
-    wire(half, "M3", gm_x[0] + 2.4, y + Y_C1, xc, y + Y_C1, CBUS_W)
-    stack(half, xb, y + Y_B1, "M3", "M4", SPINE_W, BUS_W)
-    stack(half, xc, y + Y_C1, "M3", "M4", SPINE_W, CBUS_W)
-    # VSS rail under the resistors, a ptap at its outer end
-    box(half, "M1", gm_x[-1] - 3.5, y + rail_y1, x_vss + 0.5, y + rail_y2)
-    place(half, ptap, x_vss - 0.5, y + rail_y1)
-    stack(half, x_vss, y + (rail_y1 + rail_y2) / 2, "M1", "M2", 1.0, 0.6)
+for side, xb in (("P", x_bp), ("N", x_bn)):
+    yc = YC[side]
+    for s in (1, -1):                        # lower row (collectors up), upper row (flipped)
+        y = yc - s * DR
+        for c, x in enumerate(gm_x):
+            hbt(x, y, s, fill_left=c < GM_COLS - 1)
+            # base: Metal1 out to the left, stub to the row's base bus
+            sbox("M1", x - 2.4, y, s, -1.25, x - 0.9, -1.01)
+            sbox("M1", x - 2.4, y, s, -2.15, x - 1.9, -1.01)
+            stack(half, x - 2.15, y - s * 1.9, "M1", "M3")
+            # collector: Metal1 out to the right, stub to the shared collector bus
+            sbox("M1", x + 0.9, y, s, 1.01, x + 2.4, 1.25)
+            sbox("M1", x + 1.9, y, s, 1.01, x + 2.4, DR + 0.25)
+            # emitter: Metal2 down to its own rppd
+            sbox("M2", x - 0.4, y, s, 0.0, x + 0.4, re_top - 0.2)
+            place(half, re_gm, x - GM_RE_W / 2, y + s * re_y, flip=s < 0)
+            scuts("V1", x - 0.35, y, s, re_top - 0.1, x + 0.35, re_top + 0.1)
+        wire(half, "M3", gm_x[-1] - 2.4, y - s * 1.9, xb, y - s * 1.9, BUS_W)
+        stack(half, xb, y - s * 1.9, "M3", "M4", SPINE_W, BUS_W)
+        # VSS rail under the resistors, across the axis
+        sbox("M1", gm_x[-1] - 3.5, y, s, rail_out, 0.0, rail_in)
+    for x in gm_x:
+        stack(half, x + 2.15, yc, "M1", "M3", 0.5, CBUS_W)
 
-gm_bottom = row_y[-1] + rail_y1
-Y_VSS = gm_bottom - 1.4                     # VSS bar, crosses the axis (Metal2)
-wire(half, "M2", x_vss, row_y[0] + rail_y2, x_vss, Y_VSS, 1.0)
-wire(half, "M2", x_vss, Y_VSS, 0.0, Y_VSS, 1.0)
+# VSS: ptaps on the three rails, one strap joining them
+for yr in (YC["P"] - DR + (rail_in + rail_out) / 2, 0.0, YC["N"] + DR - (rail_in + rail_out) / 2):
+    place(half, ptap, x_vss - 0.5, yr - 0.5)
+    stack(half, x_vss, yr, "M1", "M2", 1.0, 0.6)
+wire(half, "M2", x_vss, YC["P"] - DR + rail_out + 0.4, x_vss, YC["N"] + DR - rail_out - 0.4, 1.0)
 
-# neutralization MIMs below the array: XNP (BP over CN), XNN (BN over CP)
-nb = neut.dbbox()
-nx = x_cp + SPINE_W / 2 - nb.left
-ny_p = Y_VSS - 1.5 - nb.top
-ny_n = ny_p + nb.bottom - 2.0 - nb.top
-tm_c = NEUT_MIM / 2                         # the top plate's centre line
-for my, coll, base, xb in ((ny_p, x_cn, "BP", x_bp), (ny_n, x_cp, "BN", x_bn)):
-    place(half, neut, nx, my)
-    yc = my + tm_c
-    box(half, "M5", coll - SPINE_W / 2, yc - 0.6, nx + nb.left + 0.1, yc + 0.6)
-    stack(half, coll, yc, "M4", "M5", SPINE_W, 1.2)
-    # the top plate runs to the axis as the base line (TopMetal1), met by the base spine
-    box(half, "TM1", nx + 0.26, yc - 0.82, 0.0, yc + 0.82)
-    stack(half, xb, yc, "M4", "TM1", SPINE_W, 1.0)
-Y_BP, Y_BN = ny_p + tm_c, ny_n + tm_c
+# neutralization MIMs over the outer column, each on the other side's collector bus:
+# XNP (BP over CN) over the N rows, XNN (BN over CP) over the P rows
+xm = gm_x[-1]
+for yc, toward, y_line in ((YC["N"], 1, Y_BPL), (YC["P"], -1, Y_BNL)):
+    my = yc + 1.0 if toward > 0 else yc - 1.0 - NEUT_MIM
+    place(half, neut, xm - NEUT_MIM / 2, my)
+    box(half, "M5", xm - 0.5, yc - toward * 0.3, xm + 0.5, yc + toward * 0.5)
+    stack(half, xm, yc, "M3", "M5", 1.0, CBUS_W)
+    box(half, "TM1", xm - TM_W / 2, my + NEUT_MIM / 2, xm + TM_W / 2, y_line)
+    box(half, "TM1", xm - TM_W / 2, y_line - TM_W / 2, 0.0, y_line + TM_W / 2)
+stack(half, x_bp, Y_BPL, "M4", "TM1", SPINE_W, 1.0)
+stack(half, x_bn, Y_BNL, "M4", "TM1", SPINE_W, 1.0)
+wire(half, "M4", x_bp, YC["P"] - DR - 1.9, x_bp, Y_BPL, SPINE_W)
+wire(half, "M4", x_bn, YC["N"] + DR + 1.9, x_bn, Y_BNL, SPINE_W)
 
-# spines, each from its first row down to its neutralization MIM
-top_y = row_y[0] + Y_C2
-first = {s: row_y[ROW_SIDES.index(s)] for s in "PN"}
-wire(half, "M4", x_bp, first["P"] + Y_B1, x_bp, Y_BP, SPINE_W)
-wire(half, "M4", x_bn, first["N"] + Y_B1, x_bn, Y_BN, SPINE_W)
-wire(half, "M4", x_cp, first["P"] + Y_C1, x_cp, Y_BN, SPINE_W)
-wire(half, "M4", x_cn, first["N"] + Y_C1, x_cn, Y_BP, SPINE_W)
+# collector buses = tails, out through the quad and the bleed pair to the edge
+for yc in YC.values():
+    wire(half, "M3", gm_x[0] + 2.4, yc, EDGE, yc, CBUS_W)
 
-# ==== quad ==================================================================================
-yq = row_y[1]
-Y_TP, Y_TN = yq - 4.6, yq - 6.6             # tail buses (Metal3), 1.2 um apart
-TAIL_W = 0.8
-quad_x = [QUAD_X0 - PITCH * q for q in range(4)]
-for x, (coll, base, tail) in zip(quad_x, QUAD_ORDER):
-    by = Y_B1 if base == "LOP" else Y_B2
-    cy = Y_C1 if coll == "IFP" else Y_C2
-    ty = Y_TP if tail == "TP" else Y_TN
-    hbt(x, yq, by, cy, emit_to=ty - TAIL_W / 2, fill_left=x != quad_x[-1])
-    cuts(half, "V2", x - 0.4, ty - 0.3, x + 0.4, ty + 0.3)
-x_ifp, x_ifn = quad_x[-1] - 4.0, quad_x[-1] - 5.6
-Y_TOP = top_y + 2.6
-wire(half, "M3", quad_x[0] - 2.4, yq + Y_B1, EDGE, yq + Y_B1, BUS_W)
-wire(half, "M3", quad_x[0] - 2.4, yq + Y_B2, EDGE, yq + Y_B2, BUS_W)
-wire(half, "M3", quad_x[0] + 2.4, yq + Y_C1, x_ifp, yq + Y_C1, CBUS_W)
-wire(half, "M3", quad_x[0] + 2.4, yq + Y_C2, x_ifn, yq + Y_C2, CBUS_W)
-stack(half, x_ifp, yq + Y_C1, "M3", "M4", SPINE_W, CBUS_W)
-stack(half, x_ifn, yq + Y_C2, "M3", "M4", SPINE_W, CBUS_W)
-wire(half, "M4", x_ifp, yq + Y_C1, x_ifp, Y_TOP, SPINE_W)
-wire(half, "M4", x_ifn, yq + Y_C2, x_ifn, Y_TOP, SPINE_W)
+# ==== quad: one column, TP pair on the P bus, TN pair on the N bus ==========================
+xq = gm_x[-1] - 7.5
+QUAD = (("P", 1, "IFP", "LOP"), ("P", -1, "IFN", "LON"), ("N", 1, "IFN", "LOP"), ("N", -1, "IFP", "LON"))
+x_line = {"IFP": xq - 4.2, "IFN": xq - 5.4, "LOP": xq - 6.6, "LON": xq - 7.8}
+Y_TOP, Y_BOT = Y_BPL + 5.0, Y_BNL - 5.0     # IF pins on top, LO pins below
+ends = {}
+for side, s, coll, base in QUAD:
+    yc = YC[side]
+    y = yc - s * DR
+    hbt(xq, y, s, fill_left=False)
+    sbox("M2", xq - 0.4, y, s, 0.0, xq + 0.4, DR + CBUS_W / 2)
+    scuts("V2", xq - 0.35, y, s, DR - 0.2, xq + 0.35, DR + 0.2)
+    for net, d in ((base, -1.0), (coll, 1.0)):
+        sbox("M1", x_line[net] - 0.25, y, s, d * 1.01, xq - 0.9, d * 1.25)
+        stack(half, x_line[net], y + s * d * 1.13, "M1", "M4")
+        ends.setdefault(net, []).append(y + s * d * 1.13)
+for net, x in x_line.items():
+    far = Y_TOP if net.startswith("IF") else Y_BOT
+    wire(half, "M4", x, min(ends[net] + [far]), x, max(ends[net] + [far]), LINE_W)
 
-# tails: from the collector spines past the quad and bleed to the edge
-wire(half, "M3", x_cp, Y_TP, EDGE, Y_TP, TAIL_W)
-wire(half, "M3", x_cn, Y_TN, EDGE, Y_TN, TAIL_W)
-stack(half, x_cp, Y_TP, "M3", "M4", SPINE_W, TAIL_W)
-stack(half, x_cn, Y_TN, "M3", "M4", SPINE_W, TAIL_W)
-
-# ==== bleed pair ============================================================================
-pb = pmos.dbbox()
-yp = Y_TN - TAIL_W / 2 - 4.0                # PMOS active bottom
-pw = BLEED_W / BLEED_NG                     # finger width
+# ==== bleed pairs: P block below the P bus, N block above the N bus =========================
 p_act = 0.51 * BLEED_NG + 0.30              # active length of the PCell's fingers
-gate_y = yp - 0.37                          # gate Metal1 bar centre
-vdd_y = yp + pw + 0.9                       # VDD rail centre (Metal1)
-mb = cmim_b.dbbox()
-rb = rg.dbbox()
-m_y = gate_y - 1.0 - mb.top                 # MIM origin, its Metal5 under the gate bar
-r_y = gate_y - (BLEED_RG_L + 0.28)          # gate resistor origin: upper terminal on the gate bar
-vgb_y = r_y - 0.28                          # its lower terminal and the VGB rail
-px = {"1": QUAD_X0 - 5.0, "2": QUAD_X0 - 20.0}   # PMOS origins: 1 drains to TP, 2 to TN
-rx = {"1": px["1"] + p_act + 1.8, "2": px["2"] - 1.8 - BLEED_RG_W}
-for k, drain_y, cross_y in (("1", Y_TP, Y_TN), ("2", Y_TN, Y_TP)):
-    x0 = px[k]
-    place(half, pmos, x0, yp)
-    # sources (even strips) up to the VDD rail, drains (odd) by Via1 to a Metal2 bar
-    for s in range(BLEED_NG + 1):
-        sx = x0 + 0.07 + 0.51 * s
-        if s % 2 == 0:
-            box(half, "M1", sx, yp + pw - 0.1, sx + 0.16, vdd_y)
+pw = BLEED_W / BLEED_NG                     # finger width
+px = xq - 16.5                              # PMOS origin, left of the quad's lines
+rx = px + p_act + 1.8                       # gate resistor
+L_RAIL = -1.5                               # VDD rail (from the bus, away from it)
+L_ACT = L_RAIL - 0.9 - pw                   # PMOS active, near edge
+L_GATE = L_ACT - 0.37                       # gate Metal1 bar
+L_MIM = L_GATE - 1.0                        # MIM bottom plate, near edge
+L_VGB = L_GATE - BLEED_RG_L - 0.56          # gate resistor's far terminal, VGB rail
+x_vdd, x_vgb = EDGE + 0.6, EDGE + 1.8
+Y_VDD = Y_BOT + 1.5
+for side, s, mim_dx in (("P", 1, -2.0), ("N", -1, 2.0)):
+    yc, other = YC[side], YC["N" if side == "P" else "P"]
+    place(half, pmos, px, yc + s * L_ACT, flip=s < 0)
+    # sources (even strips) to the VDD rail, drains (odd) by Via1 to a Metal2 bar, to the bus
+    for k in range(BLEED_NG + 1):
+        sx = px + 0.07 + 0.51 * k
+        if k % 2 == 0:
+            sbox("M1", sx, yc, s, L_ACT + pw - 0.1, sx + 0.16, L_RAIL)
         else:
-            box(half, "M1", sx - 0.05, yp + 0.2, sx + 0.21, yp + pw - 0.2)
-            cuts(half, "V1", sx - 0.015, yp + 0.3, sx + 0.175, yp + pw - 0.3)
-    box(half, "M2", x0, yp + 0.2, x0 + p_act - 0.05, yp + pw - 0.2)
-    dx = x0 + 2.4
-    wire(half, "M2", dx, yp + 0.2, dx, drain_y, 0.8)
-    cuts(half, "V2", dx - 0.4, drain_y - 0.3, dx + 0.4, drain_y + 0.3)
+            sbox("M1", sx - 0.05, yc, s, L_ACT + 0.2, sx + 0.21, L_ACT + pw - 0.2)
+            scuts("V1", sx - 0.015, yc, s, L_ACT + 0.3, sx + 0.175, L_ACT + pw - 0.3)
+    sbox("M2", px, yc, s, L_ACT + 0.2, px + p_act - 0.05, L_ACT + pw - 0.2)
+    dx = px + 2.4
+    sbox("M2", dx - 0.4, yc, s, L_ACT + 0.2, dx + 0.4, CBUS_W / 2)
+    scuts("V2", dx - 0.35, yc, s, -0.2, dx + 0.35, 0.2)
     # gates: poly bar with contacts, Metal1 bar out to the gate resistor
-    box(half, "GatPoly", x0 + 0.1, yp - 0.56, x0 + p_act - 0.1, yp - 0.1)
+    sbox("GatPoly", px + 0.1, yc, s, L_ACT - 0.56, px + p_act - 0.1, L_ACT - 0.1)
     for g in range(BLEED_NG):
-        gx = x0 + 0.325 + 0.51 * g
-        box(half, "Cont", gx, yp - 0.45, gx + 0.16, yp - 0.29)
-    box(half, "M1", min(x0 + 0.2, rx[k]), yp - 0.5, max(x0 + p_act - 0.2, rx[k] + BLEED_RG_W), yp - 0.24)
-    # cross-coupling MIM under the PMOS: bottom plate = gate, top plate to the other tail
-    mx = x0 + p_act / 2 - BLEED_MIM / 2
-    place(half, cmim_b, mx, m_y)
-    gx = x0 + 0.5
-    box(half, "M1", gx - 0.25, yp - 0.5, gx + 0.25, gate_y - 0.6)
-    stack(half, gx, gate_y - 0.6, "M1", "M5")
-    box(half, "M5", gx - 0.3, gate_y - 0.6, gx + 0.3, m_y + mb.top)
-    tx = mx + BLEED_MIM / 2
-    box(half, "TM1", tx - 0.82, m_y + BLEED_MIM / 2, tx + 0.82, cross_y)
-    stack(half, tx, cross_y, "M3", "TM1", 1.2, TAIL_W)
+        gx = px + 0.325 + 0.51 * g
+        sbox("Cont", gx, yc, s, L_ACT - 0.45, gx + 0.16, L_ACT - 0.29)
+    sbox("M1", px + 0.2, yc, s, L_ACT - 0.5, rx + BLEED_RG_W, L_ACT - 0.24)
+    # cross-coupling MIM beyond the gate: bottom plate = gate, top plate to the other tail
+    mc = px + p_act / 2 + mim_dx
+    place(half, cmim_b, mc - BLEED_MIM / 2, yc + min(s * (L_MIM - 0.6), s * (L_MIM - 0.6 - BLEED_MIM)))
+    gxs = min(max(mc, px + 0.5), px + p_act - 0.5)
+    sbox("M1", gxs - 0.25, yc, s, L_ACT - 0.5, gxs + 0.25, L_GATE - 0.85)
+    stack(half, gxs, yc + s * (L_GATE - 0.6), "M1", "M5")
+    sbox("M5", gxs - 0.3, yc, s, L_GATE - 0.6, gxs + 0.3, L_MIM - 0.3)
+    tm_c = yc + s * (L_MIM - 0.6 - BLEED_MIM / 2)
+    box(half, "TM1", mc - TM_W / 2, tm_c, mc + TM_W / 2, other)
+    stack(half, mc, other, "M3", "TM1", 1.2, CBUS_W)
     # gate resistor from VGB, over the n-well (its body is VDD)
-    place(half, rg, rx[k], r_y)
-
-# VDD rail with its n-well tap, VGB rail, n-well over PMOS and gate resistors
-x_vdd = EDGE + 1.0
-box(half, "M1", x_vdd - 0.5, vdd_y - 0.3, px["1"] + p_act, vdd_y + 0.3)
-place(half, ntap, (px["1"] + px["2"] + p_act) / 2 - 0.5, vdd_y - 0.9)   # within 20 um of both PMOS (LU.a)
-box(half, "M1", EDGE, vgb_y - 0.3, rx["1"] + BLEED_RG_W, vgb_y + 0.15)
-box(half, "NWell", EDGE - 1.0, vgb_y - 1.0, rx["1"] + BLEED_RG_W + 0.8, vdd_y + 0.9)
-Y_VDD = Y_BN - 5.0                          # VDD bar, crosses the axis (Metal2)
-stack(half, x_vdd, vdd_y, "M1", "M2", 1.0, 0.6)
-wire(half, "M2", x_vdd, vdd_y, x_vdd, Y_VDD, 1.0)
+    place(half, rg, rx, yc + s * (L_GATE - BLEED_RG_L - 0.28), flip=s < 0)
+    sbox("M1", x_vgb - 0.25, yc, s, L_VGB - 0.3, rx + BLEED_RG_W, L_VGB + 0.15)
+    stack(half, x_vgb, yc + s * (L_VGB - 0.075), "M1", "M4", 0.5, 0.45)
+    # VDD rail, its n-well tap, the n-well
+    sbox("M1", x_vdd - 0.5, yc, s, L_RAIL - 0.3, px + p_act, L_RAIL + 0.3)
+    place(half, ntap, px - 2.0, yc + s * L_RAIL - 0.5)
+    stack(half, x_vdd, yc + s * L_RAIL, "M1", "M2", 1.0, 0.6)
+    sbox("NWell", EDGE - 0.6, yc, s, L_VGB - 1.0, rx + BLEED_RG_W + 0.8, -0.6)
+wire(half, "M4", x_vgb, YC["P"] + L_VGB - 0.075, x_vgb, YC["N"] - L_VGB + 0.075, 0.5)
+wire(half, "M2", x_vdd, YC["N"] - L_RAIL, x_vdd, Y_VDD, 1.0)
 wire(half, "M2", x_vdd, Y_VDD, 0.0, Y_VDD, 1.0)
 
 # ==== top: both halves, pins ================================================================
@@ -306,27 +294,26 @@ place(top, half, 0, 0, mirror=True)
 
 def pin(name, layer, x, y, w=1.0, h=1.0):
     lay, _ = LAYERS[layer]
-    for dt in (2,):
-        top.shapes(ly.layer(lay, dt)).insert(pya.DBox(x - w / 2, y - h / 2, x + w / 2, y + h / 2))
+    top.shapes(ly.layer(lay, 2)).insert(pya.DBox(x - w / 2, y - h / 2, x + w / 2, y + h / 2))
     for dt in (2, 25):
         top.shapes(ly.layer(lay, dt)).insert(pya.DText(name, x, y))
     top.shapes(L[layer]).insert(pya.DBox(x - w / 2, y - h / 2, x + w / 2, y + h / 2))
 
 
-# stubs from each half's buses to its edge, one set a side
-for s, ch in ((1, "I"), (-1, "Q")):
-    edge = s * (EDGE - 1.0)
-    for net, y, layer, w in (("T%sP" % ch, Y_TP, "M3", TAIL_W), ("T%sN" % ch, Y_TN, "M3", TAIL_W),
-                             ("L%sP" % ch, yq + Y_B1, "M3", BUS_W), ("L%sN" % ch, yq + Y_B2, "M3", BUS_W),
-                             ("VGB%s" % ch, vgb_y - 0.075, "M1", 0.45)):
-        wire(top, layer, s * EDGE, y, edge, y, w)
-        pin(net, layer, edge, y, 0.8, w)
-    for net, x in (("IF%sP" % ch, x_ifp), ("IF%sN" % ch, x_ifn)):
-        wire(top, "M4", s * x, Y_TOP, s * x, Y_TOP + 1.0, SPINE_W)
-        pin(net, "M4", s * x, Y_TOP + 1.0, SPINE_W, 0.8)
-pin("BP", "TM1", 0.0, Y_BP, 1.64, 1.64)
-pin("BN", "TM1", 0.0, Y_BN, 1.64, 1.64)
-pin("VSS", "M2", 0.0, Y_VSS, 1.0, 1.0)
+# stubs from each half's nets to its edge, one set a side
+for m, ch in ((1, "I"), (-1, "Q")):
+    for net, y in (("T%sP" % ch, YC["P"]), ("T%sN" % ch, YC["N"])):
+        wire(top, "M3", m * EDGE, y, m * (EDGE - 1.0), y, CBUS_W)
+        pin(net, "M3", m * (EDGE - 1.0), y, 0.8, CBUS_W)
+    y_vgb = YC["P"] + L_VGB - 0.075
+    wire(top, "M1", m * (x_vgb - 0.25), y_vgb, m * (EDGE - 1.0), y_vgb, 0.45)
+    pin("VGB%s" % ch, "M1", m * (EDGE - 1.0), y_vgb, 0.8, 0.45)
+    for net, pin_name in (("IFP", "IF%sP"), ("IFN", "IF%sN"), ("LOP", "L%sP"), ("LON", "L%sN")):
+        y_end = Y_TOP if net.startswith("IF") else Y_BOT
+        pin(pin_name % ch, "M4", m * x_line[net], y_end, LINE_W, 0.8)
+pin("BP", "TM1", 0.0, Y_BPL, TM_W, TM_W)
+pin("BN", "TM1", 0.0, Y_BNL, TM_W, TM_W)
+pin("VSS", "M1", 0.0, YC["P"] - DR + (rail_in + rail_out) / 2, 1.0, 0.6)
 pin("VDD", "M2", 0.0, Y_VDD, 1.0, 1.0)
 
 os.makedirs(os.path.dirname(OUT) or ".", exist_ok=True)
