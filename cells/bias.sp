@@ -48,19 +48,18 @@ XMB VSS LB VLI VDD sg13_lv_pmos w=27u l=0.5u ng=4 ; follower, 300 uA less 30 uA 
 XCVLI VLI VSS cap_cmim w=18.3u l=18.3u            ; 0.5 pF: low impedance for the LO pairs' 2 f_LO base current
 
 * VREF string
-* Twelve units of the IF load (if_load.sp, 106 ohm) at the copy's 101.6 uA: VREF = VDD - 0.13 V
+* Ten units of the IF load (if_load.sp, 124 ohm) at the copy's 101.6 uA: VREF = VDD - 0.126 V
 * and tracks the load's sheet corner.
-XR01 VDD R01 VSS rppd w=20u l=7.9u
-XR02 R01 R02 VSS rppd w=20u l=7.9u
-XR03 R02 R03 VSS rppd w=20u l=7.9u
-XR04 R03 R04 VSS rppd w=20u l=7.9u
-XR05 R04 R05 VSS rppd w=20u l=7.9u
-XR06 R05 R06 VSS rppd w=20u l=7.9u
-XR07 R06 R07 VSS rppd w=20u l=7.9u
-XR08 R07 R08 VSS rppd w=20u l=7.9u
-XR09 R08 R09 VSS rppd w=20u l=7.9u
-XR10 R09 R10 VSS rppd w=20u l=7.9u
-XR11 R10 R11 VSS rppd w=20u l=7.9u
-XR12 R11 VREF VSS rppd w=20u l=7.9u
+XR01 VDD R01 VSS rppd w=20u l=9.3u
+XR02 R01 R02 VSS rppd w=20u l=9.3u
+XR03 R02 R03 VSS rppd w=20u l=9.3u
+XR04 R03 R04 VSS rppd w=20u l=9.3u
+XR05 R04 R05 VSS rppd w=20u l=9.3u
+XR06 R05 R06 VSS rppd w=20u l=9.3u
+XR07 R06 R07 VSS rppd w=20u l=9.3u
+XR08 R07 R08 VSS rppd w=20u l=9.3u
+XR09 R08 R09 VSS rppd w=20u l=9.3u
+XR10 R09 VREF VSS rppd w=20u l=9.3u
 XCREF VREF VDD cap_cmim w=18.3u l=18.3u           ; 0.5 pF to VDD: VREF follows supply steps as the IF outputs do
 .ends bias
+

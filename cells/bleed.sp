@@ -4,11 +4,11 @@
 .subckt bleed TP TN VGB VDD
 
 * pair
-* 20u/0.13u in 10 fingers: 2.8 mA a device at Vsg 1.0-1.15 V, so the quad keeps 1.2 mA of the
-* 4 mA side current; strong inversion keeps gm_p/2 under the tail coil's loss (bleed_margin);
+* 22u/0.13u in 11 fingers: 3 mA a device at Vsg 0.94-1.15 V, so the quad keeps 1.0 mA of
+* the 4 mA side current; strong inversion keeps gm_p/2 under the tail coil's loss (bleed_margin);
 * minimum L for the least tail capacitance
-XM1 TP G1 VDD VDD sg13_lv_pmos w=20u l=0.13u ng=10
-XM2 TN G2 VDD VDD sg13_lv_pmos w=20u l=0.13u ng=10
+XM1 TP G1 VDD VDD sg13_lv_pmos w=22u l=0.13u ng=11
+XM2 TN G2 VDD VDD sg13_lv_pmos w=22u l=0.13u ng=11
 
 * cross-coupling, drain to opposite gate
 XC1 TN G1 cap_cmim w=5u l=5u   ; 38 fF: coupling about 0.6 of the drain swing onto the gate
