@@ -87,3 +87,59 @@ figures name the `signoff sim` bench that made them (schematic).
     `test_complex_columns_and_bleed_conductance`.
 18. **`wrdata all` of a noise plot with 5371 device contributions wrote truncated, duplicated
     names.** Fix: the noise bench writes ASCII raw files, read by `read_raw_ascii`.
+
+## Stage 2: corners
+
+### Where the gain went
+The stage 1 circuit missed conversion gain at slow_hot (-0.05 dB). Before any change, the
+conversion bench was run once more at every corner with the base, tail and IF nodes saved (a
+scratch copy of the deck, 4 ns with one 2 ns window after 2 ns of settling, schematic; it read
+the same 5.53 dB at tt as the 6 ns bench). Each stage's figure is the ratio of differential
+tones: port to bases and bases to tails at 79 GHz, tails to IF from 79 to 0.5 GHz. "Bases to
+tails" is the transconductors' Gm into their real tail load (quad emitters, bleed pair, tail coil),
+"tails to IF" the quads' switching and tail division into the IF load.
+
+| corner | gain dB | port to bases dB | bases to tails dB | tails to IF dB | LO at the bases, V a side |
+|---|---|---|---|---|---|
+| tt | 5.53 | -0.04 | 8.10 | -2.52 | 0.203 |
+| slow_cold | 4.50 | -0.15 | 7.38 | -2.74 | 0.169 |
+| slow_hot | -0.04 | -0.29 | 4.47 | -4.22 | 0.150 |
+| fast_cold | 9.00 | 0.28 | 11.05 | -2.32 | 0.269 |
+| fast_hot | 5.33 | 0.16 | 8.64 | -3.46 | 0.240 |
+
+A transconductor alone (.ac, collectors held at 0.95 V, bases at the bias block's VBG) gave a
+differential Gm of 37.2 mS at tt, 38.7 at slow_cold and 45.8 at fast_cold at 79 GHz; the same
+block bench at 125 C failed its operating point (the HBT self-heating stall that known-here.md
+names) and was not pursued. What-if copies of the whole circuit at slow_hot, each against the
+stage 1 circuit (+dB at 79 GHz):
+
+| change | tt | slow_hot |
+|---|---|---|
+| IF load 1.5 x (quad current 1.8 to 1.2 mA, bleed share 0.5 to 0.7) | +2.3 | +2.5 |
+| the same, and the LO tail current 1.33 x | | +2.7 |
+| the same, and the gm current 1.33 x (the IF drop then rose to 0.21 V: the loop ran out of range) | | +4.0 |
+| IF load 1.5 x, tail coil 102 to 90 pH differential | +3.1 | +3.4 |
+| IF load 1.5 x, tail coil 72 pH differential, match coil 17.5 pH | +4.2 | +5.3 |
+| IF load 1.5 x, tail coil 63 pH differential, match coil 17.5 pH | +3.7 | +5.5 |
+
+So the stage 1 loss had three parts: the tail tank tuned below the band (the 76 to 81 GHz
+gain fell at every corner; 2.8 dB at slow_hot came back from retuning the tail coil and the match alone), the IF load held
+at 72 ohm by a quad current of 1.8 mA, and Gm falling with temperature (about 2 dB between 27 and
+125 C at constant current). The LO swing was not the main loss: 33 % more LO current gave 0.2 dB.
+
+19. **Conversion gain -0.05 dB at slow_hot.** Cause: above. Fix: the tail coil at 72 pH
+    differential (tail_coil in models/coil.sp, k = 0.36 so the common mode keeps its 17 pH),
+    the IF load at 124 ohm with the quad at 1.0 mA and the bleed pair at 3 mA (22 um), VLI at
+    VDD - 0.45 V (0.01 V more LO swing at slow_hot, and the LO pair's peak Vce down from 1.47 to
+    1.42 V at slow_cold). Schematic gain (scratch probe): tt 9.5, slow_cold 9.7, slow_hot 4.9,
+    fast_cold 12.3, fast_hot 8.4 dB. Cost: the bleed share is 0.70, outside the stretch row's
+    0.4-0.6; compression at fast_cold grew from 0.10 to 0.26 dB (limit 1).
+20. **More degeneration did not buy temperature stability.** Emitter resistors of 80 and 101 ohm
+    (from 59) lost 0.7-0.8 and 1.3-1.6 dB at every corner alike: the unit's re (103 ohm at tt,
+    136 at 125 C) still dominates. Not taken.
+21. **S11 -7.1 dB at fast_cold and -7.3 at slow_hot after the retune.** Cause: the base node sits
+    near 25 ohm a side (32 transconductor inputs and the coil's loss), below the 50 ohm source,
+    and a shunt coil with a series MIM can only step down. Fix: a step-up match, 400 pH across
+    the pins and 160 fF in series, with a light termination: S11 under -9.5 dB at every corner in
+    the quiescent sweep. Cost: the port-to-base transfer fell by 0.3-1.7 dB, which the IF load
+    above paid for.
