@@ -1,6 +1,6 @@
 Kazmix compression bench: gain drop at -22 dBm RF input against -40 dBm, 79 GHz
-* Two LO-on transients, read as in the conversion bench. Prints gain_small_db, gain_large_db
-* (lower channel) and gain_drop_db (the worse channel's drop).
+* Two LO-on transients of one 2 ns window from 1.5 ns, read as in the iq bench. Prints
+* gain_small_db, gain_large_db (lower channel) and gain_drop_db (the worse channel's drop).
 .param f_rf=79g f_lo=78.5g p_rf=-40 rf_on=1 lo_on=1 ac_rf=0 f_rf2=76g f_rf3=81g rf23_on=0
 .include fixture.sp
 .include ../cells/kazmix.sp
@@ -11,21 +11,25 @@ Xdut rfp rfn loip loin loqp loqn ifip ifin ifqp ifqn iref vdd 0 kazmix
 .control
 set wr_singlescale
 set wr_vecnames
-save rfp rfn ifip ifin ifqp ifqn
-tran 0.5p 6n 0 0.5p
+save rfp rfn ifip ifin ifqp ifqn xdut.vgbi xdut.vgbq
+tran 0.5p 3.5n 0 0.5p
 let rf = v(rfp) - v(rfn)
 let ifi = v(ifip) - v(ifin)
 let ifq = v(ifqp) - v(ifqn)
-wrdata comp_small.txt rf ifi ifq
+let vgbi = v(xdut.vgbi)
+let vgbq = v(xdut.vgbq)
+wrdata comp_small.txt rf ifi ifq vgbi vgbq
 destroy all
 alterparam p_rf = -22
 reset
-save rfp rfn ifip ifin ifqp ifqn
-tran 0.5p 6n 0 0.5p
+save rfp rfn ifip ifin ifqp ifqn xdut.vgbi xdut.vgbq
+tran 0.5p 3.5n 0 0.5p
 let rf = v(rfp) - v(rfn)
 let ifi = v(ifip) - v(ifin)
 let ifq = v(ifqp) - v(ifqn)
-wrdata comp_large.txt rf ifi ifq
+let vgbi = v(xdut.vgbi)
+let vgbq = v(xdut.vgbq)
+wrdata comp_large.txt rf ifi ifq vgbi vgbq
 destroy all
 .endc
 .end

@@ -1,12 +1,12 @@
 Kazmix iq bench: I/Q gain mismatch, phase error and IF DC offsets, one mismatch sample a run
-* RF -30 dBm at 79 GHz, LO 78.5 GHz; read as in the conversion bench. Prints
-* gain_mismatch_db, phase_error_deg (R9: an inverted Q reads 180), offset_i_mv, offset_q_mv
-* (the IF differential DC level over the window, LO on).
-* -30 dBm, not -40: under mismatch each channel's IF offset (up to 12 mV) still drifts by
-* tens of uV a window as the HBTs warm after the LO turns on (thermal time constant about
-* 5 ns), and at -40 dBm that drift leaked 0.05-0.1 dB into the 0.5 GHz bin, voiding 12 of
-* 100 runs. At -30 dBm the tone is 3.2 times larger and still small-signal (the compression
-* bench reads under 0.1 dB of drop at -22 dBm).
+* RF -30 dBm at 79 GHz, LO 78.5 GHz; one coherent 2 ns window from 1.5 ns, read as in the
+* conversion bench without its off-grid check. Prints gain_mismatch_db, phase_error_deg
+* (R9: an inverted Q reads 180), offset_i_mv, offset_q_mv (the IF differential DC level over
+* the window, LO on).
+* -30 dBm, not -40: under mismatch each channel's IF offset (up to 12 mV) still drifts as the
+* HBTs warm after the LO turns on (thermal time constant about 5 ns). The drift fit keeps a
+* linear drift out of the tone, and the 3.2 times larger tone keeps what is left well under
+* the 0.05 dB limit; it is still small-signal (under 0.1 dB of drop at -22 dBm).
 .param f_rf=79g f_lo=78.5g p_rf=-30 rf_on=1 lo_on=1 ac_rf=0 f_rf2=76g f_rf3=81g rf23_on=0
 .include fixture.sp
 .include ../cells/kazmix.sp
@@ -16,7 +16,7 @@ Xdut rfp rfn loip loin loqp loqn ifip ifin ifqp ifqn iref vdd 0 kazmix
 
 .control
 save rfp rfn ifip ifin ifqp ifqn xdut.vgbi xdut.vgbq
-tran 0.5p 6n 0 0.5p
+tran 0.5p 3.5n 0 0.5p
 let rf = v(rfp) - v(rfn)
 let ifi = v(ifip) - v(ifin)
 let ifq = v(ifqp) - v(ifqn)

@@ -3,8 +3,8 @@
 Each bench deck writes its waveforms or sweeps with `wrdata` (single time scale, vector names
 on the first line) into its run folder ($SIGNOFF_DIR); `python3 -m kazmix.measure BENCH` reads
 them there and prints the bench's figures as `name = number` lines. A missing, empty or
-garbled file, a window the run does not cover, a tone that is not coherent, or a settled
-window that is not periodic stops with an error on stderr, exit status 1 and no figure.
+garbled file, a window the run does not cover, a tone that is not coherent, or a window in
+which the IF or a bias still drifts stops with an error on stderr, exit status 1 and no figure.
 
 Conventions (architecture, section Benches; design review R9): the RF lies above the LO in
 every bench; a tone's phase is that of A cos(2 pi f t + phase) against absolute time; the I/Q
@@ -19,19 +19,22 @@ import numpy as np
 
 GRID_HZ = 0.5e9         # every tone of the benches is a multiple of this
 DT = 0.25e-12           # resampling step of transient waveforms, finer than the 0.5 ps step
-SETTLE_S = 2e-9         # the benches' settling time before the first window (see below)
+SETTLE_S = 1.5e-9       # the window starts this long after the LO turns on
 WINDOW_S = 2e-9         # one coherent window: one period of the 0.5 GHz grid
-# Two successive windows agree within these, or the run is not settled (R13, second review
-# case 1): 0.05 dB and 0.5 deg on a tone, 0.5 mV on a DC level. Each run starts from the
-# LO-off operating point; the IF common-mode loop and the bias nodes take 1-2 ns to follow the
-# LO's turn-on (a 1 ns settle left 15 of 20 mismatch samples and three corners unsettled), so
-# the windows start at 2 ns: a run of 6 ns holds two.
+# Settledness inside the one window (R13): the tone and the DC level are each fitted with a
+# linear drift, and the drift over the window must stay within what two successive windows
+# were allowed to differ by: 0.05 dB and 0.5 deg on a tone, 0.5 mV on a DC level.
 PERIODIC_DB = 0.05
 PERIODIC_DEG = 0.5
 PERIODIC_V = 0.5e-3
-# A bias node (the bleed gates VGBI, VGBQ) may move 2 mV between the windows: 12 uA of bleed
-# current at 6.2 mS a PMOS, under 1 % of the quad current (second review case 1 feared 100 uA).
+# A bias node (the bleed gates VGBI, VGBQ) may drift 2 mV over the window: 12 uA of bleed
+# current at 6.2 mS a PMOS, under 1 % of the quad current.
 PERIODIC_BIAS_V = 2e-3
+# The IF's drift fit reaches 0.5 ns back into the settle, so the run must have settled 1 ns
+# after the LO turns on, and takes the grid's harmonics up to 2.5 GHz as static (mismatch puts
+# the IF's second at -60 dBc, the bleed gate bias carries 1.3 mV at 1 GHz at -22 dBm).
+FIT_LEAD_S = 0.5e-9
+FIT_HARMONICS = 5
 # Stability (c), R7: no tone off the 0.5 GHz grid within 40 dB of the IF tone.
 SPUR_DBC = -40.0
 
@@ -225,17 +228,77 @@ def off_grid_dbc(t, x, ref, t0, t1, grid=GRID_HZ, fmax=200e9):
 
 
 def periodic(first, second, what, volts=False, limit_v=PERIODIC_V):
-    """Fail unless two successive windows give the same tone (or DC level)."""
+    """Fail unless a tone (or DC level) at the start and at the end of the window agree."""
     if volts:
         if abs(first - second) > limit_v:
-            raise MeasureError(f"{what}: {abs(first - second) * 1e3:.2f} mV apart in two successive "
-                               f"windows (limit {limit_v * 1e3:.1f} mV): not settled")
+            raise MeasureError(f"{what}: drifts {abs(first - second) * 1e3:.2f} mV over the window "
+                               f"(limit {limit_v * 1e3:.1f} mV): not settled")
         return
     ddb = abs(gain_db(first, second))
     ddeg = abs(wrap_deg(math.degrees(np.angle(first) - np.angle(second))))
     if ddb > PERIODIC_DB or ddeg > PERIODIC_DEG:
-        raise MeasureError(f"{what}: {ddb:.3f} dB and {ddeg:.2f} deg apart in two successive windows "
+        raise MeasureError(f"{what}: drifts {ddb:.3f} dB and {ddeg:.2f} deg over the window "
                            f"(limits {PERIODIC_DB} dB, {PERIODIC_DEG} deg): not settled")
+
+
+def boxcar(t, x, length):
+    """Moving average of x over a span of the given length, centred, on the run's own points
+    (the integral of the piecewise-linear waveform, so the length needs no whole number of
+    points). Nulls every multiple of 1 / length, passes DC and a ramp unchanged."""
+    integral = np.concatenate([[0.0], np.cumsum((x[1:] + x[:-1]) / 2 * np.diff(t))])
+    return (np.interp(t + length / 2, t, integral) - np.interp(t - length / 2, t, integral)) / length
+
+
+def sinc(x):
+    return np.sinc(x)           # sin(pi x) / (pi x)
+
+
+def drift_fit(t, x, f, t0, t1, f_lo, f_rf, lead=FIT_LEAD_S, harmonics=FIT_HARMONICS, grid=GRID_HZ):
+    """DC level and tone at f over a window t0-t1, each with a linear drift.
+
+    Model: x = c0 + c1 u + Re((A + B u) exp(j 2 pi f t)) + the grid's harmonics up to the
+    given one, u = (t - t_mid) / (t1 - t0), fitted by least squares from t0 - lead to t1. The
+    lead reaches back past one grid period, so a drift can't pass for periodic content (a
+    ramp over one period is a sawtooth of the grid). Two moving averages of one LO and one RF
+    period first null the LO and RF and their harmonics, which would leak into a fit that is
+    not coherent; the tone is corrected for their sinc. Returns {"dc", "dc_start", "dc_end",
+    "tone", "tone_start", "tone_end"}: the values at the window's centre and at its two ends.
+    f = 0 fits the DC level alone (the grid's harmonics still static).
+    """
+    if not coherent(f, t0, t1, grid):
+        raise MeasureError(f"{f:.4g} Hz is not coherent in the window {t0:.3g}-{t1:.3g} s")
+    k_tone = int(round(f / grid))
+    if k_tone > harmonics:
+        raise MeasureError(f"a drift fit takes tones up to {harmonics * grid:.3g} Hz, not {f:.4g} Hz")
+    edge = (1 / f_lo + 1 / f_rf) / 2
+    if t[0] > t0 - lead - edge or t[-1] < t1 - 1e-15:
+        raise MeasureError(f"the drift fit needs the run from {(t0 - lead - edge) * 1e9:.3g} ns "
+                           f"to {t1 * 1e9:.3g} ns")
+    smooth = boxcar(t, boxcar(t, x, 1 / f_lo), 1 / f_rf)
+    end = t1 - 1e-15 if t[-1] - t1 < edge else t1
+    tg, xg = resample(t, smooth, t0 - lead, end)
+    if t[-1] - t1 < edge:
+        keep = tg <= t[-1] - edge         # the averages' last half span lacks its right side
+        tg, xg = tg[keep], xg[keep]
+    u = (tg - (t0 + t1) / 2) / (t1 - t0)
+    cols = [np.ones_like(u), u]
+    for k in range(1, harmonics + 1):
+        cols += [np.cos(2 * np.pi * k * grid * tg), np.sin(2 * np.pi * k * grid * tg)]
+    if k_tone:
+        cols += [u * cols[2 * k_tone], u * cols[2 * k_tone + 1]]
+    a = np.array(cols).T
+    scale = np.linalg.norm(a, axis=0)
+    coef, _, rank, sv = np.linalg.lstsq(a / scale, xg, rcond=None)
+    if rank < a.shape[1] or sv[0] / sv[-1] > 1e3:
+        raise MeasureError("the drift fit is ill-conditioned: too short a lead for its harmonics")
+    coef = coef / scale
+    out = {"dc": coef[0], "dc_start": coef[0] - coef[1] / 2, "dc_end": coef[0] + coef[1] / 2}
+    if k_tone:
+        gain = sinc(f / f_lo) * sinc(f / f_rf)
+        tone_c = complex(coef[2 * k_tone], -coef[2 * k_tone + 1]) / gain
+        drift = complex(coef[-2], -coef[-1]) / gain
+        out.update(tone=tone_c, tone_start=tone_c - drift / 2, tone_end=tone_c + drift / 2)
+    return out
 
 
 # ---- S11 --------------------------------------------------------------------------------------
@@ -290,30 +353,42 @@ def loop_gain(tv, ti):
 
 
 def phase_margin(f, loop):
-    """Phase margin in degrees of a negative-feedback loop gain T(f) (T real > 0 at low f).
+    """Phase margin in degrees of a loop gain T(f), 180 + phase(T) where |T| falls through 1.
 
-    PM = 180 + phase(T) at the first frequency where |T| falls through 1, with the phase
-    unwrapped from the lowest frequency.
+    The phase is unwrapped from the lowest frequency, where T must be real: 0 deg for negative
+    feedback. A regenerative loop (T < 0 there, the sense inputs swapped) starts at -180 deg,
+    the inversion counted as lag, so it reads its negative-feedback margin less 180 deg; with
+    |T| > 1 at DC it is unstable whatever the phase at the crossover, so it never reads above 0.
+    One that has latched to a rail, with |T| < 1 left where the simulator found its operating
+    point, has no crossover to add to the inversion and reads -180 deg.
     """
     f = np.asarray(f, dtype=float)
     loop = np.asarray(loop, dtype=complex)
     if f.size < 3 or np.any(np.diff(f) <= 0):
         raise MeasureError("a loop-gain sweep needs rising frequencies")
+    if not np.all(np.isfinite(loop)):
+        raise MeasureError("the loop gain holds nan or inf")
     mag = np.abs(loop)
-    if np.real(loop[0]) <= 0:
-        raise MeasureError("the loop gain at the lowest frequency is not positive: positive feedback")
+    if abs(loop[0].imag) > abs(loop[0].real):
+        raise MeasureError(f"the loop gain is not real at the lowest frequency ({f[0]:.3g} Hz): "
+                           "the sweep starts too high")
+    regenerative = loop[0].real < 0
     if mag[0] <= 1.0:
+        if regenerative:
+            return -180.0
         raise MeasureError(f"loop gain {mag[0]:.3g} at the lowest frequency: no crossover")
     below = np.nonzero(mag < 1.0)[0]
     if below.size == 0:
         raise MeasureError("the loop gain stays above 1 over the whole sweep")
     k = below[0]
     ph = np.degrees(np.unwrap(np.angle(loop)))
+    if regenerative:
+        ph -= 360.0 * math.ceil((ph[0] + 90.0) / 360.0)      # start near -180 deg
     # interpolate on log |T| against log f
-    lf = np.log(f[k - 1:k + 1])
     lm = np.log(mag[k - 1:k + 1])
     w = (0.0 - lm[0]) / (lm[1] - lm[0])
-    return 180.0 + ph[k - 1] + w * (ph[k] - ph[k - 1])
+    pm = 180.0 + ph[k - 1] + w * (ph[k] - ph[k - 1])
+    return min(pm, 0.0) if regenerative else pm
 
 
 # ---- benches ----------------------------------------------------------------------------------
@@ -332,41 +407,50 @@ def windows(t):
     return [(SETTLE_S + k * WINDOW_S, SETTLE_S + (k + 1) * WINDOW_S) for k in range(n)]
 
 
-def if_tones(d, f_rf, f_if=F_IF, channels=("ifi", "ifq"), check=True):
+def settled_bias(d, t0, t1, f_lo, f_rf, nodes=("vgbi", "vgbq")):
+    """Fail unless each bleed gate bias holds still over the window: a drift fit of its DC
+    level in the window alone, with the grid's first three harmonics static (the IF's
+    rectified common mode puts 1.3 mV at 1 GHz on it at -22 dBm)."""
+    for node in nodes:
+        if node not in d:
+            raise MeasureError(f"no vector {node!r}: the settledness of the bleed gate bias can't be checked")
+        fit = drift_fit(d["time"], d[node], 0.0, t0, t1, f_lo, f_rf, lead=0.0, harmonics=3)
+        periodic(fit["dc_start"], fit["dc_end"], f"{node} (bleed gate bias)", volts=True,
+                 limit_v=PERIODIC_BIAS_V)
+
+
+def if_tones(d, f_rf, f_if=F_IF, channels=("ifi", "ifq"), spurs=False):
     """Tones of one LO-on transient: RF at the port and each IF channel, from the last window.
 
-    With two or more windows the last two must agree (periodicity, R13); with a window of
-    two grid periods or more the IF channels must hold no line off the 0.5 GHz grid (R7).
+    Each IF tone and DC level, and the bleed gate biases, are fitted with a linear drift over
+    that window and must hold still (R13). With spurs, the IF channels must hold no line off
+    the 0.5 GHz grid over all the windows after the settle, at least two (R7).
     """
     t = d["time"]
     wins = windows(t)
     t0, t1 = wins[-1]
-    rf = tone(t, d["rf"], f_rf, t0, t1)
-    out = {"rf": rf}
+    out = {"rf": tone(t, d["rf"], f_rf, t0, t1)}
     for ch in channels:
-        out[ch] = tone(t, d[ch], f_if, t0, t1)
-        out[ch + "_dc"] = tone(t, d[ch], 0.0, t0, t1).real
-        if check and len(wins) >= 2:
-            a, b = wins[-2]
-            periodic(tone(t, d[ch], f_if, a, b), out[ch], f"{ch} tone")
-            periodic(tone(t, d[ch], 0.0, a, b).real, out[ch + "_dc"], f"{ch} DC level", volts=True)
-            spur = off_grid_dbc(t, d[ch], out[ch], a, t1)
+        fit = drift_fit(t, d[ch], f_if, t0, t1, f_rf - f_if, f_rf)
+        periodic(fit["tone_start"], fit["tone_end"], f"{ch} tone")
+        periodic(fit["dc_start"], fit["dc_end"], f"{ch} DC level", volts=True)
+        out[ch] = fit["tone"]
+        out[ch + "_dc"] = fit["dc"]
+        if spurs:
+            if len(wins) < 2:
+                raise MeasureError("the off-grid check needs two windows after the settle")
+            spur = off_grid_dbc(t, d[ch], out[ch], wins[0][0], t1)
             if spur > SPUR_DBC:
                 raise MeasureError(f"{ch}: a line off the 0.5 GHz grid at {spur:.1f} dBc "
                                    f"(limit {SPUR_DBC:.0f} dBc): the circuit oscillates or has not settled")
-    if check and len(wins) >= 2:
-        for node in ("vgbi", "vgbq"):
-            if node in d:
-                a, b = wins[-2]
-                periodic(tone(t, d[node], 0.0, a, b).real, tone(t, d[node], 0.0, t0, t1).real,
-                         f"{node} (bleed gate bias)", volts=True, limit_v=PERIODIC_BIAS_V)
+    settled_bias(d, t0, t1, f_rf - f_if, f_rf)
     return out
 
 
 def conversion(run):
     need = ("time", "rf", "ifi", "ifq", "p")
     d = read_wrdata(os.path.join(run, "conv.txt"), need)
-    tn = if_tones(d, F_RF)
+    tn = if_tones(d, F_RF, spurs=True)
     gi, gq = gain_db(tn["ifi"], tn["rf"]), gain_db(tn["ifq"], tn["rf"])
     t0, t1 = windows(d["time"])[-1]
     power = tone(d["time"], d["p"], 0.0, t0, t1).real
@@ -423,6 +507,7 @@ def s11(run):
     d = read_wrdata(os.path.join(run, "s11_tran.txt"), ("time", "vd", "id"))
     t = d["time"]
     t0, t1 = windows(t)[-1]
+    settled_bias(d, t0, t1, F_LO, F_RF)
     lo_on = [reflection_db(tone(t, d["vd"], f, t0, t1), tone(t, d["id"], f, t0, t1)) for f in S11_TONES]
     out = {"s11_sweep_max_db": float(sweep[band_pts].max()), "s11_lo_on_max_db": max(lo_on)}
     out["s11_max_db"] = max(out.values())
@@ -449,6 +534,11 @@ def headroom(run):
 
     def op_of(prefix):
         return [float(x[0]) for x in pick(op, prefix).values()]
+
+    settled_bias(tr, t0, t1, F_LO, F_RF)
+    for name, x in pick(tr, "drop_").items():
+        fit = drift_fit(t, x, F_IF, t0, t1, F_LO, F_RF)
+        periodic(fit["dc_start"], fit["dc_end"], f"{name} (IF load drop)", volts=True)
 
     vce_tr = [resample(t, x, t0, t1)[1].max() for x in pick(tr, "vce_").values()]
     return {
@@ -562,6 +652,7 @@ def noise(run):
     d = read_wrdata(os.path.join(run, "nz_tran.txt"), ("time", "tid", "ifi", "lod"))
     t = d["time"]
     t0, t1 = windows(t)[-1]
+    settled_bias(d, t0, t1, F_LO, F_RF)
     g = abs(tone(t, d["ifi"], F_IF, t0, t1)) / abs(tone(t, d["tid"], F_RF, t0, t1))
     s = switching_factor(abs(tone(t, d["lod"], F_LO, t0, t1)))
     return {"nf_dsb_db": nf_dsb(src, tot, loads + s * quads, g),

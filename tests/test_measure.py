@@ -136,12 +136,142 @@ def test_periodicity():
         m.periodic(1.300, 1.301, "dc", volts=True)
 
 
-def test_if_tones_rejects_a_drifting_run():
-    t = grid()
-    d = {"time": t, "rf": cos(t, 0.005, 79e9, 0),
-         "ifi": cos(t, 0.01, 0.5e9, 0) * (1 + 0.05 * t / 6e-9), "ifq": cos(t, 0.01, 0.5e9, -90)}
-    with pytest.raises(m.MeasureError, match="not settled"):
+def lo_products(t):
+    """What the IF nets carry besides the IF: LO + RF at -19 dBc of a 6 mV tone, LO, RF."""
+    return cos(t, 0.67e-3, 157.5e9, 40) + cos(t, 0.1e-3, 78.5e9, 10) + cos(t, 0.1e-3, 79e9, 0)
+
+
+T0 = m.SETTLE_S                 # the window the benches read
+T1 = m.SETTLE_S + m.WINDOW_S
+
+
+def ramp(t, t0=T0, t1=T1):
+    """-1/2 at t0 to +1/2 at t1."""
+    return (t - t0) / (t1 - t0) - 0.5
+
+
+def test_drift_fit_settled():
+    t = grid(T1)
+    x = cos(t, 6e-3, 0.5e9, 20) + 2e-3 + lo_products(t)
+    r = m.drift_fit(t, x, 0.5e9, T0, T1, 78.5e9, 79e9)
+    assert r["dc"] == pytest.approx(2e-3, abs=1e-7)
+    assert abs(r["tone"]) == pytest.approx(6e-3, rel=1e-5)
+    assert math.degrees(np.angle(r["tone"])) == pytest.approx(20.0, abs=0.01)
+    assert abs(r["dc_end"] - r["dc_start"]) < 1e-6
+    assert abs(m.gain_db(r["tone_end"], r["tone_start"])) < 1e-3
+
+
+def test_drift_fit_reads_a_dc_ramp_and_keeps_it_out_of_the_tone():
+    t = grid(T1)
+    x = cos(t, 6e-3, 0.5e9, 20) + 2e-3 + 0.4e-3 * ramp(t) + lo_products(t)
+    r = m.drift_fit(t, x, 0.5e9, T0, T1, 78.5e9, 79e9)
+    assert r["dc_end"] - r["dc_start"] == pytest.approx(0.4e-3, rel=0.02)
+    assert r["dc"] == pytest.approx(2e-3, abs=1e-6)
+    assert abs(r["tone"]) == pytest.approx(6e-3, rel=1e-4)
+    # a plain DFT over the same window reads the ramp into the tone
+    assert abs(m.gain_db(m.tone(t, x, 0.5e9, T0, T1), r["tone"])) > 0.05
+
+
+@pytest.mark.parametrize("grow_db", [0.1, -0.1, 0.05])
+def test_drift_fit_reads_a_tone_ramp(grow_db):
+    t = grid(T1)
+    gain = 10 ** (grow_db / 20)
+    envelope = 2 / (1 + gain) * (1 + (gain - 1) * (ramp(t) + 0.5))      # from 1 to gain, mean 1
+    x = envelope * cos(t, 6e-3, 0.5e9, 20) + lo_products(t)
+    r = m.drift_fit(t, x, 0.5e9, T0, T1, 78.5e9, 79e9)
+    assert m.gain_db(r["tone_end"], r["tone_start"]) == pytest.approx(grow_db, abs=0.005)
+    assert abs(r["dc_end"] - r["dc_start"]) < 2e-6
+
+
+def test_drift_fit_reads_a_phase_ramp():
+    t = grid(T1)
+    ph = 20.0 + 1.0 * ramp(t)
+    x = 6e-3 * np.cos(2 * np.pi * 0.5e9 * t + np.radians(ph))
+    r = m.drift_fit(t, x, 0.5e9, T0, T1, 78.5e9, 79e9)
+    assert math.degrees(np.angle(r["tone_end"] / r["tone_start"])) == pytest.approx(1.0, abs=0.02)
+
+
+def test_drift_fit_takes_mismatch_harmonics_as_static():
+    # under mismatch the IF holds its second at -60 dBc and its third at -65 dBc
+    t = grid(T1)
+    x = (cos(t, 19e-3, 0.5e9, 20) + cos(t, 19e-5, 1e9, 70) + cos(t, 10.7e-5, 1.5e9, -30)
+         + 8e-3 + lo_products(t))
+    r = m.drift_fit(t, x, 0.5e9, T0, T1, 78.5e9, 79e9)
+    assert abs(m.gain_db(r["tone_end"], r["tone_start"])) < 1e-3
+    assert abs(r["dc_end"] - r["dc_start"]) < 1e-6
+    # a bias line with the IF's rectified common mode at 1 GHz
+    v = 0.95 + 1.3e-3 * np.cos(2 * np.pi * 1e9 * t + 0.4) + 0.3e-3 * ramp(t)
+    r = m.drift_fit(t, v, 0.0, T0, T1, 78.5e9, 79e9, lead=0.0, harmonics=3)
+    assert r["dc_end"] - r["dc_start"] == pytest.approx(0.3e-3, abs=1e-6)
+
+
+def test_drift_fit_needs_the_lead_in_the_run():
+    t = grid(T1)
+    x = cos(t, 6e-3, 0.5e9, 20)
+    keep = t >= T0 - m.FIT_LEAD_S / 2
+    with pytest.raises(m.MeasureError, match="needs the run"):
+        m.drift_fit(t[keep], x[keep], 0.5e9, T0, T1, 78.5e9, 79e9)
+
+
+def test_drift_fit_needs_a_coherent_window_and_a_low_tone():
+    t = grid(T1)
+    x = cos(t, 6e-3, 0.5e9, 20)
+    with pytest.raises(m.MeasureError):
+        m.drift_fit(t, x, 0.5e9, T0, T1 - 0.5e-9, 78.5e9, 79e9)
+    with pytest.raises(m.MeasureError):
+        m.drift_fit(t, x, 79e9, T0, T1, 78.5e9, 79e9)
+
+
+def lo_on_run(t1=T1, tone_db=0.0, dc_mv=0.0, bias_mv=0.0, settle_tau=0.0, spur_dbc=None):
+    """An LO-on run as a bench writes it, with drifts over the window it is read in."""
+    t = grid(t1)
+    u = ramp(t)
+    env = 1 + (10 ** (tone_db / 20) - 1) * (u + 0.5)
+    if settle_tau:
+        env = env * (1 - 0.2 * np.exp(-t / settle_tau))          # from the LO turning on at 0
+    ifi = env * cos(t, 6e-3, 0.5e9, 20) + 1e-3 + dc_mv * 1e-3 * u + lo_products(t)
+    if spur_dbc is not None:
+        ifi = ifi + cos(t, 6e-3 * 10 ** (spur_dbc / 20), 30.25e9, 0)     # off the grid, above the fit
+    return {"time": t, "rf": cos(t, 4.5e-3, 79e9, 0), "ifi": ifi,
+            "ifq": cos(t, 6e-3, 0.5e9, -70) + lo_products(t),
+            "vgbi": 0.95 + bias_mv * 1e-3 * u + 1e-3 * np.sin(2 * np.pi * 157e9 * t),
+            "vgbq": np.full_like(t, 0.95)}
+
+
+def test_if_tones_settled_run():
+    tn = m.if_tones(lo_on_run(tone_db=0.02, dc_mv=0.3, bias_mv=1.5), 79e9)
+    assert m.gain_db(tn["ifi"], tn["rf"]) == pytest.approx(20 * math.log10(6 / 4.5), abs=0.02)
+    assert tn["ifi_dc"] == pytest.approx(1e-3, abs=2e-6)
+
+
+@pytest.mark.parametrize("drift,what", [({"tone_db": 0.1}, "ifi tone"),
+                                        ({"tone_db": -0.1}, "ifi tone"),
+                                        ({"dc_mv": 1.0}, "ifi DC level"),
+                                        ({"dc_mv": -1.0}, "ifi DC level"),
+                                        ({"bias_mv": 4.0}, "vgbi"),
+                                        ({"settle_tau": 0.6e-9}, "ifi tone")])
+def test_if_tones_rejects_a_drifting_run(drift, what):
+    with pytest.raises(m.MeasureError, match=what + ".*not settled"):
+        m.if_tones(lo_on_run(**drift), 79e9)
+
+
+def test_if_tones_passes_a_run_settled_early():
+    m.if_tones(lo_on_run(settle_tau=0.1e-9), 79e9)
+
+
+def test_if_tones_needs_the_bleed_gate_bias():
+    d = lo_on_run()
+    del d["vgbq"]
+    with pytest.raises(m.MeasureError, match="vgbq"):
         m.if_tones(d, 79e9)
+
+
+def test_off_grid_check_in_a_long_run_only():
+    m.if_tones(lo_on_run(t1=T1 + m.WINDOW_S), 79e9, spurs=True)
+    with pytest.raises(m.MeasureError, match="off the 0.5 GHz grid"):
+        m.if_tones(lo_on_run(t1=T1 + m.WINDOW_S, spur_dbc=-30), 79e9, spurs=True)
+    with pytest.raises(m.MeasureError, match="two windows"):
+        m.if_tones(lo_on_run(), 79e9, spurs=True)
 
 
 # ---- S11 --------------------------------------------------------------------------------------
@@ -195,13 +325,78 @@ def test_phase_margin_one_and_two_poles():
     assert m.phase_margin(f, two) == pytest.approx(51.8, abs=1.0)
 
 
+def test_phase_margin_of_a_regenerative_loop():
+    # the same loop with its sense inputs swapped: T < 0 at low frequency, unstable; the
+    # inversion counts as 180 deg of lag, so it reads the margin above less 180 deg
+    f = np.logspace(6, 12, 600)
+    s = 2j * np.pi * f
+    two = 100.0 / (1 + s / (2 * np.pi * 10e6)) / (1 + s / (2 * np.pi * 1e9))
+    assert m.phase_margin(f, -two) == pytest.approx(m.phase_margin(f, two) - 180.0, abs=1e-9)
+    assert m.phase_margin(f, -two) == pytest.approx(51.8 - 180.0, abs=1.0)
+    one = 100.0 / (1 + s / (2 * np.pi * 10e6))
+    assert m.phase_margin(f, -one) == pytest.approx(90.6 - 180.0, abs=0.5)
+    # a phase lead of 220 deg by the crossover would read +40 deg: still no margin
+    x = np.linspace(0.0, 1.0, f.size)
+    lead = 10 ** (1 - 2 * x) * np.exp(1j * np.radians(180.0 + 220.0 * x))
+    assert m.phase_margin(f, lead) == 0.0
+    # latched to a rail: the swapped loop as the simulator finds it, a little gain of either size
+    for k in (-4.3e-7, -0.5):
+        assert m.phase_margin(f, k / (1 + s / (2 * np.pi * 10e6))) == -180.0
+
+
 def test_phase_margin_refuses_bad_loops():
     f = np.logspace(6, 12, 100)
     s = 2j * np.pi * f
-    with pytest.raises(m.MeasureError, match="positive feedback"):
-        m.phase_margin(f, -100.0 / (1 + s / (2 * np.pi * 10e6)))
     with pytest.raises(m.MeasureError, match="no crossover"):
         m.phase_margin(f, 0.5 / (1 + s / (2 * np.pi * 10e6)))
+    with pytest.raises(m.MeasureError, match="not real"):
+        m.phase_margin(f, 100.0 / (1 + s / (2 * np.pi * 0.1e6)))
+    with pytest.raises(m.MeasureError, match="stays above 1"):
+        m.phase_margin(f, np.full(f.size, 10.0 + 0j))
+    with pytest.raises(m.MeasureError, match="nan"):
+        m.phase_margin(f, np.full(f.size, np.nan + 0j))
+
+
+def cm_files(path, loop):
+    """The cmloop bench's double-injection files for a loop gain T(s), both channels: with
+    Tv = T + 1/2, T = (Tv Ti - 1) / (Tv + Ti + 2) gives Ti = (2 T + 1)(T + 2)."""
+    f = np.logspace(5, np.log10(300e9), 141)
+    t = loop(2j * np.pi * f)
+    tv = t + 0.5
+    ti = (2 * t + 1) * (t + 2)
+    for ch in ("i", "q"):
+        with open(path / f"cm_{ch}_v.txt", "w") as fh:
+            fh.write("frequency va va vb vb\n")
+            for fk, x in zip(f, tv):
+                fh.write(f"{fk:.10e} {-x.real:.12e} {-x.imag:.12e} 1 0\n")
+        with open(path / f"cm_{ch}_i.txt", "w") as fh:
+            fh.write("frequency iy iy\n")
+            for fk, x in zip(f, ti):
+                iy = 1.0 / (x + 1.0)
+                fh.write(f"{fk:.10e} {iy.real:.12e} {iy.imag:.12e}\n")
+
+
+def two_pole(s):
+    return 6.0 / (1 + s / (2 * np.pi * 100e6)) / (1 + s / (2 * np.pi * 2e9))
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_cmloop_cli_both_signs(tmp_path, capsys, sign):
+    # crossover near 0.57 GHz: PM = 180 - atan(5.7) - atan(0.285) = 84.1 deg; the cm_loop
+    # with its sense inputs swapped reads 84.1 - 180 deg, a figure, not an error (W1)
+    cm_files(tmp_path, lambda s: sign * two_pole(s))
+    assert m.main(["cmloop", "--run", str(tmp_path)]) == 0
+    out = dict(ln.split(" = ") for ln in capsys.readouterr().out.split("\n") if ln)
+    want = 84.1 if sign > 0 else 84.1 - 180.0
+    assert float(out["phase_margin_deg"]) == pytest.approx(want, abs=0.5)
+    assert float(out["phase_margin_i_deg"]) == pytest.approx(want, abs=0.5)
+
+
+def test_cmloop_cli_garbled(tmp_path, capsys):
+    cm_files(tmp_path, two_pole)
+    (tmp_path / "cm_q_i.txt").write_text("frequency iy iy\n1e5 x 0\n")
+    assert m.main(["cmloop", "--run", str(tmp_path)]) == 1
+    assert capsys.readouterr().out == ""
 
 
 # ---- noise ------------------------------------------------------------------------------------
@@ -286,7 +481,7 @@ def test_headroom_picks_worst_both_orders(tmp_path, capsys):
     write(tmp_path / "hd_op.txt", op)
     tr = {"time": t, "vbc_a": np.full_like(t, -0.05), "vbc_b": np.full_like(t, -0.01),
           "vce_a": 0.9 + 0.4 * np.sin(2 * np.pi * 157e9 * t), "drop_a": np.full_like(t, 0.12),
-          "lodrop_a": np.full_like(t, 0.21)}
+          "lodrop_a": np.full_like(t, 0.21), "vgbi": np.full_like(t, 0.95), "vgbq": np.full_like(t, 0.95)}
     write(tmp_path / "hd_tran.txt", tr)
     assert m.main(["headroom", "--run", str(tmp_path)]) == 0
     lines = [ln.split(" = ") for ln in capsys.readouterr().out.split("\n") if ln]
