@@ -18,9 +18,9 @@ OUT = os.environ.get("CORE_GDS", "build/gds/core.gds")
 GM_RE_W = 6.0        # gm emitter rppd w: 59 ohm with GM_RE_L, 14.8 mV at 0.25 mA
 GM_RE_L = 1.1        # gm emitter rppd l
 NEUT_MIM = 4.3       # neutralization MIM side: 28.4 fF, the 16 units' Cbc
-BLEED_W = 20.0       # bleed PMOS total width: 2.8 mA at Vsg 1.0-1.15 V
+BLEED_W = 22.0       # bleed PMOS total width, as bleed.sp
 BLEED_L = 0.13       # minimum L: least tail capacitance
-BLEED_NG = 10        # fingers of 2 um
+BLEED_NG = 11        # fingers of 2 um
 BLEED_MIM = 5.0      # cross-coupling MIM side: 38 fF, coupling 0.65
 BLEED_RG_W = 1.0     # gate rppd w: 2.4 kohm with BLEED_RG_L, gate RC 0.14 ns
 BLEED_RG_L = 9.0     # gate rppd l
@@ -31,7 +31,7 @@ GM_COLS = 8          # 8 columns; each side is one double row of 2 x 8 units
 GM_X0 = -10.0        # first column, right of it the base spines
 DR = 3.78            # HBT centre to the shared collector bus: the two rows' rings touch
 RING = 3.33          # npn13G2 ring pSD below the centre (3.78 above)
-CBUS_W = 0.6         # collector bus = tail, 79 GHz: narrow for the tail tank
+CBUS_W = 0.4         # collector bus = tail, 79 GHz: narrow for the tail tank
 BUS_W = 0.5          # base buses
 LINE_W = 0.5         # LO and IF lines of the quad
 SPINE_W = 1.0
@@ -160,7 +160,11 @@ gm_x = [GM_X0 - PITCH * c for c in range(GM_COLS)]
 x_bp, x_bn = -3.0, -6.5                      # base spines (Metal4), apart: little P-N coupling
 x_vss = -5.0                                 # VSS strap (Metal2) and ptaps, under the spines
 Y_BPL, Y_BNL = YC["N"] + DR - rail_out + 2.4, YC["P"] - DR + rail_out - 2.4   # base lines
-EDGE = gm_x[-1] - 28.0                       # outer edge of a half
+xq = gm_x[-1] - 7.5                          # quad column
+p_act = 0.51 * BLEED_NG + 0.30               # bleed PMOS active length
+rx = xq - 10.3                               # gate resistor, left of the quad's lines
+px = rx - 1.8 - p_act                        # bleed PMOS origin
+EDGE = px - 4.0                              # outer edge of a half
 
 for side, xb in (("P", x_bp), ("N", x_bn)):
     yc = YC[side]
@@ -174,7 +178,7 @@ for side, xb in (("P", x_bp), ("N", x_bn)):
             stack(half, x - 2.15, y - s * 1.9, "M1", "M3")
             # collector: Metal1 out to the right, stub to the shared collector bus
             sbox("M1", x + 0.9, y, s, 1.01, x + 2.4, 1.25)
-            sbox("M1", x + 1.9, y, s, 1.01, x + 2.4, DR + 0.25)
+            sbox("M1", x + 2.0, y, s, 1.01, x + 2.3, DR + 0.2)
             # emitter: Metal2 down to its own rppd
             sbox("M2", x - 0.4, y, s, 0.0, x + 0.4, re_top - 0.2)
             place(half, re_gm, x - GM_RE_W / 2, y + s * re_y, flip=s < 0)
@@ -184,7 +188,7 @@ for side, xb in (("P", x_bp), ("N", x_bn)):
         # VSS rail under the resistors, across the axis
         sbox("M1", gm_x[-1] - 3.5, y, s, rail_out, 0.0, rail_in)
     for x in gm_x:
-        stack(half, x + 2.15, yc, "M1", "M3", 0.5, CBUS_W)
+        stack(half, x + 2.15, yc, "M1", "M3", 0.4, CBUS_W)
 
 # VSS: ptaps on the three rails, one strap joining them
 for yr in (YC["P"] - DR + (rail_in + rail_out) / 2, 0.0, YC["N"] + DR - (rail_in + rail_out) / 2):
@@ -212,7 +216,6 @@ for yc in YC.values():
     wire(half, "M3", gm_x[0] + 2.4, yc, EDGE, yc, CBUS_W)
 
 # ==== quad: one column, TP pair on the P bus, TN pair on the N bus ==========================
-xq = gm_x[-1] - 7.5
 QUAD = (("P", 1, "IFP", "LOP"), ("P", -1, "IFN", "LON"), ("N", 1, "IFN", "LOP"), ("N", -1, "IFP", "LON"))
 x_line = {"IFP": xq - 4.2, "IFN": xq - 5.4, "LOP": xq - 6.6, "LON": xq - 7.8}
 Y_TOP, Y_BOT = Y_BPL + 5.0, Y_BNL - 5.0     # IF pins on top, LO pins below
@@ -222,7 +225,7 @@ for side, s, coll, base in QUAD:
     y = yc - s * DR
     hbt(xq, y, s, fill_left=False)
     sbox("M2", xq - 0.4, y, s, 0.0, xq + 0.4, DR + CBUS_W / 2)
-    scuts("V2", xq - 0.35, y, s, DR - 0.2, xq + 0.35, DR + 0.2)
+    scuts("V2", xq - 0.35, y, s, DR - 0.1, xq + 0.35, DR + 0.1)
     for net, d in ((base, -1.0), (coll, 1.0)):
         sbox("M1", x_line[net] - 0.25, y, s, d * 1.01, xq - 0.9, d * 1.25)
         stack(half, x_line[net], y + s * d * 1.13, "M1", "M4")
@@ -232,10 +235,7 @@ for net, x in x_line.items():
     wire(half, "M4", x, min(ends[net] + [far]), x, max(ends[net] + [far]), LINE_W)
 
 # ==== bleed pairs: P block below the P bus, N block above the N bus =========================
-p_act = 0.51 * BLEED_NG + 0.30              # active length of the PCell's fingers
 pw = BLEED_W / BLEED_NG                     # finger width
-px = xq - 16.5                              # PMOS origin, left of the quad's lines
-rx = px + p_act + 1.8                       # gate resistor
 L_RAIL = -1.5                               # VDD rail (from the bus, away from it)
 L_ACT = L_RAIL - 0.9 - pw                   # PMOS active, near edge
 L_GATE = L_ACT - 0.37                       # gate Metal1 bar
@@ -252,12 +252,13 @@ for side, s, mim_dx in (("P", 1, -2.0), ("N", -1, 2.0)):
         if k % 2 == 0:
             sbox("M1", sx, yc, s, L_ACT + pw - 0.1, sx + 0.16, L_RAIL)
         else:
-            sbox("M1", sx - 0.05, yc, s, L_ACT + 0.2, sx + 0.21, L_ACT + pw - 0.2)
-            scuts("V1", sx - 0.015, yc, s, L_ACT + 0.3, sx + 0.175, L_ACT + pw - 0.3)
-    sbox("M2", px, yc, s, L_ACT + 0.2, px + p_act - 0.05, L_ACT + pw - 0.2)
+            sbox("M1", sx - 0.05, yc, s, pw / 2 + L_ACT - 0.35, sx + 0.21, pw / 2 + L_ACT + 0.35)
+            scuts("V1", sx - 0.015, yc, s, pw / 2 + L_ACT - 0.25, sx + 0.175, pw / 2 + L_ACT + 0.25)
+    # drain bar kept narrow: it lies over the sources and gates
+    sbox("M2", px, yc, s, pw / 2 + L_ACT - 0.3, px + p_act - 0.05, pw / 2 + L_ACT + 0.3)
     dx = px + 2.4
-    sbox("M2", dx - 0.4, yc, s, L_ACT + 0.2, dx + 0.4, CBUS_W / 2)
-    scuts("V2", dx - 0.35, yc, s, -0.2, dx + 0.35, 0.2)
+    sbox("M2", dx - 0.3, yc, s, pw / 2 + L_ACT - 0.3, dx + 0.3, CBUS_W / 2)
+    scuts("V2", dx - 0.2, yc, s, -0.1, dx + 0.2, 0.1)
     # gates: poly bar with contacts, Metal1 bar out to the gate resistor
     sbox("GatPoly", px + 0.1, yc, s, L_ACT - 0.56, px + p_act - 0.1, L_ACT - 0.1)
     for g in range(BLEED_NG):
