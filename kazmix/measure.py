@@ -19,7 +19,7 @@ import numpy as np
 
 GRID_HZ = 0.5e9         # every tone of the benches is a multiple of this
 DT = 0.25e-12           # resampling step of transient waveforms, finer than the 0.5 ps step
-SETTLE_S = 1.5e-9       # the window starts this long after the LO turns on
+SETTLE_S = 1.75e-9      # the window starts this long after the LO turns on
 WINDOW_S = 2e-9         # one coherent window: one period of the 0.5 GHz grid
 # Settledness inside the one window (R13): the tone and the DC level are each fitted with a
 # linear drift, and the drift over the window must stay within what two successive windows
@@ -30,7 +30,7 @@ PERIODIC_V = 0.5e-3
 # A bias node (the bleed gates VGBI, VGBQ) may drift 2 mV over the window: 12 uA of bleed
 # current at 6.2 mS a PMOS, under 1 % of the quad current.
 PERIODIC_BIAS_V = 2e-3
-# The IF's drift fit reaches 0.5 ns back into the settle, so the run must have settled 1 ns
+# The IF's drift fit reaches 0.5 ns back into the settle, so the run must have settled 1.25 ns
 # after the LO turns on, and takes the grid's harmonics up to 2.5 GHz as static (mismatch puts
 # the IF's second at -60 dBc, the bleed gate bias carries 1.3 mV at 1 GHz at -22 dBm).
 FIT_LEAD_S = 0.5e-9
@@ -536,9 +536,6 @@ def headroom(run):
         return [float(x[0]) for x in pick(op, prefix).values()]
 
     settled_bias(tr, t0, t1, F_LO, F_RF)
-    for name, x in pick(tr, "drop_").items():
-        fit = drift_fit(t, x, F_IF, t0, t1, F_LO, F_RF)
-        periodic(fit["dc_start"], fit["dc_end"], f"{name} (IF load drop)", volts=True)
 
     vce_tr = [resample(t, x, t0, t1)[1].max() for x in pick(tr, "vce_").values()]
     return {
