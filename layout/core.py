@@ -156,6 +156,7 @@ re_bot = re_y - 0.28                        # centre of its lower terminal (VSS)
 rail_in, rail_out = re_bot + 0.15, re_bot - 0.6
 YC = {"P": -(DR - rail_out), "N": DR - rail_out}   # collector buses; the inner rails meet at 0
 
+emitters = []                               # (schematic net, x, y) of each unit's emitter
 gm_x = [GM_X0 - PITCH * c for c in range(GM_COLS)]
 x_bp, x_bn = -3.0, -6.5                      # base spines (Metal4), apart: little P-N coupling
 x_vss = -5.0                                 # VSS strap (Metal2) and ptaps, under the spines
@@ -182,6 +183,7 @@ for side, xb in (("P", x_bp), ("N", x_bn)):
             # emitter: Metal2 down to its own rppd
             sbox("M2", x - 0.4, y, s, 0.0, x + 0.4, re_top - 0.2)
             place(half, re_gm, x - GM_RE_W / 2, y + s * re_y, flip=s < 0)
+            emitters.append(("E%s%d" % (side, (0 if s > 0 else GM_COLS) + c + 1), x, y + s * re_top / 2))
             scuts("V1", x - 0.35, y, s, re_top - 0.1, x + 0.35, re_top + 0.1)
         wire(half, "M3", gm_x[-1] - 2.4, y - s * 1.9, xb, y - s * 1.9, BUS_W)
         stack(half, xb, y - s * 1.9, "M3", "M4", SPINE_W, BUS_W)
@@ -312,6 +314,11 @@ for m, ch in ((1, "I"), (-1, "Q")):
     for net, pin_name in (("IFP", "IF%sP"), ("IFN", "IF%sN"), ("LOP", "L%sP"), ("LON", "L%sN")):
         y_end = Y_TOP if net.startswith("IF") else Y_BOT
         pin(pin_name % ch, "M4", m * x_line[net], y_end, LINE_W, 0.8)
+# emitter nets named as in gm.sp (xgm_i/EP1): the units are alike, and only names tell
+# LVS and the probes which is which
+for m, ch in ((1, "i"), (-1, "q")):
+    for net, x, y in emitters:
+        top.shapes(ly.layer(LAYERS["M2"][0], 25)).insert(pya.DText("xgm_%s/%s" % (ch, net), m * x, y))
 pin("BP", "TM1", 0.0, Y_BPL, TM_W, TM_W)
 pin("BN", "TM1", 0.0, Y_BNL, TM_W, TM_W)
 pin("VSS", "M1", 0.0, YC["P"] - DR + (rail_in + rail_out) / 2, 1.0, 0.6)
