@@ -249,10 +249,6 @@ def boxcar(t, x, length):
     return (np.interp(t + length / 2, t, integral) - np.interp(t - length / 2, t, integral)) / length
 
 
-def sinc(x):
-    return np.sinc(x)           # sin(pi x) / (pi x)
-
-
 def drift_fit(t, x, f, t0, t1, f_lo, f_rf, lead=FIT_LEAD_S, harmonics=FIT_HARMONICS, grid=GRID_HZ):
     """DC level and tone at f over a window t0-t1, each with a linear drift.
 
@@ -275,11 +271,8 @@ def drift_fit(t, x, f, t0, t1, f_lo, f_rf, lead=FIT_LEAD_S, harmonics=FIT_HARMON
         raise MeasureError(f"the drift fit needs the run from {(t0 - lead - edge) * 1e9:.3g} ns "
                            f"to {t1 * 1e9:.3g} ns")
     smooth = boxcar(t, boxcar(t, x, 1 / f_lo), 1 / f_rf)
-    end = t1 - 1e-15 if t[-1] - t1 < edge else t1
-    tg, xg = resample(t, smooth, t0 - lead, end)
-    if t[-1] - t1 < edge:
-        keep = tg <= t[-1] - edge         # the averages' last half span lacks its right side
-        tg, xg = tg[keep], xg[keep]
+    last = min(t1, t[-1] - edge)            # the averages' last half span lacks its right side
+    tg, xg = resample(t, smooth, t0 - lead, last)
     u = (tg - (t0 + t1) / 2) / (t1 - t0)
     cols = [np.ones_like(u), u]
     for k in range(1, harmonics + 1):
@@ -294,7 +287,7 @@ def drift_fit(t, x, f, t0, t1, f_lo, f_rf, lead=FIT_LEAD_S, harmonics=FIT_HARMON
     coef = coef / scale
     out = {"dc": coef[0], "dc_start": coef[0] - coef[1] / 2, "dc_end": coef[0] + coef[1] / 2}
     if k_tone:
-        gain = sinc(f / f_lo) * sinc(f / f_rf)
+        gain = np.sinc(f / f_lo) * np.sinc(f / f_rf)      # the averages at f
         tone_c = complex(coef[2 * k_tone], -coef[2 * k_tone + 1]) / gain
         drift = complex(coef[-2], -coef[-1]) / gain
         out.update(tone=tone_c, tone_start=tone_c - drift / 2, tone_end=tone_c + drift / 2)
