@@ -31,7 +31,13 @@ GM_COLS = 8          # 8 columns; each side is one double row of 2 x 8 units
 GM_X0 = -10.0        # first column, right of it the base spines
 DR = 3.78            # HBT centre to the shared collector bus: the two rows' rings touch
 RING = 3.33          # npn13G2 ring pSD below the centre (3.78 above)
-CBUS_W = 0.4         # collector bus = tail, 79 GHz: narrow for the tail tank
+TAIL = "M5"          # tail buses: least area and fringe capacitance of the thin metals
+I_SIDE = 4.0         # mA DC a tail at most: the transconductor side current
+J_MAX = 1.0          # mA/um, Metal2-5 at 125 C: the kit's 2 at 105 C halved (Black, n 2, Ea 0.9 eV);
+                     # likewise 0.2 mA a Via1-Via4 cut, 0.5 mA/um of Metal1
+TAIL_W = 4.4         # tail bus from the last gm column to the bleed pair: I_SIDE, 10 % spare
+C_X = 1.6            # collector stack right of the HBT centre: clear of the emitter's Metal2
+COIL_W = 1.0         # bleed pair to the coil pin: only the P-N mismatch current (under 1 mA)
 BUS_W = 0.5          # base buses
 LINE_W = 0.5         # LO and IF lines of the quad
 SPINE_W = 1.0
@@ -147,6 +153,15 @@ def scuts(via, x1, y, s, dy1, x2, dy2):
     cuts(half, via, x1, y1, x2, y2)
 
 
+def col_stack(x1, x2, y1, y2, bottom):
+    """Via stack from metal `bottom` up to the tail bus over the rectangle, pads the same size."""
+    y1, y2 = sorted((y1, y2))
+    for k in range(METALS.index(bottom), METALS.index(TAIL)):
+        if k > METALS.index(bottom):
+            box(half, METALS[k], x1, y1, x2, y2)
+        cuts(half, VIAS[k], x1, y1, x2, y2)
+
+
 # ==== transconductors: P double row below y = 0, N double row above ===========================
 re_box = re_gm.dbbox()
 RE_GAP = 0.6                                # resistor pSD to the HBT ring
@@ -177,9 +192,10 @@ for side, xb in (("P", x_bp), ("N", x_bn)):
             sbox("M1", x - 2.4, y, s, -1.25, x - 0.9, -1.01)
             sbox("M1", x - 2.4, y, s, -2.15, x - 1.9, -1.01)
             stack(half, x - 2.15, y - s * 1.9, "M1", "M3")
-            # collector: Metal1 out to the right, stub to the shared collector bus
-            sbox("M1", x + 0.9, y, s, 1.01, x + 2.4, 1.25)
-            sbox("M1", x + 2.0, y, s, 1.01, x + 2.3, DR + 0.2)
+            # collector: its Metal1 bar out to the right, 2 cuts a level up to the tail bus
+            # (0.25 mA), the pads clear of the emitter's Metal2
+            sbox("M1", x + 0.9, y, s, 1.01, x + C_X + 0.8, 1.46)
+            col_stack(x + C_X, x + C_X + 0.8, y + s * 1.01, y + s * 1.46, "M1")
             # emitter: Metal2 down to its own rppd
             sbox("M2", x - 0.4, y, s, 0.0, x + 0.4, re_top - 0.2)
             place(half, re_gm, x - GM_RE_W / 2, y + s * re_y, flip=s < 0)
@@ -189,8 +205,13 @@ for side, xb in (("P", x_bp), ("N", x_bn)):
         stack(half, xb, y - s * 1.9, "M3", "M4", SPINE_W, BUS_W)
         # VSS rail under the resistors, across the axis
         sbox("M1", gm_x[-1] - 3.5, y, s, rail_out, 0.0, rail_in)
-    for x in gm_x:
-        stack(half, x + 2.15, yc, "M1", "M3", 0.4, CBUS_W)
+    # tail bus: a bar over each column's two collector stacks, joined by pieces as wide as
+    # the current they carry (0.5 mA more at each column, 10 % spare)
+    for c, x in enumerate(gm_x):
+        box(half, TAIL, x + C_X, yc - DR + 1.01, x + C_X + 0.8, yc + DR - 1.01)
+        w = TAIL_W if c == GM_COLS - 1 else max(0.6, 1.1 * I_SIDE * (c + 1) / GM_COLS / J_MAX)
+        x_next = gm_x[c + 1] + C_X + 0.8 if c < GM_COLS - 1 else gm_x[-1] - 1.0
+        box(half, TAIL, x_next, yc - w / 2, x + C_X, yc + w / 2)
 
 # VSS: ptaps on the three rails, one strap joining them
 for yr in (YC["P"] - DR + (rail_in + rail_out) / 2, 0.0, YC["N"] + DR - (rail_in + rail_out) / 2):
@@ -205,7 +226,6 @@ for yc, toward, y_line in ((YC["N"], 1, Y_BPL), (YC["P"], -1, Y_BNL)):
     my = yc + 1.0 if toward > 0 else yc - 1.0 - NEUT_MIM
     place(half, neut, xm - NEUT_MIM / 2, my)
     box(half, "M5", xm - 0.5, yc - toward * 0.3, xm + 0.5, yc + toward * 0.5)
-    stack(half, xm, yc, "M3", "M5", 1.0, CBUS_W)
     box(half, "TM1", xm - TM_W / 2, my + NEUT_MIM / 2, xm + TM_W / 2, y_line)
     box(half, "TM1", xm - TM_W / 2, y_line - TM_W / 2, 0.0, y_line + TM_W / 2)
 stack(half, x_bp, Y_BPL, "M4", "TM1", SPINE_W, 1.0)
@@ -213,9 +233,10 @@ stack(half, x_bn, Y_BNL, "M4", "TM1", SPINE_W, 1.0)
 wire(half, "M4", x_bp, YC["P"] - DR - 1.9, x_bp, Y_BPL, SPINE_W)
 wire(half, "M4", x_bn, YC["N"] + DR + 1.9, x_bn, Y_BNL, SPINE_W)
 
-# collector buses = tails, out through the quad and the bleed pair to the edge
+# tails beyond the gm rows: full width to the bleed pair, narrow from there to the coil pin
 for yc in YC.values():
-    wire(half, "M3", gm_x[0] + 2.4, yc, EDGE, yc, CBUS_W)
+    box(half, TAIL, px, yc - TAIL_W / 2, gm_x[-1] - 1.0, yc + TAIL_W / 2)
+    box(half, TAIL, EDGE, yc - COIL_W / 2, px, yc + COIL_W / 2)
 
 # ==== quad: one column, TP pair on the P bus, TN pair on the N bus ==========================
 QUAD = (("P", 1, "IFP", "LOP"), ("P", -1, "IFN", "LON"), ("N", 1, "IFN", "LOP"), ("N", -1, "IFP", "LON"))
@@ -226,8 +247,9 @@ for side, s, coll, base in QUAD:
     yc = YC[side]
     y = yc - s * DR
     hbt(xq, y, s, fill_left=False)
-    sbox("M2", xq - 0.4, y, s, 0.0, xq + 0.4, DR + CBUS_W / 2)
-    scuts("V2", xq - 0.35, y, s, DR - 0.1, xq + 0.35, DR + 0.1)
+    # emitter: 4 cuts a level straight up from its Metal2 (0.5 mA), Metal5 over to the tail
+    col_stack(xq - 0.5, xq + 0.5, y - 0.5, y + 0.5, "M2")
+    sbox(TAIL, xq - 0.5, y, s, -0.5, xq + 0.5, DR)
     for net, d in ((base, -1.0), (coll, 1.0)):
         sbox("M1", x_line[net] - 0.25, y, s, d * 1.01, xq - 0.9, d * 1.25)
         stack(half, x_line[net], y + s * d * 1.13, "M1", "M4")
@@ -241,42 +263,49 @@ pw = BLEED_W / BLEED_NG                     # finger width
 L_RAIL = -1.5                               # VDD rail (from the bus, away from it)
 L_ACT = L_RAIL - 0.9 - pw                   # PMOS active, near edge
 L_GATE = L_ACT - 0.37                       # gate Metal1 bar
-L_MIM = L_GATE - 1.0                        # MIM bottom plate, near edge
 L_VGB = L_GATE - BLEED_RG_L - 0.56          # gate resistor's far terminal, VGB rail
 x_vdd, x_vgb = EDGE + 0.6, EDGE + 1.8
 Y_VDD = Y_BOT + 1.5
-for side, s, mim_dx in (("P", 1, -2.0), ("N", -1, 2.0)):
+# cross-coupling MIMs between the tail buses, each beside the bus its top plate joins; the
+# gate runs to it on Metal4 outside the PMOS, crossing only its own bus
+x_gate = {"P": px + p_act + 1.0, "N": px - 0.6}     # 1 um clear of the drain bar's stacks
+mim_x = {"P": x_gate["P"] - BLEED_MIM / 2 - 0.5, "N": x_gate["N"] - 0.5}
+MIM_GAP = TAIL_W / 2 + 1.2                  # bus centre to the MIM: its plate's 0.6 and 0.6 apart
+for side, s in (("P", 1), ("N", -1)):
     yc, other = YC[side], YC["N" if side == "P" else "P"]
     place(half, pmos, px, yc + s * L_ACT, flip=s < 0)
-    # sources (even strips) to the VDD rail, drains (odd) by Via1 to a Metal2 bar, to the bus
+    # sources (even strips) to the VDD rail; drains (odd) by 4 Via1 each (two fingers, 0.73 mA
+    # at I_SIDE) to a Metal2 bar over the fingers, up to the tail in two stacks of 12 cuts a
+    # level at its quarters (the bar then carries a quarter of I_SIDE: 0.5 mA/um)
     for k in range(BLEED_NG + 1):
         sx = px + 0.07 + 0.51 * k
         if k % 2 == 0:
             sbox("M1", sx, yc, s, L_ACT + pw - 0.1, sx + 0.16, L_RAIL)
         else:
-            sbox("M1", sx - 0.05, yc, s, pw / 2 + L_ACT - 0.35, sx + 0.21, pw / 2 + L_ACT + 0.35)
-            scuts("V1", sx - 0.015, yc, s, pw / 2 + L_ACT - 0.25, sx + 0.175, pw / 2 + L_ACT + 0.25)
-    # drain bar kept narrow: it lies over the sources and gates
-    sbox("M2", px, yc, s, pw / 2 + L_ACT - 0.3, px + p_act - 0.05, pw / 2 + L_ACT + 0.3)
-    dx = px + 2.4
-    sbox("M2", dx - 0.3, yc, s, pw / 2 + L_ACT - 0.3, dx + 0.3, CBUS_W / 2)
-    scuts("V2", dx - 0.2, yc, s, -0.1, dx + 0.2, 0.1)
+            sbox("M1", sx - 0.05, yc, s, L_ACT + 0.1, sx + 0.21, L_ACT + pw - 0.1)
+            scuts("V1", sx - 0.05, yc, s, L_ACT + 0.1, sx + 0.21, L_ACT + pw - 0.1)
+    sbox("M2", px, yc, s, L_ACT, px + p_act, L_ACT + pw)
+    for q in (0.25, 0.75):
+        xs = round(px + q * p_act, 2)          # on the 5 nm grid with its cuts
+        col_stack(xs - 0.83, xs + 0.83, yc + s * (L_ACT + 0.3), yc + s * (L_ACT + pw - 0.3), "M2")
+    sbox(TAIL, px, yc, s, L_ACT, px + p_act, 0.0)
     # gates: poly bar with contacts, Metal1 bar out to the gate resistor
     sbox("GatPoly", px + 0.1, yc, s, L_ACT - 0.56, px + p_act - 0.1, L_ACT - 0.1)
     for g in range(BLEED_NG):
         gx = px + 0.325 + 0.51 * g
         sbox("Cont", gx, yc, s, L_ACT - 0.45, gx + 0.16, L_ACT - 0.29)
-    sbox("M1", px + 0.2, yc, s, L_ACT - 0.5, rx + BLEED_RG_W, L_ACT - 0.24)
-    # cross-coupling MIM beyond the gate: bottom plate = gate, top plate to the other tail
-    mc = px + p_act / 2 + mim_dx
-    place(half, cmim_b, mc - BLEED_MIM / 2, yc + min(s * (L_MIM - 0.6), s * (L_MIM - 0.6 - BLEED_MIM)))
-    gxs = min(max(mc, px + 0.5), px + p_act - 0.5)
-    sbox("M1", gxs - 0.25, yc, s, L_ACT - 0.5, gxs + 0.25, L_GATE - 0.85)
-    stack(half, gxs, yc + s * (L_GATE - 0.6), "M1", "M5")
-    sbox("M5", gxs - 0.3, yc, s, L_GATE - 0.6, gxs + 0.3, L_MIM - 0.3)
-    tm_c = yc + s * (L_MIM - 0.6 - BLEED_MIM / 2)
-    box(half, "TM1", mc - TM_W / 2, tm_c, mc + TM_W / 2, other)
-    stack(half, mc, other, "M3", "TM1", 1.2, CBUS_W)
+    sbox("M1", min(px, x_gate[side]) - 0.25, yc, s, L_ACT - 0.5, rx + BLEED_RG_W, L_ACT - 0.24)
+    # cross-coupling MIM: bottom plate = gate, top plate to the other tail, beside that bus
+    xg, mx = x_gate[side], mim_x[side]
+    my = other - s * MIM_GAP                # MIM edge nearest the other bus
+    place(half, cmim_b, mx, my - BLEED_MIM if s > 0 else my)
+    stack(half, xg, yc + s * (L_ACT - 0.37), "M1", "M4")
+    wire(half, "M4", xg, yc + s * (L_ACT - 0.37), xg, my - s * (BLEED_MIM + 1.0), 0.5)
+    stack(half, xg, my - s * (BLEED_MIM + 1.0), "M4", "M5")
+    sbox("M5", xg - 0.3, other, -s, MIM_GAP + BLEED_MIM + 1.0, xg + 0.3, MIM_GAP + BLEED_MIM)
+    mc = mx + BLEED_MIM / 2
+    box(half, "TM1", mc - TM_W / 2, my - s * BLEED_MIM / 2, mc + TM_W / 2, other)
+    stack(half, mc, other, TAIL, "TM1", 1.2, 1.2)
     # gate resistor from VGB, over the n-well (its body is VDD)
     place(half, rg, rx, yc + s * (L_GATE - BLEED_RG_L - 0.28), flip=s < 0)
     sbox("M1", x_vgb - 0.25, yc, s, L_VGB - 0.3, rx + BLEED_RG_W, L_VGB + 0.15)
@@ -306,8 +335,8 @@ def pin(name, layer, x, y, w=1.0, h=1.0):
 # stubs from each half's nets to its edge, one set a side
 for m, ch in ((1, "I"), (-1, "Q")):
     for net, y in (("T%sP" % ch, YC["P"]), ("T%sN" % ch, YC["N"])):
-        wire(top, "M3", m * EDGE, y, m * (EDGE - 1.0), y, CBUS_W)
-        pin(net, "M3", m * (EDGE - 1.0), y, 0.8, CBUS_W)
+        box(top, TAIL, m * EDGE, y - COIL_W / 2, m * (EDGE - 1.0), y + COIL_W / 2)
+        pin(net, TAIL, m * (EDGE - 1.0), y, 0.8, COIL_W)
     y_vgb = YC["P"] + L_VGB - 0.075
     wire(top, "M1", m * (x_vgb - 0.25), y_vgb, m * (EDGE - 1.0), y_vgb, 0.45)
     pin("VGB%s" % ch, "M1", m * (EDGE - 1.0), y_vgb, 0.8, 0.45)
