@@ -5,7 +5,6 @@ Kazmix band bench: conversion gain at 76, 79 and 81 GHz (LO 75.5, 78.5, 80.5 GHz
 .param f_rf=76g f_lo=75.5g p_rf=-40 rf_on=1 lo_on=1 ac_rf=0 f_rf2=76g f_rf3=81g rf23_on=0
 .include fixture.sp
 .include ../cells/kazmix.sp
-.include ../cells/core.sp
 .include ../models/coil.sp
 Xdut rfp rfn loip loin loqp loqn ifip ifin ifqp ifqn iref vdd 0 kazmix
 

@@ -9,7 +9,6 @@ Kazmix bleed bench: the bleed pair with its tail coil must be lossy at every fre
 .param f_rf=79g f_lo=78.5g p_rf=-40 rf_on=0 lo_on=0 ac_rf=0 f_rf2=76g f_rf3=81g rf23_on=0
 .include fixture.sp
 .include ../cells/kazmix.sp
-.include ../cells/core.sp
 .include ../models/coil.sp
 Xdut rfp rfn loip loin loqp loqn ifip ifin ifqp ifqn iref vdd 0 kazmix
 

@@ -9,7 +9,6 @@ Kazmix cmloop bench: phase margin of each IF common-mode loop (R1), LO off
 .param vi_i=1 ii_i=0 vi_q=0 ii_q=0
 .include fixture.sp
 .include ../cells/kazmix.sp
-.include ../cells/core.sp
 .include ../models/coil.sp
 Xdut rfp rfn loip loin loqp loqn ifip ifin ifqp ifqn iref vgbi_o vgbi vgbq_o vgbq vdd 0 kazmix_open
 Vii vgbi vgbi_o dc 0 ac {vi_i}

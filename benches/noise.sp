@@ -10,7 +10,6 @@ Kazmix noise bench: double-sideband noise figure at 79 GHz, an estimate
 .param f_rf=79g f_lo=78.5g p_rf=-40 rf_on=1 lo_on=1 ac_rf=1 f_rf2=76g f_rf3=81g rf23_on=0
 .include fixture.sp
 .include ../cells/kazmix.sp
-.include ../cells/core.sp
 .include ../models/coil.sp
 Xdut rfp rfn loip loin loqp loqn ifip ifin ifqp ifqn iref vdd 0 kazmix
 

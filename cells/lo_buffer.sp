@@ -30,8 +30,8 @@ XRLP VDD MP VSS rppd w=10u l=1.54u        ; 47 ohm + coil's 10 ohm: 0.21 V DC dr
 XRLN VDD MN VSS rppd w=10u l=1.54u        ; same as XRLP
 XLP MP LOP coil l=200p                    ; 200 pH, Q 10 at 79 GHz: detuned above the load C (mostly capacitive load, low Re(Z))
 XLN MN LON coil l=200p                    ; same as XLP
-XCAP LOP VSS cap_cmim w=5u l=5u           ; 37.5 fF: sets |Z| for 0.22 V a side and the low phase sensitivity
-XCAN LON VSS cap_cmim w=5u l=5u           ; same as XCAP
+XCAP LOP VSS cap_cmim w=4u l=4u           ; 24 fF: with the extracted LO wiring, 0.25 V a side at tt and 0.18 V at slow_hot
+XCAN LON VSS cap_cmim w=4u l=4u           ; same as XCAP
 * ---- tail: NMOS mirror of bias's VBL diode (w=2.5u l=0.5u, 100 uA), 70 fingers ----
 XMT TAIL VBLF VSS VSS sg13_lv_nmos w=175u l=0.5u ng=70  ; 7 mA; Vov about 0.15 V so it holds with 0.45 V across it (1.9 V, -40 C)
 XRG VBL VBLF VSS rppd w=1u l=3.7u         ; 1 kohm gate resistor: with XCG keeps the 2 f_LO tail ripple off the shared VBL line

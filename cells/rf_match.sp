@@ -15,8 +15,8 @@ XCP RFP BP cap_cmim w=10u l=10u       ; 160 fF, -j13 ohm: the series arm; blocks
 XCN RFN BN cap_cmim w=10u l=10u       ; as XCP
 
 * shunt coils to VBG
-XLP BP VBG coil l=18p q=10 f0=79g   ; resonates the base node; S11 under -9.5 dB from 76 to 81 GHz at all five corners (quiescent)
-XLN BN VBG coil l=18p q=10 f0=79g   ; as XLP
+XLP BP VBG coil l=14.5p q=10 f0=79g   ; resonates the base node with the extracted core's 58 fF of base wiring
+XLN BN VBG coil l=14.5p q=10 f0=79g   ; as XLP
 
 * termination
 XRTP BP VBG VSS rsil w=1u l=200u   ; 1.4 kohm to VBG: 190 ohm read S11 -7.9 dB at fast_cold

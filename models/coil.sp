@@ -26,5 +26,5 @@ K12 L1 L2 {k}
 * in common mode, l (1 - k), as before the change, so the tap MIM keeps the common mode near
 * 2 f_LO
 .subckt tail_coil a b ct
-Xw a b ct coil_ct l=26.5p k=0.36
+Xw a b ct coil_ct l=24p k=0.36
 .ends tail_coil
