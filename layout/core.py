@@ -192,10 +192,11 @@ for side, xb in (("P", x_bp), ("N", x_bn)):
             sbox("M1", x - 2.4, y, s, -1.25, x - 0.9, -1.01)
             sbox("M1", x - 2.4, y, s, -2.15, x - 1.9, -1.01)
             stack(half, x - 2.15, y - s * 1.9, "M1", "M3")
-            # collector: its Metal1 bar out to the right, 2 cuts a level up to the tail bus
-            # (0.25 mA), the pads clear of the emitter's Metal2
-            sbox("M1", x + 0.9, y, s, 1.01, x + C_X + 0.8, 1.46)
-            col_stack(x + C_X, x + C_X + 0.8, y + s * 1.01, y + s * 1.46, "M1")
+            # collector: its 0.24 um Metal1 bar (0.18 mA alone) widened away from the emitter
+            # where it carries more, 0.6 um (0.25 mA at 0.5 mA/um) out to the right; 4 cuts a
+            # level up to the tail bus
+            sbox("M1", x + 0.3, y, s, 1.01, x + C_X + 0.8, 1.61)
+            col_stack(x + C_X, x + C_X + 0.8, y + s * 1.01, y + s * 1.61, "M1")
             # emitter: Metal2 down to its own rppd
             sbox("M2", x - 0.4, y, s, 0.0, x + 0.4, re_top - 0.2)
             place(half, re_gm, x - GM_RE_W / 2, y + s * re_y, flip=s < 0)
@@ -268,26 +269,22 @@ x_vdd, x_vgb = EDGE + 0.6, EDGE + 1.8
 Y_VDD = Y_BOT + 1.5
 # cross-coupling MIMs between the tail buses, each beside the bus its top plate joins; the
 # gate runs to it on Metal4 outside the PMOS, crossing only its own bus
-x_gate = {"P": px + p_act + 1.0, "N": px - 0.6}     # 1 um clear of the drain bar's stacks
+x_gate = {"P": px + p_act + 1.0, "N": px - 0.6}     # clear of the drains' stacks
 mim_x = {"P": x_gate["P"] - BLEED_MIM / 2 - 0.5, "N": x_gate["N"] - 0.5}
 MIM_GAP = TAIL_W / 2 + 1.2                  # bus centre to the MIM: its plate's 0.6 and 0.6 apart
 for side, s in (("P", 1), ("N", -1)):
     yc, other = YC[side], YC["N" if side == "P" else "P"]
     place(half, pmos, px, yc + s * L_ACT, flip=s < 0)
-    # sources (even strips) to the VDD rail; drains (odd) by 4 Via1 each (two fingers, 0.73 mA
-    # at I_SIDE) to a Metal2 bar over the fingers, up to the tail in two stacks of 12 cuts a
-    # level at its quarters (the bar then carries a quarter of I_SIDE: 0.5 mA/um)
+    # sources (even strips) to the VDD rail; drains (odd) each straight up to the tail, 4 cuts
+    # a level (two fingers: 0.73 mA at I_SIDE), the bus widened over the pair. A Metal2 bar
+    # with two stacks added 0.6 fF a tail.
     for k in range(BLEED_NG + 1):
         sx = px + 0.07 + 0.51 * k
         if k % 2 == 0:
             sbox("M1", sx, yc, s, L_ACT + pw - 0.1, sx + 0.16, L_RAIL)
         else:
             sbox("M1", sx - 0.05, yc, s, L_ACT + 0.1, sx + 0.21, L_ACT + pw - 0.1)
-            scuts("V1", sx - 0.05, yc, s, L_ACT + 0.1, sx + 0.21, L_ACT + pw - 0.1)
-    sbox("M2", px, yc, s, L_ACT, px + p_act, L_ACT + pw)
-    for q in (0.25, 0.75):
-        xs = round(px + q * p_act, 2)          # on the 5 nm grid with its cuts
-        col_stack(xs - 0.83, xs + 0.83, yc + s * (L_ACT + 0.3), yc + s * (L_ACT + pw - 0.3), "M2")
+            col_stack(sx - 0.05, sx + 0.21, yc + s * (L_ACT + 0.1), yc + s * (L_ACT + pw - 0.1), "M1")
     sbox(TAIL, px, yc, s, L_ACT, px + p_act, 0.0)
     # gates: poly bar with contacts, Metal1 bar out to the gate resistor
     sbox("GatPoly", px + 0.1, yc, s, L_ACT - 0.56, px + p_act - 0.1, L_ACT - 0.1)
