@@ -10,6 +10,10 @@ Kazmix bleed bench: the bleed pair with its tail coil must be lossy at every fre
 .include fixture.sp
 .include ../cells/kazmix.sp
 .include ../models/coil.sp
+* the pair and a transconductor as schematics: the drawn core can't be cut between its quads
+* and its tails, so the fixture below uses the blocks it is drawn from
+.include ../cells/bleed.sp
+.include ../cells/gm.sp
 Xdut rfp rfn loip loin loqp loqn ifip ifin ifqp ifqn iref vdd 0 kazmix
 
 * the fixture: bleed pair, tail coil with its tap MIM, transconductor (bases held at VBG)
