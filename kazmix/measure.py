@@ -352,8 +352,8 @@ def phase_margin(f, loop):
     feedback. A regenerative loop (T < 0 there, the sense inputs swapped) starts at -180 deg,
     the inversion counted as lag, so it reads its negative-feedback margin less 180 deg; with
     |T| > 1 at DC it is unstable whatever the phase at the crossover, so it never reads above 0.
-    One that has latched to a rail, with |T| < 1 left where the simulator found its operating
-    point, has no crossover to add to the inversion and reads -180 deg.
+    One that has latched to a rail keeps |T| far below 1 and no definite sign where the
+    simulator found its operating point: not negative feedback either, it reads -180 deg.
     """
     f = np.asarray(f, dtype=float)
     loop = np.asarray(loop, dtype=complex)
@@ -362,26 +362,26 @@ def phase_margin(f, loop):
     if not np.all(np.isfinite(loop)):
         raise MeasureError("the loop gain holds nan or inf")
     mag = np.abs(loop)
+    negative_feedback = loop[0].real > abs(loop[0].imag)
+    if mag[0] <= 1.0:
+        if negative_feedback:
+            raise MeasureError(f"loop gain {mag[0]:.3g} at the lowest frequency: no crossover")
+        return -180.0
     if abs(loop[0].imag) > abs(loop[0].real):
         raise MeasureError(f"the loop gain is not real at the lowest frequency ({f[0]:.3g} Hz): "
                            "the sweep starts too high")
-    regenerative = loop[0].real < 0
-    if mag[0] <= 1.0:
-        if regenerative:
-            return -180.0
-        raise MeasureError(f"loop gain {mag[0]:.3g} at the lowest frequency: no crossover")
     below = np.nonzero(mag < 1.0)[0]
     if below.size == 0:
         raise MeasureError("the loop gain stays above 1 over the whole sweep")
     k = below[0]
     ph = np.degrees(np.unwrap(np.angle(loop)))
-    if regenerative:
+    if not negative_feedback:
         ph -= 360.0 * math.ceil((ph[0] + 90.0) / 360.0)      # start near -180 deg
     # interpolate on log |T| against log f
     lm = np.log(mag[k - 1:k + 1])
     w = (0.0 - lm[0]) / (lm[1] - lm[0])
     pm = 180.0 + ph[k - 1] + w * (ph[k] - ph[k - 1])
-    return min(pm, 0.0) if regenerative else pm
+    return pm if negative_feedback else min(pm, 0.0)
 
 
 # ---- benches ----------------------------------------------------------------------------------

@@ -339,9 +339,12 @@ def test_phase_margin_of_a_regenerative_loop():
     x = np.linspace(0.0, 1.0, f.size)
     lead = 10 ** (1 - 2 * x) * np.exp(1j * np.radians(180.0 + 220.0 * x))
     assert m.phase_margin(f, lead) == 0.0
-    # latched to a rail: the swapped loop as the simulator finds it, a little gain of either size
+    # latched to a rail: the swapped loop as the simulator finds it, a little gain of no
+    # definite sign (these three from the cmloop bench at tt, slow_hot and fast_cold)
     for k in (-4.3e-7, -0.5):
         assert m.phase_margin(f, k / (1 + s / (2 * np.pi * 10e6))) == -180.0
+    for t0 in (1.86e-10 + 4.42e-8j, -2.49e-6 + 5.6e-8j, 2.56e-10 + 3.31e-8j):
+        assert m.phase_margin(f, t0 * (1 + s / (2 * np.pi * 1e6)) / (1 + s / (2 * np.pi * 1e8))) == -180.0
 
 
 def test_phase_margin_refuses_bad_loops():
