@@ -4,8 +4,8 @@
 * IF common mode below VREF (drop too large) -> VGB falls -> the bleed PMOS carry more of the
 * transconductor current -> less through the quad. VGB is a current output: the bleed gates'
 * capacitance (C_gs and cross-coupling MIMs) is the dominant pole, the gate resistors add none.
-* Unity gain 0.7-1.2 GHz, phase margin 54-71 deg over corners (cmloop bench), so the loop
-* settles within 1 ns of the LO turning on.
+* Unity gain 0.6-1.2 GHz, phase margin 54-71 deg, DC loop gain 6.5-14 over corners (cmloop
+* bench), so the loop settles within about 1.25 ns of the LO turning on.
 .subckt cm_loop IFP IFN VREF VGB VBL VDD VSS
 
 * common-mode sense
@@ -24,6 +24,6 @@ XMBR B VBL VSS VSS sg13_lv_nmos w=7.5u l=0.5u ng=3 ; matched to XMBP
 XM1 D1 A T VSS sg13_lv_nmos w=8u l=0.13u      ; 200 uA, gm 1.9 mS sets the crossover with the gate C; minimum L for the least load on the follower (w=32u l=0.5u cost 10 deg)
 XM2 VGB B T VSS sg13_lv_nmos w=8u l=0.13u     ; matched to XM1
 XMT T VBL VSS VSS sg13_lv_nmos w=10u l=0.5u ng=4   ; 400 uA, four VBL units
-XM3 D1 D1 VDD VDD sg13_lv_pmos w=1.45u l=0.13u ; bleed.sp's PMOS at its current density (about 135 A/m): balanced, VGB sits where the bleed carries its share, so a DC loop gain of 7-14 leaves under 1 mV; small, so the mirror pole stays clear (w=5u l=0.5u cost 13 deg)
-XM4 VGB D1 VDD VDD sg13_lv_pmos w=1.45u l=0.13u ; matched to XM3
+XM3 D1 D1 VDD VDD sg13_lv_pmos w=1.3u l=0.13u ; bleed.sp's PMOS length at a little more density (154 against 135 A/m): the balanced VGB sits near what the bleed needs, and the IF within -1.5 to +7.4 mV of VREF over corners (1.45u: -5.6 mV at slow_hot, an IF drop over 0.15 V); small, so the mirror pole stays clear (w=5u l=0.5u cost 13 deg)
+XM4 VGB D1 VDD VDD sg13_lv_pmos w=1.3u l=0.13u ; matched to XM3
 .ends cm_loop
