@@ -1,36 +1,39 @@
-# Kazmix: make tables | sim | test | signoff
-#   tables   sizing tables from ngspice sweeps (build/tables/, doc/plots/npn13g2_ft.png)
-#   sim      the main job: the conversion bench at the typical corner (gain, I/Q, power)
-#   test     the measurement code's tests, then the whole sign-off (every bench, every corner)
-#   signoff  the whole sign-off alone: signoff run signoff/kazmix.toml
+# ==========================================================================
+# Makefile    Kazmix: tables, layout, tests, sign-off
+# ==========================================================================
 PYTHON ?= python3
 CONFIG := signoff/kazmix.toml
+CONFIGS := signoff/core.toml signoff/kazmix.toml
 
-.PHONY: all tables sim iq pytest signoff test clean
+.PHONY: all tables sim iq pytest signoff test clean layout layout-png
 all: test
 
 tables:
 	$(PYTHON) -m kazmix.tables
 
-sim:
+sim: layout
 	signoff sim $(CONFIG) conversion --corner tt
 
-iq:
+iq: layout
 	signoff sim $(CONFIG) iq --corner tt
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	signoff run $(CONFIG)
+# every configuration runs, and the target fails if any of them failed
+signoff: layout
+	@status=0; for c in $(CONFIGS); do signoff run $$c || status=1; done; exit $$status
 
 test: tables pytest signoff
 
 clean:
 	rm -rf build spec
 
-# core layout: build/gds/core.gds and its picture (KLayout with the kit's PCells)
+# core layout: build/gds/core.gds (KLayout with the kit's PCells); layout-png also redraws
+# the committed picture doc/plots/core_layout.png
 KIT_DIR = $(if $(wildcard $(PDK_ROOT)/libs.tech),$(PDK_ROOT),$(PDK_ROOT)/ihp-sg13g2)
-.PHONY: layout
 layout:
+	KLAYOUT_PATH=$(KIT_DIR)/libs.tech/klayout klayout -zz -r layout/core.py
+
+layout-png:
 	KLAYOUT_PATH=$(KIT_DIR)/libs.tech/klayout CORE_PNG=doc/plots/core_layout.png klayout -zz -r layout/core.py

@@ -32,28 +32,37 @@ let vbc_q3 = v(xdut.xtop.lqp) - v(ifqn)
 let vbc_q4 = v(xdut.xtop.lqn) - v(ifqp)
 let vce_bias = v(xdut.xtop.xbias.cr) - v(xdut.xtop.xbias.er)
 foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
-  let gmvce_ip$k = v(xdut.xtop.tip) - v(xdut.xtop.xcore.xgm_i.ep$k)
-  let gmvce_in$k = v(xdut.xtop.tin) - v(xdut.xtop.xcore.xgm_i.en$k)
-  let gmvce_qp$k = v(xdut.xtop.tqp) - v(xdut.xtop.xcore.xgm_q.ep$k)
-  let gmvce_qn$k = v(xdut.xtop.tqn) - v(xdut.xtop.xcore.xgm_q.en$k)
+  let gmvce_ip$k = v(xdut.xtop.tip) - v(xdut.xtop.xcore.xgm_i_ep$k)
+  let gmvce_in$k = v(xdut.xtop.tin) - v(xdut.xtop.xcore.xgm_i_en$k)
+  let gmvce_qp$k = v(xdut.xtop.tqp) - v(xdut.xtop.xcore.xgm_q_ep$k)
+  let gmvce_qn$k = v(xdut.xtop.tqn) - v(xdut.xtop.xcore.xgm_q_en$k)
 end
 let drop_ip = v(vdd) - v(ifip)
 let drop_in = v(vdd) - v(ifin)
 let drop_qp = v(vdd) - v(ifqp)
 let drop_qn = v(vdd) - v(ifqn)
-* side current of a transconductor = bleed PMOS + the two quad emitters on that tail
-let bl_ip = abs(@n.xdut.xtop.xcore.xbleed_i.xm1.nsg13_lv_pmos[ids])
-let bl_in = abs(@n.xdut.xtop.xcore.xbleed_i.xm2.nsg13_lv_pmos[ids])
-let bl_qp = abs(@n.xdut.xtop.xcore.xbleed_q.xm1.nsg13_lv_pmos[ids])
-let bl_qn = abs(@n.xdut.xtop.xcore.xbleed_q.xm2.nsg13_lv_pmos[ids])
-let qd_ip = @q.xdut.xtop.xcore.xquad_i.xq1.qnpn13g2[ic] + @q.xdut.xtop.xcore.xquad_i.xq1.qnpn13g2[ib] + @q.xdut.xtop.xcore.xquad_i.xq2.qnpn13g2[ic] + @q.xdut.xtop.xcore.xquad_i.xq2.qnpn13g2[ib]
-let qd_in = @q.xdut.xtop.xcore.xquad_i.xq3.qnpn13g2[ic] + @q.xdut.xtop.xcore.xquad_i.xq3.qnpn13g2[ib] + @q.xdut.xtop.xcore.xquad_i.xq4.qnpn13g2[ic] + @q.xdut.xtop.xcore.xquad_i.xq4.qnpn13g2[ib]
-let qd_qp = @q.xdut.xtop.xcore.xquad_q.xq1.qnpn13g2[ic] + @q.xdut.xtop.xcore.xquad_q.xq1.qnpn13g2[ib] + @q.xdut.xtop.xcore.xquad_q.xq2.qnpn13g2[ic] + @q.xdut.xtop.xcore.xquad_q.xq2.qnpn13g2[ib]
-let qd_qn = @q.xdut.xtop.xcore.xquad_q.xq3.qnpn13g2[ic] + @q.xdut.xtop.xcore.xquad_q.xq3.qnpn13g2[ib] + @q.xdut.xtop.xcore.xquad_q.xq4.qnpn13g2[ic] + @q.xdut.xtop.xcore.xquad_q.xq4.qnpn13g2[ib]
-let share_ip = bl_ip / (bl_ip + qd_ip)
-let share_in = bl_in / (bl_in + qd_in)
-let share_qp = bl_qp / (bl_qp + qd_qp)
-let share_qn = bl_qn / (bl_qn + qd_qn)
+* bleed current from the balance at each tail: the drawn PMOS extract finger by finger, so
+* bleed = transconductor side current + tail coil current - the two quad emitters' current
+* (the device's parameter comes in a variable: ngspice reads '$k[ic]' as a selector of k)
+set ic = ".qnpn13g2[ic]"
+let gm_ip = 0
+let gm_in = 0
+let gm_qp = 0
+let gm_qn = 0
+foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
+  let gm_ip = gm_ip + @q.xdut.xtop.xcore.xgm_i_xqp$k$ic
+  let gm_in = gm_in + @q.xdut.xtop.xcore.xgm_i_xqn$k$ic
+  let gm_qp = gm_qp + @q.xdut.xtop.xcore.xgm_q_xqp$k$ic
+  let gm_qn = gm_qn + @q.xdut.xtop.xcore.xgm_q_xqn$k$ic
+end
+let qd_ip = @q.xdut.xtop.xcore.xquad_i_xq1.qnpn13g2[ic] + @q.xdut.xtop.xcore.xquad_i_xq1.qnpn13g2[ib] + @q.xdut.xtop.xcore.xquad_i_xq2.qnpn13g2[ic] + @q.xdut.xtop.xcore.xquad_i_xq2.qnpn13g2[ib]
+let qd_in = @q.xdut.xtop.xcore.xquad_i_xq3.qnpn13g2[ic] + @q.xdut.xtop.xcore.xquad_i_xq3.qnpn13g2[ib] + @q.xdut.xtop.xcore.xquad_i_xq4.qnpn13g2[ic] + @q.xdut.xtop.xcore.xquad_i_xq4.qnpn13g2[ib]
+let qd_qp = @q.xdut.xtop.xcore.xquad_q_xq1.qnpn13g2[ic] + @q.xdut.xtop.xcore.xquad_q_xq1.qnpn13g2[ib] + @q.xdut.xtop.xcore.xquad_q_xq2.qnpn13g2[ic] + @q.xdut.xtop.xcore.xquad_q_xq2.qnpn13g2[ib]
+let qd_qn = @q.xdut.xtop.xcore.xquad_q_xq3.qnpn13g2[ic] + @q.xdut.xtop.xcore.xquad_q_xq3.qnpn13g2[ib] + @q.xdut.xtop.xcore.xquad_q_xq4.qnpn13g2[ic] + @q.xdut.xtop.xcore.xquad_q_xq4.qnpn13g2[ib]
+let share_ip = (gm_ip + l.xdut.xtop.xtc_i.xw.l1#branch - qd_ip) / gm_ip
+let share_in = (gm_in - l.xdut.xtop.xtc_i.xw.l2#branch - qd_in) / gm_in
+let share_qp = (gm_qp + l.xdut.xtop.xtc_q.xw.l1#branch - qd_qp) / gm_qp
+let share_qn = (gm_qn - l.xdut.xtop.xtc_q.xw.l2#branch - qd_qn) / gm_qn
 let vsdvbe_ip = (v(vdd) - v(xdut.xtop.tip)) - (v(xdut.xtop.lip) - v(xdut.xtop.tip))
 let vsdvbe_in = (v(vdd) - v(xdut.xtop.tin)) - (v(xdut.xtop.lip) - v(xdut.xtop.tin))
 let vsdvbe_qp = (v(vdd) - v(xdut.xtop.tqp)) - (v(xdut.xtop.lqp) - v(xdut.xtop.tqp))
@@ -67,7 +76,7 @@ destroy all
 * ---- LO on
 save rfp rfn ifip ifin ifqp ifqn vdd xdut.vgbi xdut.vgbq xdut.xtop.lip xdut.xtop.lin xdut.xtop.lqp xdut.xtop.lqn xdut.xtop.tip xdut.xtop.tin xdut.xtop.tqp xdut.xtop.tqn xdut.xtop.xlo_i.tail xdut.xtop.xlo_q.tail xdut.xtop.xbias.cr xdut.xtop.xbias.er
 foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
-  save xdut.xtop.xcore.xgm_i.ep$k xdut.xtop.xcore.xgm_i.en$k xdut.xtop.xcore.xgm_q.ep$k xdut.xtop.xcore.xgm_q.en$k
+  save xdut.xtop.xcore.xgm_i_ep$k xdut.xtop.xcore.xgm_i_en$k xdut.xtop.xcore.xgm_q_ep$k xdut.xtop.xcore.xgm_q_en$k
 end
 tran 0.5p 3.75n 0 0.5p
 let vbc_i1 = v(xdut.xtop.lip) - v(ifip)
@@ -92,10 +101,10 @@ let vce_loq1 = v(xdut.xtop.lqp) - v(xdut.xtop.xlo_q.tail)
 let vce_loq2 = v(xdut.xtop.lqn) - v(xdut.xtop.xlo_q.tail)
 let vce_bias = v(xdut.xtop.xbias.cr) - v(xdut.xtop.xbias.er)
 foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
-  let vce_gip$k = v(xdut.xtop.tip) - v(xdut.xtop.xcore.xgm_i.ep$k)
-  let vce_gin$k = v(xdut.xtop.tin) - v(xdut.xtop.xcore.xgm_i.en$k)
-  let vce_gqp$k = v(xdut.xtop.tqp) - v(xdut.xtop.xcore.xgm_q.ep$k)
-  let vce_gqn$k = v(xdut.xtop.tqn) - v(xdut.xtop.xcore.xgm_q.en$k)
+  let vce_gip$k = v(xdut.xtop.tip) - v(xdut.xtop.xcore.xgm_i_ep$k)
+  let vce_gin$k = v(xdut.xtop.tin) - v(xdut.xtop.xcore.xgm_i_en$k)
+  let vce_gqp$k = v(xdut.xtop.tqp) - v(xdut.xtop.xcore.xgm_q_ep$k)
+  let vce_gqn$k = v(xdut.xtop.tqn) - v(xdut.xtop.xcore.xgm_q_en$k)
 end
 let drop_ip = v(vdd) - v(ifip)
 let drop_in = v(vdd) - v(ifin)

@@ -161,3 +161,74 @@ Where a figure is quoted, it names the run that made it.
      - minor
      - Open: part of the slow_hot gain shortfall (row conversion_gain), stage 2.
      - rows ``conversion_gain``, ``gain_spread`` at slow_hot
+   * - W1
+     - (review of the first cut, the drawn core and the model) With the cm_loop's sense and
+       reference inputs swapped, the loop gain is negative at low frequency and
+       ``kazmix.measure`` stopped with an error, which signoff counts as a crash, not a catch.
+     - serious
+     - ``phase_margin`` reads a regenerative loop as its negative-feedback margin less
+       180 deg, never above 0 deg, and a loop latched to a rail as -180 deg. The planted fault
+       ``tests/faults/cm_sense_swapped.patch`` aims at ``spec:cm_loop_pm``.
+     - tests of ``phase_margin`` with both signs in ``tests/test_measure.py``; the fault entry
+       in ``signoff/kazmix.toml`` (faults check)
+   * - W2
+     - The Q-inversion fault is wired at the top level, which no block simulation holds, so a
+       model built from block figures alone reads the same chirp with and without it.
+     - serious
+     - Stage 3 (the model): the I/Q relation is taken from the whole-circuit run of the model
+       bench. Not built here.
+     - ``signoff/pending`` (model, fault_q_inverted)
+   * - W3
+     - Once the core is drawn, gm, quad and bleed are no longer cells of the sign-off, so a
+       model bench that lists them can't simulate them.
+     - serious
+     - Stage 3: the model's blocks are rf_match, the extracted core between its own ports (as
+       ``signoff/core.toml``'s bench holds it), lo_buffer, if_load and bias. Not built here.
+     - ``signoff/pending`` (model)
+   * - W4
+     - The worst HBT Vce is the LO pair at the cold corners, and it rises one for one with
+       the LO swing.
+     - serious
+     - VLI moved from VDD - 0.5 V to VDD - 0.45 V (``cells/bias.sp``): the LO pair's peak Vce
+       fell from 1.47 to 1.42 V at slow_cold on the schematic (headroom bench, ``signoff
+       sim``). The LO load MIM was then cut to 24 fF on the extracted core, which raises the
+       swing: the headroom bench at both cold corners covers it.
+     - row ``hbt_vce`` at every corner
+   * - W5
+     - CPU: 15,100 CPU-seconds of simulation in stage 1, over 20,000 with extraction, model and
+       faults, which a 2-core machine can't finish in CI's 120 minutes.
+     - serious
+     - One coherent 2 ns window judged settled by a drift fit inside it (LO-on benches other
+       than conversion), a faster IF common-mode loop, the cm_loop fault aimed at the .ac
+       cmloop bench, the layout fault at LVS. The sum is given in each closing note.
+     - the CPU sum of the CI run (closing note)
+   * - S1
+     - (stage 1 miss) Conversion gain -0.05 dB at slow_hot on the schematic: the tail tank
+       tuned below the band, the IF load held at 72 ohm by a quad current of 1.8 mA, Gm
+       falling with temperature (doc/failures.md, "Where the gain went").
+     - serious
+     - Tail coil retuned (65 pH differential on the extracted core), IF load 124 ohm with the
+       quad at 1.0 mA and the bleed pair at 3 mA, VLI raised, LO load MIM cut.
+     - rows ``conversion_gain``, ``function_tt`` (conversion bench, extracted core)
+   * - S2
+     - (stage 1 miss) Gain spread 2.07 dB at slow_hot: the response peaked below 76 GHz.
+     - serious
+     - The same retune.
+     - row ``gain_spread`` (band bench)
+   * - S3
+     - (stage 1 miss) I/Q gain mismatch 0.79 dB at slow_hot, untrimmed.
+     - serious
+     - Attributed by switching mismatch on one block at a time (``runs/attribution``): the
+       quads dominate at slow_hot, not the transconductor units. See ``signoff/pending`` for
+       the attempts and the best figure.
+     - row ``iq_gain_mismatch`` (iq bench, 20 samples x 5 corners)
+   * - S4
+     - (stage 1 miss) I/Q phase error 3.92 deg at fast_hot. The tails' phase moves 1 deg per
+       fF of tail capacitance in stage 1 and 2.3 deg per fF after the gain fix (the bleed pair's
+       negative conductance and the smaller quad current raise the tail tank's Q), and the
+       transconductor units' collector capacitance varies with their area draw.
+     - serious
+     - Open: a fix trades conversion gain for phase (a 26 fF cross-coupling MIM in place of
+       38 fF: 1.6 deg per fF, 1.1 dB less gain at fast_hot). See ``signoff/pending`` for the
+       attempts and the best figure.
+     - row ``iq_phase_error`` (iq bench)
