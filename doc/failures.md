@@ -143,3 +143,51 @@ at 72 ohm by a quad current of 1.8 mA, and Gm falling with temperature (about 2 
     the pins and 160 fF in series, with a light termination: S11 under -9.5 dB at every corner in
     the quiescent sweep. Cost: the port-to-base transfer fell by 0.3-1.7 dB, which the IF load
     above paid for.
+
+### The drawn core
+22. **Extraction cost 3 dB at tt in the core's first layout.** Cause: 35 fF of tail wiring
+    (P and N buses side by side in every row, 44 fF between the tails) detuned the tail tank.
+    Fix: one side per double row sharing its collector bus, the quad as a column on the tail
+    buses; the tails then carry 27 fF (1.7 fF between them).
+23. **The tails carried up to 4 mA on 0.4 um Metal3 and the bleed drains 3 mA through one
+    Via2.** Cause: sized for capacitance alone. Fix: Metal5 tails tapered by the current each
+    piece carries and via stacks of four cuts a level, against the kit's 105 C limits halved for
+    125 C (an assumed activation energy of 0.9 eV; the kit gives no 125 C figure). The tails
+    then carry 28.7 fF.
+24. **Collector via stacks on the collector bar coupled 0.56 fF a unit to the emitter.** Fix:
+    stacks beside the device (3.2 fF a tail in all).
+25. **The 64 transconductor units extracted as renumbered devices on nets called emitter____,**
+    so no bench could probe a unit. Fix: each emitter net is labelled with its schematic name
+    in layout/core.py; the probes read xgm_i_ep1 and @q...xgm_i_xqp1 (underscores: the core
+    sits inside kazmix.sp). The bleed PMOS extract finger by finger, so the headroom bench takes
+    the bleed current from the balance at each tail.
+26. **With the extracted core the match fell 3.3-4.3 dB (port to bases) and the LO swing from
+    0.22 to 0.19 V at tt.** Cause: 60 fF of base wiring (13 fF of it to the emitters) and 7 fF on
+    each LO net. Fix: match coils 18 to 14.5 pH, tail coil 72 to 65 pH differential, LO load MIM
+    37.5 to 24 fF (scratch copies of the conversion deck on the extracted core): 8.6 dB at tt,
+    3.5 dB at slow_hot (`signoff sim` conversion, extracted).
+27. **An extracted run took 2.2 times the schematic's CPU time** (131 s against 59 s for 4 ns at
+    tt, sparse solver). Fix: KLU for every bench but noise (66 s, the same figures to 0.01 dB).
+    Lumping the coupling capacitors to ground would have saved as much but moved the gain by
+    0.2 dB, so it was not taken.
+28. **A band bench at slow_hot ran past signoff's 30 minute limit** on the machine loaded with
+    about 20 simulations (sparse solver, before KLU). Fix: KLU; no run of a bench may rely on
+    an idle machine.
+
+### Crossed corners
+Each short block bench (kick, bleed, cmloop) and the conversion deck were run once outside CI
+on the extracted core (scratch copies, one sample, nominal) at four crossings: ss transistors
+with bcs passives at 1.9 V, -40 C and 125 C; ff with wcs passives at 2.1 V, 125 C; ff with bcs
+passives at 1.9 V, 125 C.
+
+| crossing | gain dB | port to bases dB | LO V a side | kick | bleed margin mS | cm loop PM deg |
+|---|---|---|---|---|---|---|
+| ss, bcs, 1.9 V, -40 C | 5.80 | -3.33 | 0.235 | 6.5e-5 | 3.21 | 60.9 |
+| ss, bcs, 1.9 V, 125 C | 1.92 | -3.29 | 0.202 | 3.2e-5 | 4.12 | 75.3 |
+| ff, wcs, 2.1 V, 125 C | 10.46 | 0.72 | 0.242 | 1.7e-4 | 1.75 | 63.4 |
+| ff, bcs, 1.9 V, 125 C | 7.70 | -1.15 | 0.270 | 3.2e-5 | 2.14 | 71.4 |
+
+No block stops working: the bleed pairs stay lossy, the kick decays, the loop keeps its margin.
+29. **Conversion gain 1.92 dB with slow transistors and best-case passives at 125 C.** Cause:
+    the match's MIMs and the base wiring shrink while the slow HBTs' Gm falls, and the input
+    match detunes by 3.3 dB. Not mended: listed in signoff/pending (crossed_ss_bcs_hot).
