@@ -24,7 +24,7 @@ Xcore  BP BN LIP LIN LQP LQN IFIP IFIN IFQP IFQN TIP TIN TQP TQN VGBI VGBQ VDD V
 
 * tail coils
 Xtc_i  TIP TIN TCI tail_coil
-Xtap_i TCI VSS cap_cmim w=40u l=40u   ; 2.4 pF tap: with the coil's 17 pH common mode, the tails' common mode resonates near 2 f_LO
+Xtap_i TCI VSS cap_cmim w=40u l=40u   ; 2.4 pF tap: the tails' common mode returns to ground here
 Xtc_q  TQP TQN TCQ tail_coil
 Xtap_q TCQ VSS cap_cmim w=40u l=40u   ; as Xtap_i
 

@@ -10,13 +10,14 @@
 .subckt rf_match RFP RFN BP BN VBG VSS
 
 * step-up
-XLD RFP RFN coil l=400p q=10 f0=79g   ; 200 ohm across the pins at 79 GHz: the shunt arm of the step-up
+XLD RFP RD coil l=400p q=10 f0=79g    ; 200 ohm across the pins at 79 GHz: the shunt arm of the step-up
+XCD RD RFN cap_cmim w=30u l=30u      ; 1.35 pF, -j1.5 ohm: keeps the pins apart at DC
 XCP RFP BP cap_cmim w=10u l=10u       ; 160 fF, -j13 ohm: the series arm; blocks DC
 XCN RFN BN cap_cmim w=10u l=10u       ; as XCP
 
 * shunt coils to VBG
-XLP BP VBG coil l=14.5p q=10 f0=79g   ; resonates the base node with the extracted core's 58 fF of base wiring
-XLN BN VBG coil l=14.5p q=10 f0=79g   ; as XLP
+XLP BP VBG coil l=14p q=10 f0=79g     ; resonates the base node with the extracted core's 60 fF of base wiring
+XLN BN VBG coil l=14p q=10 f0=79g     ; as XLP
 
 * termination
 XRTP BP VBG VSS rsil w=1u l=200u   ; 1.4 kohm to VBG: 190 ohm read S11 -7.9 dB at fast_cold

@@ -21,10 +21,9 @@ K12 L1 L2 {k}
 .ends coil_ct
 
 * tail coil of one quad
-* 72 pH differential, 2 l (1 + k): chosen on the conversion bench's 79 GHz gain at tt and
-* slow_hot (102 pH tuned the tails below the band: 2.8 dB less at slow_hot); 17 pH to the tap
-* in common mode, l (1 - k), as before the change, so the tap MIM keeps the common mode near
-* 2 f_LO
+* 54 pH differential, 2 l (1 + k): tuned on the extracted core's 76-81 GHz gain at the slow
+* corners (65 pH left 2.7 dB of spread at slow_hot, 102 pH 2.8 dB less gain there); 13 pH to
+* the tap in common mode, l (1 - k)
 .subckt tail_coil a b ct
-Xw a b ct coil_ct l=24p k=0.36
+Xw a b ct coil_ct l=20p k=0.36
 .ends tail_coil
