@@ -274,6 +274,32 @@ def test_off_grid_check_in_a_long_run_only():
         m.if_tones(lo_on_run(), 79e9, spurs=True)
 
 
+def beating_bias(bias_mv):
+    """Bleed gate biases carrying the s11 bench's beats (2, 3 and 5 GHz) and a drift."""
+    t = grid(T1)
+    beats = 1e-3 * (np.sin(2 * np.pi * 2e9 * t) + 0.8 * np.cos(2 * np.pi * 3e9 * t)
+                    + 0.5 * np.sin(2 * np.pi * 5e9 * t))
+    return {"time": t, "vgbi": 0.95 + bias_mv * 1e-3 * ramp(t) + beats,
+            "vgbq": np.full_like(t, 0.95) + beats}
+
+
+def test_settled_bias_takes_the_s11_beats_as_static():
+    m.settled_bias(beating_bias(0.0), T0, T1, 78.5e9, 79e9, harmonics=m.S11_BEAT_HARMONICS)
+    # with the default harmonics the 2-5 GHz beats would read as drift: the s11 bench must pass more
+    with pytest.raises(m.MeasureError, match="not settled"):
+        m.settled_bias(beating_bias(0.0), T0, T1, 78.5e9, 79e9)
+
+
+@pytest.mark.parametrize("bias_mv", [3.0, -3.0])
+def test_settled_bias_finds_a_drift_under_the_beats(bias_mv):
+    with pytest.raises(m.MeasureError, match="vgbi.*not settled"):
+        m.settled_bias(beating_bias(bias_mv), T0, T1, 78.5e9, 79e9, harmonics=m.S11_BEAT_HARMONICS)
+
+
+def test_settled_bias_passes_a_small_drift_under_the_beats():
+    m.settled_bias(beating_bias(1.0), T0, T1, 78.5e9, 79e9, harmonics=m.S11_BEAT_HARMONICS)
+
+
 # ---- S11 --------------------------------------------------------------------------------------
 
 def test_s11_known_loads():
