@@ -1,5 +1,5 @@
 Kazmix band bench: conversion gain at 76, 79 and 81 GHz (LO 75.5, 78.5, 80.5 GHz)
-* Three LO-on transients, IF 0.5 GHz each, of one coherent 2 ns window from 1.75 ns, read as in
+* Three LO-on transients, IF 0.5 GHz each, of one coherent 2 ns window from 2.25 ns, read as in
 * the conversion bench without its off-grid check. Prints the six gains and spread_db, the
 * worse channel's highest less lowest gain.
 .param f_rf=76g f_lo=75.5g p_rf=-40 rf_on=1 lo_on=1 ac_rf=0 f_rf2=76g f_rf3=81g rf23_on=0
@@ -12,7 +12,7 @@ Xdut rfp rfn loip loin loqp loqn ifip ifin ifqp ifqn iref vdd 0 kazmix
 set wr_singlescale
 set wr_vecnames
 save rfp rfn ifip ifin ifqp ifqn xdut.vgbi xdut.vgbq
-tran 0.5p 3.75n 0 0.5p
+tran 0.5p 4.25n 0 0.5p
 let rf = v(rfp) - v(rfn)
 let ifi = v(ifip) - v(ifin)
 let ifq = v(ifqp) - v(ifqn)
@@ -24,7 +24,7 @@ alterparam f_rf = 79e9
 alterparam f_lo = 78.5e9
 reset
 save rfp rfn ifip ifin ifqp ifqn xdut.vgbi xdut.vgbq
-tran 0.5p 3.75n 0 0.5p
+tran 0.5p 4.25n 0 0.5p
 let rf = v(rfp) - v(rfn)
 let ifi = v(ifip) - v(ifin)
 let ifq = v(ifqp) - v(ifqn)
@@ -36,7 +36,7 @@ alterparam f_rf = 81e9
 alterparam f_lo = 80.5e9
 reset
 save rfp rfn ifip ifin ifqp ifqn xdut.vgbi xdut.vgbq
-tran 0.5p 3.75n 0 0.5p
+tran 0.5p 4.25n 0 0.5p
 let rf = v(rfp) - v(rfn)
 let ifi = v(ifip) - v(ifin)
 let ifq = v(ifqp) - v(ifqn)

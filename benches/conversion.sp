@@ -1,5 +1,5 @@
 Kazmix conversion bench: gain of I and Q at 79 GHz, supply power, LO on
-* RF -40 dBm at 79 GHz, LO 78.5 GHz: IF 0.5 GHz. Two coherent 2 ns windows from 1.75 ns:
+* RF -40 dBm at 79 GHz, LO 78.5 GHz: IF 0.5 GHz. Two coherent 2 ns windows from 2.25 ns:
 * kazmix.measure reads the figures from the second, fails the run if the IF or the bleed gate
 * bias still drifts in it (R13), and checks both for IF lines off the 0.5 GHz grid
 * (stability c, R7), which needs the longer run of this bench alone. Prints gain_i_db,
@@ -12,7 +12,7 @@ Xdut rfp rfn loip loin loqp loqn ifip ifin ifqp ifqn iref vdd 0 kazmix
 
 .control
 save rfp rfn ifip ifin ifqp ifqn vdd vdd#branch xdut.vgbi xdut.vgbq
-tran 0.5p 5.75n 0 0.5p
+tran 0.5p 6.25n 0 0.5p
 let rf = v(rfp) - v(rfn)
 let ifi = v(ifip) - v(ifin)
 let ifq = v(ifqp) - v(ifqn)

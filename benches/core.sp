@@ -61,7 +61,7 @@ Cifqn ifqn 0 100f
 
 .control
 save bp bn ifip ifin ifqp ifqn vdd vdd#branch vgbi vgbq
-tran 0.5p 5.75n 0 0.5p
+tran 0.5p 6.25n 0 0.5p
 let rf = v(bp) - v(bn)
 let ifi = v(ifip) - v(ifin)
 let ifq = v(ifqp) - v(ifqn)

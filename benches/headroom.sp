@@ -1,6 +1,6 @@
 Kazmix headroom bench: bias and headroom of every stage, LO off and LO on
 * The quiescent point (LO and RF at zero amplitude: the sources' DC is 0) writes hd_op.txt;
-* an LO-on transient (RF -40 dBm; means and maxima over one 2 ns window from 1.75 ns, in which
+* an LO-on transient (RF -40 dBm; means and maxima over one 2 ns window from 2.25 ns, in which
 * the bleed gate bias must hold still) writes hd_tran.txt. Vectors, one per device or side
 * (kazmix.measure.headroom takes the worst):
 *   vbc_*    quad base-collector voltage (LO net less IF net)         -> quad_vbc_max_v
@@ -78,7 +78,7 @@ save rfp rfn ifip ifin ifqp ifqn vdd xdut.vgbi xdut.vgbq xdut.xtop.lip xdut.xtop
 foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
   save xdut.xtop.xcore.xgm_i_ep$k xdut.xtop.xcore.xgm_i_en$k xdut.xtop.xcore.xgm_q_ep$k xdut.xtop.xcore.xgm_q_en$k
 end
-tran 0.5p 3.75n 0 0.5p
+tran 0.5p 4.25n 0 0.5p
 let vbc_i1 = v(xdut.xtop.lip) - v(ifip)
 let vbc_i2 = v(xdut.xtop.lin) - v(ifin)
 let vbc_i3 = v(xdut.xtop.lip) - v(ifin)

@@ -1,5 +1,5 @@
 Kazmix iq bench: I/Q gain mismatch, phase error and IF DC offsets, one mismatch sample a run
-* RF -30 dBm at 79 GHz, LO 78.5 GHz; one coherent 2 ns window from 1.75 ns, read as in the
+* RF -30 dBm at 79 GHz, LO 78.5 GHz; one coherent 2 ns window from 2.25 ns, read as in the
 * conversion bench without its off-grid check. Prints gain_mismatch_db, phase_error_deg
 * (R9: an inverted Q reads 180), offset_i_mv, offset_q_mv (the IF differential DC level over
 * the window, LO on).
@@ -15,7 +15,7 @@ Xdut rfp rfn loip loin loqp loqn ifip ifin ifqp ifqn iref vdd 0 kazmix
 
 .control
 save rfp rfn ifip ifin ifqp ifqn xdut.vgbi xdut.vgbq
-tran 0.5p 3.75n 0 0.5p
+tran 0.5p 4.25n 0 0.5p
 let rf = v(rfp) - v(rfn)
 let ifi = v(ifip) - v(ifin)
 let ifq = v(ifqp) - v(ifqn)

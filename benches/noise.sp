@@ -3,7 +3,7 @@ Kazmix noise bench: double-sideband noise figure at 79 GHz, an estimate
 * figure is estimated (kazmix.measure.nf_dsb): .noise at the quiescent point (LO off) at
 * 79 GHz to the I tails (the front end: source, match, transconductors, bleed, coil), .noise
 * at 0.5 GHz to the I IF (the IF side: loads and cm_loop in full, the quad scaled by its
-* switching factor), and an LO-on transient (one 2 ns window from 1.75 ns) for the tail-to-IF
+* switching factor), and an LO-on transient (one 2 ns window from 2.25 ns) for the tail-to-IF
 * conversion and the LO swing.
 * The bench's 1 kohm IF load is noiseless (the next stage's). Prints nf_dsb_db, nf_front_db
 * and switching_factor.
@@ -28,7 +28,7 @@ setplot noise1
 write nz_if.raw
 destroy all
 save ifip ifin xdut.vgbi xdut.vgbq xdut.xtop.tip xdut.xtop.tin xdut.xtop.lip xdut.xtop.lin
-tran 0.5p 3.75n 0 0.5p
+tran 0.5p 4.25n 0 0.5p
 let ifi = v(ifip) - v(ifin)
 let tid = v(xdut.xtop.tip) - v(xdut.xtop.tin)
 let lod = v(xdut.xtop.lip) - v(xdut.xtop.lin)

@@ -19,7 +19,7 @@ import numpy as np
 
 GRID_HZ = 0.5e9         # every tone of the benches is a multiple of this
 DT = 0.25e-12           # resampling step of transient waveforms, finer than the 0.5 ps step
-SETTLE_S = 1.75e-9      # the window starts this long after the LO turns on
+SETTLE_S = 2.25e-9      # the window starts this long after the LO turns on (1.75 ns left the bleed gate bias 2.2 mV from still at fast_hot)
 WINDOW_S = 2e-9         # one coherent window: one period of the 0.5 GHz grid
 # Settledness inside the one window (R13): the tone and the DC level are each fitted with a
 # linear drift, and the drift over the window must stay within what two successive windows

@@ -249,7 +249,7 @@ def test_if_tones_settled_run():
                                         ({"dc_mv": 1.0}, "ifi DC level"),
                                         ({"dc_mv": -1.0}, "ifi DC level"),
                                         ({"bias_mv": 4.0}, "vgbi"),
-                                        ({"settle_tau": 0.6e-9}, "ifi tone")])
+                                        ({"settle_tau": 0.9e-9}, "ifi tone")])
 def test_if_tones_rejects_a_drifting_run(drift, what):
     with pytest.raises(m.MeasureError, match=what + ".*not settled"):
         m.if_tones(lo_on_run(**drift), 79e9)
@@ -277,8 +277,9 @@ def test_off_grid_check_in_a_long_run_only():
 def beating_bias(bias_mv):
     """Bleed gate biases carrying the s11 bench's beats (2, 3 and 5 GHz) and a drift."""
     t = grid(T1)
-    beats = 1e-3 * (np.sin(2 * np.pi * 2e9 * t) + 0.8 * np.cos(2 * np.pi * 3e9 * t)
-                    + 0.5 * np.sin(2 * np.pi * 5e9 * t))
+    w = t - T0          # sines from the window's start: each leaks into a fit that lacks it
+    beats = 1e-3 * (np.sin(2 * np.pi * 2e9 * w) + 0.8 * np.sin(2 * np.pi * 3e9 * w)
+                    + 0.5 * np.sin(2 * np.pi * 5e9 * w))
     return {"time": t, "vgbi": 0.95 + bias_mv * 1e-3 * ramp(t) + beats,
             "vgbq": np.full_like(t, 0.95) + beats}
 
@@ -460,7 +461,7 @@ def test_missing_empty_garbled(tmp_path):
 
 
 def conv_run(path, gi_db, gq_db, q_lag=90.0):
-    t = grid()
+    t = grid(m.SETTLE_S + 2 * m.WINDOW_S)     # the conversion bench's two windows
     rf = 0.0045
     write(path / "conv.txt", {
         "time": t, "rf": cos(t, rf, 79e9, 0),
