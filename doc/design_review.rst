@@ -232,3 +232,37 @@ Where a figure is quoted, it names the run that made it.
        38 fF: 1.6 deg per fF, 1.1 dB less gain at fast_hot). See ``signoff/pending`` for the
        attempts and the best figure.
      - row ``iq_phase_error`` (iq bench)
+   * - A4
+     - (fresh review of the stage 2 departures, D1) The bleed share is 0.70-0.76 where the plan
+       and the specification say about half; R8's rule (RF peak at most 0.6 of the quad current)
+       no longer holds, about 1.2 at fast_cold; the lower quad current raises the tails' phase
+       slope with capacitance, 0.42 to 0.73 deg per fF from the quads alone.
+     - serious
+     - Kept for the slow_hot gain: the compression row (0.11 dB at fast_cold in that review's
+       run) stands in for R8's rule; the stretch row is listed in ``signoff/pending``; the phase
+       cost is the open row iq_phase_error.
+     - rows ``compression``, ``bleed_share`` (stretch), ``iq_phase_error``
+   * - A5
+     - (D2) The 400 pH coil across the pins joined RFP and RFN at DC (20 ohm); the match is
+       set by the transistors' input and the coils' loss more than by its 1.4 kohm termination.
+     - minor
+     - A 1.35 pF MIM in series with the pin coil keeps the pins apart at DC. The light
+       termination is recorded as a departure (doc/failures.md, 21).
+     - row ``s11``
+   * - A6
+     - (D3) The tail's common mode peaks at 131 GHz, not at 2 f_LO, and the tuning carries no
+       gain; several comments gave stale inductances; the coil bench checked an old match
+       coil and not the pin coil.
+     - minor
+     - Comments corrected (models/coil.sp, cells/kazmix.sp); the coil bench checks the 14 pH
+       and 400 pH coils.
+     - row ``coil_q``; ``bleed_kick`` (common-mode kick)
+   * - A7
+     - (D1-D3 review, benches) With one window from 1.75 ns the bleed gate bias still moved
+       2.0-2.2 mV at fast_hot, so the short LO-on benches gave no figure there; the s11
+       bench's three RF tones beat on that node at up to 5 GHz, which the settledness fit read
+       as drift at fast_cold.
+     - serious
+     - The window starts at 2.25 ns; the s11 bench's fit takes the grid's harmonics to 5 GHz as
+       static.
+     - tests ``test_settled_bias_*``; every LO-on bench at fast_hot and fast_cold

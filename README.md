@@ -5,8 +5,10 @@ a hard macro in IHP SG13G2 (npn13G2 HBTs, sg13_lv MOS, rppd and rsil resistors, 
 capacitors). One 100 ohm differential RF input drives two Gilbert mixers, I and Q, from a
 quadrature LO 0.5 GHz below the RF. It uses dynamic current bleeding: at the tail nodes of each
 quad a cross-coupled PMOS pair with a centre-tapped tail coil supplies about half of the
-transconductor current and cancels part of the coil's loss, so the quad carries half the
-current (twice the IF load for the same 0.13 V drop) while the tail capacitance is tuned out.
+transconductor current and cancels part of the coil's loss, so the quad carries a quarter of it
+(1.0 of 4 mA a side) and the IF load can be 124 ohm for a 0.126 V drop, while the tail
+capacitance is tuned out. The core (both transconductors, quads and bleed pairs) is drawn in
+KLayout as mirror-image I and Q halves and signed off extracted.
 
 ```
              VDD ──┬──────────────── if_load (I) ── IFIP/IFIN ──► 1 kohm || 100 fF
@@ -20,7 +22,7 @@ current (twice the IF load for the same 0.13 V drop) while the tail capacitance 
                                          │
              VDD ──────────────────── if_load (Q) ── IFQP/IFQN ──► 1 kohm || 100 fF
  IREF ─► bias ─► VBG (gm bases), VBL (LO tails), VLI (LO input DC), VREF (IF target)
- core = gm (I, Q) + quad (I, Q) + bleed (I, Q), to be drawn as mirror-image I and Q halves
+ core = gm (I, Q) + quad (I, Q) + bleed (I, Q), drawn as mirror-image I and Q halves
 ```
 
 ## Results
@@ -73,19 +75,23 @@ the lower of the two, and the supply power):
 
     make sim
 
-The tests: the sizing tables, the measurement code's tests and the whole sign-off, every bench
-at every corner and the mismatch samples:
+The tests: the sizing tables, the measurement code's tests, the core layout, and the whole
+sign-off of both configurations (signoff/core.toml: DRC, LVS and the core's own gain row;
+signoff/kazmix.toml: every bench at every corner and the mismatch samples, on the extracted
+core):
 
     make test
 
-`make tables` rebuilds the sizing tables alone (build/tables/, doc/plots/npn13g2_ft.png).
+`make tables` rebuilds the sizing tables alone (build/tables/, doc/plots/npn13g2_ft.png);
+`make layout` draws build/gds/core.gds; `make layout-png` also redraws doc/plots/core_layout.png.
 
 ## What it needs
 
 - `signoff`, the project's sign-off tool (`signoff run signoff/kazmix.toml`). Only a last line
   of SIGNOFF PASS is signed off; SIGNOFF OPEN means every failure is on the pending list,
   signoff/pending, which CI prints.
-- ngspice (45), the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk), GNU make.
+- ngspice (45), KLayout, Magic and netgen, the IHP SG13G2 kit under `$PDK_ROOT` (default
+  /opt/pdk), GNU make.
 - Python 3.11 with numpy, scikit-rf, matplotlib and pytest (`.ci/run` installs them).
 
 ## Layout of the repository
@@ -93,10 +99,12 @@ at every corner and the mismatch samples:
 | path | what |
 |---|---|
 | cells/ | one block a file, hand-written SPICE: rf_match, gm, quad, bleed, cm_loop, lo_buffer, if_load, bias; the levels above: core, kazmix |
+| layout/core.py | the core's layout: a KLayout script with the kit's PCells |
 | models/coil.sp | the lumped coils (Q = 10 at 79 GHz) |
 | benches/ | plain ngspice decks, one a bench, and the fixture they share |
 | kazmix/measure.py | figures from the benches' output (FFT tones, I/Q, S11, stability, noise estimate) |
 | kazmix/tables.py | sizing tables from ngspice sweeps |
-| signoff/ | the sign-off configuration, the locked limits' copy, the pending list |
+| signoff/ | the sign-off configurations (kazmix.toml, core.toml), the locked limits' copy, the pending list |
 | doc/ | design review table, design failures, plots |
-| tests/ | tests of the measurement code |
+| runs/ | recorded runs outside CI: the I/Q attributions by block and the I/Q attempts |
+| tests/ | tests of the measurement code; tests/faults/ holds the planted faults |
