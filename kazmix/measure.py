@@ -19,7 +19,7 @@ import numpy as np
 
 GRID_HZ = 0.5e9         # every tone of the benches is a multiple of this
 DT = 0.25e-12           # resampling step of transient waveforms, finer than the 0.5 ps step
-SETTLE_S = 1.75e-9      # the window starts this long after the LO turns on
+SETTLE_S = 2.25e-9      # the window starts this long after the LO turns on (1.75 ns left the bleed gate bias 2.2 mV from still at fast_hot)
 WINDOW_S = 2e-9         # one coherent window: one period of the 0.5 GHz grid
 # Settledness inside the one window (R13): the tone and the DC level are each fitted with a
 # linear drift, and the drift over the window must stay within what two successive windows
@@ -400,15 +400,15 @@ def windows(t):
     return [(SETTLE_S + k * WINDOW_S, SETTLE_S + (k + 1) * WINDOW_S) for k in range(n)]
 
 
-def settled_bias(d, t0, t1, f_lo, f_rf, nodes=("vgbi", "vgbq")):
+def settled_bias(d, t0, t1, f_lo, f_rf, nodes=("vgbi", "vgbq"), harmonics=3):
     """Fail unless each bleed gate bias holds still over the window: a drift fit of its DC
-    level in the window alone, with the grid's harmonics to 5 GHz static (the IF's rectified
-    common mode puts 1.3 mV at 1 GHz on it at -22 dBm, the s11 bench's tones beat at 2, 3
-    and 5 GHz; with three harmonics the latter read 4.1 mV of drift at fast_cold)."""
+    level in the window alone, with the grid's harmonics up to the given one static (the IF's
+    rectified common mode puts 1.3 mV at 1 GHz on it at -22 dBm; the s11 bench's three RF
+    tones beat at up to 5 GHz)."""
     for node in nodes:
         if node not in d:
             raise MeasureError(f"no vector {node!r}: the settledness of the bleed gate bias can't be checked")
-        fit = drift_fit(d["time"], d[node], 0.0, t0, t1, f_lo, f_rf, lead=0.0, harmonics=10)
+        fit = drift_fit(d["time"], d[node], 0.0, t0, t1, f_lo, f_rf, lead=0.0, harmonics=harmonics)
         periodic(fit["dc_start"], fit["dc_end"], f"{node} (bleed gate bias)", volts=True,
                  limit_v=PERIODIC_BIAS_V)
 
@@ -490,6 +490,7 @@ def compression(run):
 
 
 S11_TONES = (76e9, 79e9, 81e9)
+S11_BEAT_HARMONICS = 10     # the tones and the LO beat at 0.5 to 5 GHz on the bias nodes
 
 
 def s11(run):
@@ -501,7 +502,7 @@ def s11(run):
     d = read_wrdata(os.path.join(run, "s11_tran.txt"), ("time", "vd", "id"))
     t = d["time"]
     t0, t1 = windows(t)[-1]
-    settled_bias(d, t0, t1, F_LO, F_RF)
+    settled_bias(d, t0, t1, F_LO, F_RF, harmonics=S11_BEAT_HARMONICS)
     lo_on = [reflection_db(tone(t, d["vd"], f, t0, t1), tone(t, d["id"], f, t0, t1)) for f in S11_TONES]
     out = {"s11_sweep_max_db": float(sweep[band_pts].max()), "s11_lo_on_max_db": max(lo_on)}
     out["s11_max_db"] = max(out.values())
