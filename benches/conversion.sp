@@ -12,10 +12,6 @@ Xdut rfp rfn loip loin loqp loqn ifip ifin ifqp ifqn iref vdd 0 kazmix
 
 .control
 save rfp rfn ifip ifin ifqp ifqn vdd vdd#branch xdut.vgbi xdut.vgbq
-* operating point by the sparse solver, then KLU for the transient: 1.6 times as fast on the
-* extracted core, but KLU alone lost some operating points at fast_hot
-op
-option klu
 tran 0.5p 6.25n 0 0.5p
 let rf = v(rfp) - v(rfn)
 let ifi = v(ifip) - v(ifin)

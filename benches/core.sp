@@ -61,10 +61,6 @@ Cifqn ifqn 0 100f
 
 .control
 save bp bn ifip ifin ifqp ifqn vdd vdd#branch vgbi vgbq
-* operating point by the sparse solver, then KLU for the transient: 1.6 times as fast on the
-* extracted core, but KLU alone lost some operating points at fast_hot
-op
-option klu
 tran 0.5p 6.25n 0 0.5p
 let rf = v(bp) - v(bn)
 let ifi = v(ifip) - v(ifin)

@@ -78,9 +78,6 @@ save rfp rfn ifip ifin ifqp ifqn vdd xdut.vgbi xdut.vgbq xdut.xtop.lip xdut.xtop
 foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
   save xdut.xtop.xcore.xgm_i_ep$k xdut.xtop.xcore.xgm_i_en$k xdut.xtop.xcore.xgm_q_ep$k xdut.xtop.xcore.xgm_q_en$k
 end
-* operating point by the sparse solver, then KLU for the transient: 1.6 times as fast on the
-* extracted core, but KLU alone lost some operating points at fast_hot
-option klu
 tran 0.5p 4.25n 0 0.5p
 let vbc_i1 = v(xdut.xtop.lip) - v(ifip)
 let vbc_i2 = v(xdut.xtop.lin) - v(ifin)

@@ -21,10 +21,6 @@ XCkqn kn xdut.xtop.tqn cap_cmim w=1.83u l=1.83u
 
 .control
 save xdut.xtop.tip xdut.xtop.tin xdut.xtop.tqp xdut.xtop.tqn kp
-* operating point by the sparse solver, then KLU for the transient: 1.6 times as fast on the
-* extracted core, but KLU alone lost some operating points at fast_hot
-op
-option klu
 tran 0.5p 3.4n 0 0.5p
 let tid = v(xdut.xtop.tip) - v(xdut.xtop.tin)
 let tqd = v(xdut.xtop.tqp) - v(xdut.xtop.tqn)

@@ -18,9 +18,6 @@ let zin = (v(rfp) - v(rfn)) / ((-i(vrfp) + i(vrfn)) / 2)
 wrdata s11_ac.txt zin
 destroy all
 save rfp rfn vrfp#branch vrfn#branch xdut.vgbi xdut.vgbq
-* operating point by the sparse solver, then KLU for the transient: 1.6 times as fast on the
-* extracted core, but KLU alone lost some operating points at fast_hot
-option klu
 tran 0.5p 4.25n 0 0.5p
 let vd = v(rfp) - v(rfn)
 let id = (-i(vrfp) + i(vrfn)) / 2
