@@ -167,12 +167,16 @@ at 72 ohm by a quad current of 1.8 mA, and Gm falling with temperature (about 2 
     37.5 to 24 fF (scratch copies of the conversion deck on the extracted core): 8.6 dB at tt,
     3.5 dB at slow_hot (`signoff sim` conversion, extracted).
 27. **An extracted run took 2.2 times the schematic's CPU time** (131 s against 59 s for 4 ns at
-    tt, sparse solver). Fix: KLU for every bench but noise (66 s, the same figures to 0.01 dB).
-    Lumping the coupling capacitors to ground would have saved as much but moved the gain by
-    0.2 dB, so it was not taken.
-28. **A band bench at slow_hot ran past signoff's 30 minute limit** on the machine loaded with
-    about 20 simulations (sparse solver, before KLU). Fix: KLU; no run of a bench may rely on
-    an idle machine.
+    tt, sparse solver). KLU ran it in 66 s with the same figures to 0.01 dB, but lost the
+    operating point under mismatch at fast_hot (singular matrix), and with a 1e12 ohm shunt at
+    fast_hot nominal; taking the operating point with the sparse solver and switching to KLU
+    for the transient (`option klu`) still failed, because the transient's own operating point
+    starts again from nothing (core bench, slow_hot). Not fixed: the benches stay on the sparse
+    solver, and CI's CPU sum is over its budget (signoff/pending, cpu_budget). Lumping the
+    coupling capacitors to ground saved a third but moved the gain by 0.2 dB; not taken.
+28. **A band bench at slow_hot ran past signoff's 30 minute limit** on a machine loaded with about
+    20 simulations. Cause: load, not the circuit. No run of a bench may rely on an idle machine;
+    CI runs alone.
 
 ### Crossed corners
 Each short block bench (kick, bleed, cmloop) and the conversion deck were run once outside CI
@@ -191,3 +195,29 @@ No block stops working: the bleed pairs stay lossy, the kick decays, the loop ke
 29. **Conversion gain 1.92 dB with slow transistors and best-case passives at 125 C.** Cause:
     the match's MIMs and the base wiring shrink while the slow HBTs' Gm falls, and the input
     match detunes by 3.3 dB. Not mended: listed in signoff/pending (crossed_ss_bcs_hot).
+
+### Benches and the IF common-mode loop
+30. **The stage 1 IF loop took 2-3 ns to settle after the LO turned on** (unity gain 0.26-0.58
+    GHz). Cause: the wide pair and long mirror put poles near the crossover. Fix: a
+    minimum-length pair and mirror; unity gain 0.6-1.2 GHz, phase margin 53-71 deg
+    (cmloop bench, extracted core).
+31. **The new IF load and bleed pair raised the loop's plant gain 1.8 times; the old loop read
+    28.5 deg at slow_cold.** Fix: the pair current halved.
+32. **With a 1.45 um mirror the IF sat 5.6 mV below VREF at slow_hot (IF drop 0.1503 V).** Fix: a
+    1.3 um mirror.
+33. **A one-window fit read the IF's second harmonic under mismatch as 0.15 dB of drift, and the
+    157.5 GHz product as 0.04 dB.** Fix: the fit reaches 0.5 ns back before the window, takes the
+    grid's harmonics to 2.5 GHz as static, and works on one-LO-period and one-RF-period moving
+    averages.
+34. **With the cm_loop's inputs swapped the loop latches to a rail and `phase_margin` stopped
+    with an error.** Fix: such a loop reads -180 deg.
+35. **From 1.75 ns the bleed gate bias still moved 2.0-2.2 mV at fast_hot, and 11 of 20 iq
+    samples there were void.** Fix: the window starts at 2.25 ns (13 % more CPU). A faster
+    sense divider (2 x 10 kohm) did not help (2.24 mV).
+36. **The s11 bench's three tones beat at 2-5 GHz on the bleed gate bias**, which the bias fit
+    read as 2.2 mV of drift at fast_cold. Fix: that bench's fit takes the grid's harmonics to
+    5 GHz as static.
+37. **The minimum-size loop has a large offset: the I and Q IF levels differ by 13 mV sigma**
+    (operating point, 19 samples, fast_hot; 9 mV for the stage 1 loop), and 10 mV of it moves
+    the I/Q phase by 1.26 deg. Not fixed: four times the pair's and mirror's area gave 7 mV and
+    a slower loop (runs/iq_attempts).
