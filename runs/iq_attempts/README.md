@@ -37,3 +37,10 @@ worst, so it was not taken. Larger devices in the IF common-mode loop (four time
 its input pair and mirror) cut the I-Q IF level sigma from 13 to 7 mV (operating point, 11
 samples) but slow the loop, which the benches' settle and CI's CPU budget can't afford; not
 taken.
+
+## 4. Stage 2 in CI
+
+The clean-clone CI run of commit 7cc9797 (extracted core, tail coil 54 pH, match coils
+14 pH, 20 samples at each of the five corners): gain mismatch 0.59 dB worst (tt sample 4;
+9 of 100 samples over 0.4 dB), phase error 8.8 deg worst (fast_cold sample 4; 35 of 100
+over 3 deg). The offsets' sigma stayed under 5.1 mV.
