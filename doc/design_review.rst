@@ -207,7 +207,7 @@ Where a figure is quoted, it names the run that made it.
        tuned below the band, the IF load held at 72 ohm by a quad current of 1.8 mA, Gm
        falling with temperature (doc/failures.md, "Where the gain went").
      - serious
-     - Tail coil retuned (65 pH differential on the extracted core), IF load 124 ohm with the
+     - Tail coil retuned (54 pH differential on the extracted core; match coils 14 pH), IF load 124 ohm with the
        quad at 1.0 mA and the bleed pair at 3 mA, VLI raised, LO load MIM cut.
      - rows ``conversion_gain``, ``function_tt`` (conversion bench, extracted core)
    * - S2

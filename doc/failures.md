@@ -165,7 +165,10 @@ at 72 ohm by a quad current of 1.8 mA, and Gm falling with temperature (about 2 
     0.22 to 0.19 V at tt.** Cause: 60 fF of base wiring (13 fF of it to the emitters) and 7 fF on
     each LO net. Fix: match coils 18 to 14.5 pH, tail coil 72 to 65 pH differential, LO load MIM
     37.5 to 24 fF (scratch copies of the conversion deck on the extracted core): 8.6 dB at tt,
-    3.5 dB at slow_hot (`signoff sim` conversion, extracted).
+    3.5 dB at slow_hot (`signoff sim` conversion, extracted). That tuning still peaked below
+    the band (spread 2.7 dB at slow_hot in a sign-off run that was stopped); the tail coil went
+    to 54 pH and the match coils to 14 pH: 4.52 dB at slow_hot and a spread of 1.37 dB at
+    worst (CI run of 7cc9797).
 27. **An extracted run took 2.2 times the schematic's CPU time** (131 s against 59 s for 4 ns at
     tt, sparse solver). KLU ran it in 66 s with the same figures to 0.01 dB, but lost the
     operating point under mismatch at fast_hot (singular matrix), and with a 1e12 ohm shunt at
