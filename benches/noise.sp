@@ -8,6 +8,8 @@ Kazmix noise bench: double-sideband noise figure at 79 GHz, an estimate
 * The bench's 1 kohm IF load is noiseless (the next stage's). Prints nf_dsb_db, nf_front_db
 * and switching_factor.
 .param f_rf=79g f_lo=78.5g p_rf=-40 rf_on=1 lo_on=1 ac_rf=1 f_rf2=76g f_rf3=81g rf23_on=0
+* ngspice has no .noise under KLU, which kazmix.toml sets: this deck takes the sparse solver
+.option sparse
 .include fixture.sp
 .include ../cells/kazmix.sp
 .include ../models/coil.sp

@@ -224,3 +224,27 @@ No block stops working: the bleed pairs stay lossy, the kick decays, the loop ke
     (operating point, 19 samples, fast_hot; 9 mV for the stage 1 loop), and 10 mV of it moves
     the I/Q phase by 1.26 deg. Not fixed: four times the pair's and mirror's area gave 7 mV and
     a slower loop (runs/iq_attempts).
+
+### CPU time and the solver
+38. **CI's simulations took about 24,500 CPU-seconds** (CI run of 7cc9797), where a 2-core
+    machine needs 11,000 to finish in 120 minutes. Cause: the sparse solver on the extracted
+    core (failure 27), and the iq bench's 100 runs. Fix: KLU with a 1 Gohm shunt on every node
+    (`rshunt=1e9`, 2 nA at VDD) in kazmix.toml. The shunt lets KLU's gmin stepping through
+    the rppd's inner nodes, which it had reported singular; a 1e12 ohm shunt still lost the
+    operating point of the conversion deck at fast_hot. The figures are the sparse solver's to
+    the printed digits (conversion gain 4.5217 dB at slow_hot, gain mismatch 0.58841 dB, phase
+    error 8.8463 deg, S11 -8.60855 dB), and an iq run takes 35-44 s in place of 60-90 s.
+39. **The core bench's operating point still fails under KLU** at tt and one more corner with
+    the 1 Gohm shunt (it held with 1e12 ohm). Fix: core.toml keeps the sparse solver; its five
+    runs cost about 300 CPU-seconds.
+40. **ngspice has no .noise under KLU** ("Noise simulation is not (yet) supported"). Fix: the
+    noise bench asks for `.option sparse` after signoff's own options.
+
+### I/Q mismatch in the stage 2 circuit
+41. **The pending list blamed the quads for the gain mismatch and the IF loops for the phase
+    error, from the stage 1 attribution.** In the stage 2 circuit the transconductor units carry
+    both at the worst sample (runs/attribution/stage2.md): their area draws give 0.40 of the
+    0.59 dB and 6.7 of the 7.5 deg at tt, the phase through their collector capacitance on the
+    tails (1.85 deg per fF at tt) and the gain through their DC current. A shared emitter
+    resistor per transconductor cut the worst gain mismatch to 0.47 dB at tt (runs/iq_attempts
+    section 5); not taken.

@@ -6,7 +6,7 @@ The per-sample figures line up with the sign-off's samples 1-20, because every g
 uses the sign-off's seeds and keeps each device's own draw. All runs are schematic runs of
 the commit d1f00ba at slow_hot and fast_hot (iq bench: RF -30 dBm at 79 GHz, LO 78.5 GHz,
 read by `python3 -m kazmix.measure iq`). attribution.csv holds one row per group, corner and
-sample.
+sample. stage2.md holds a smaller attribution of the stage 2 circuit, whose routes differ.
 
 ## 1. How the sign-off applies mismatch
 

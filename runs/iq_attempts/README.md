@@ -44,3 +44,26 @@ The clean-clone CI run of commit 7cc9797 (extracted core, tail coil 54 pH, match
 14 pH, 20 samples at each of the five corners): gain mismatch 0.59 dB worst (tt sample 4;
 9 of 100 samples over 0.4 dB), phase error 8.8 deg worst (fast_cold sample 4; 35 of 100
 over 3 deg). The offsets' sigma stayed under 5.1 mV.
+
+## 5. Gain mismatch: a shared emitter resistor per transconductor (not taken)
+
+runs/attribution/stage2.md finds that in the stage 2 circuit the transconductor units carry
+the worst sample, partly through their DC current: one replica sets the base voltage of both
+cells, so a cell with more unit area draws more current and has more Gm. A resistor shared by
+a cell's 32 emitter resistors (between their common node and ground) degenerates the cell's
+total current without touching the RF, because the P and N sides' RF currents cancel there.
+It was tried as a what-if on the sign-off's own iq decks (extracted core, KLU, seeds 1-20,
+tt and slow_hot): 10 ohm (ideal resistor) under each cell, 39 mV of extra emitter drop, and
+320 ohm added in series with the bias replica's emitter resistor so that VBG rises by the
+same drop. attempt3.csv holds each sample against the sign-off's figures.
+
+| corner | gain mismatch worst, sign-off / shared resistor (dB) | samples over 0.4 dB | phase error worst (deg) | mean I gain (dB) |
+|---|---|---|---|---|
+| tt | 0.588 / 0.472 (sample 4) | 2 / 2 | 7.47 / 7.45 | 8.10 / 7.93 |
+| slow_hot | 0.466 / 0.425 (sample 6) | 2 / 1 | 4.95 / 4.95 | 4.29 / 4.13 |
+
+The worst sample falls by 0.12 dB at tt but still misses 0.4 dB at both corners, the phase
+error does not move (it comes from the units' tail capacitance), and the gain falls by 0.15
+dB at slow_hot, where the conversion gain has 1.5 dB of margin. Not taken. With stage 1
+(section 1), stage 2 (sections 2 and 4) and this one, iq_gain_mismatch has three recorded
+attempts; it stays in signoff/pending with its best figure.
