@@ -200,7 +200,8 @@ Where a figure is quoted, it names the run that made it.
      - serious
      - One coherent 2 ns window judged settled by a drift fit inside it (LO-on benches other
        than conversion), a faster IF common-mode loop, the cm_loop fault aimed at the .ac
-       cmloop bench, the layout fault at LVS. The sum is given in each closing note.
+       cmloop bench, the layout fault at LVS; KLU with a 1 Gohm node shunt for the
+       whole-circuit benches (doc/failures.md 38-40). The sum is given in each closing note.
      - the CPU sum of the CI run (closing note)
    * - S1
      - (stage 1 miss) Conversion gain -0.05 dB at slow_hot on the schematic: the tail tank
@@ -219,8 +220,9 @@ Where a figure is quoted, it names the run that made it.
      - (stage 1 miss) I/Q gain mismatch 0.79 dB at slow_hot, untrimmed.
      - serious
      - Attributed by switching mismatch on one block at a time (``runs/attribution``): the
-       quads dominate at slow_hot, not the transconductor units. See ``signoff/pending`` for
-       the attempts and the best figure.
+       quads dominate at slow_hot in stage 1; in stage 2 the transconductor units carry the
+       worst sample through their DC current (``runs/attribution/stage2.md``). Open after
+       three recorded attempts; see ``signoff/pending`` for them and the best figure.
      - row ``iq_gain_mismatch`` (iq bench, 20 samples x 5 corners)
    * - S4
      - (stage 1 miss) I/Q phase error 3.92 deg at fast_hot. The tails' phase moves 1 deg per
@@ -229,8 +231,9 @@ Where a figure is quoted, it names the run that made it.
        transconductor units' collector capacitance varies with their area draw.
      - serious
      - Open: a fix trades conversion gain for phase (a 26 fF cross-coupling MIM in place of
-       38 fF: 1.6 deg per fF, 1.1 dB less gain at fast_hot). See ``signoff/pending`` for the
-       attempts and the best figure.
+       38 fF: 1.6 deg per fF, 1.1 dB less gain at fast_hot). In stage 2 the units' collector
+       capacitance carries the worst samples (``runs/attribution/stage2.md``). See
+       ``signoff/pending`` for the three attempts and the best figure.
      - row ``iq_phase_error`` (iq bench)
    * - A4
      - (fresh review of the stage 2 departures, D1) The bleed share is 0.70-0.76 where the plan

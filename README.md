@@ -27,13 +27,14 @@ KLayout as mirror-image I and Q halves and signed off extracted.
 
 ## Results
 
-From the clean-clone CI run of commit 7cc9797 (`make test`: `signoff run signoff/core.toml`,
-then `signoff run signoff/kazmix.toml`; build/signoff/*/spec/table.md). Every whole-circuit
-figure comes from ngspice with the core extracted from its layout (Magic, capacitance only) and
-the other blocks (rf_match, lo_buffer, bias, cm_loop, if_load) as schematics; signoff's status
-column calls that "on the schematic" because those blocks are not drawn. Corners: tt 2.0 V
-27 C; slow_cold and slow_hot ss/wcs 1.9 V at -40 and 125 C; fast_cold and fast_hot ff/bcs
-2.1 V. The I/Q rows take the worst of 20 mismatch samples at each corner. Rows missed here
+From the clean-clone CI run of commit 9c17f53 (`make test`: `signoff run signoff/core.toml`,
+then `signoff run signoff/kazmix.toml`; build/signoff/*/spec/table.md). CI took 816 s on 8
+cores, with about 5,950 CPU-seconds of simulation (each run folder's first to last file
+write). Every whole-circuit figure comes from ngspice with the core extracted from its layout
+(Magic, capacitance only) and the other blocks (rf_match, lo_buffer, bias, cm_loop, if_load)
+as schematics; signoff's status column calls that "on the schematic" because those blocks are
+not drawn. Corners: tt 2.0 V 27 C; slow_cold and slow_hot ss/wcs 1.9 V at -40 and 125 C;
+fast_cold and fast_hot ff/bcs 2.1 V. The I/Q rows take the worst of 20 mismatch samples at each corner. Rows missed here
 are in signoff/pending with their reasons. The core: 179.8 x 56.8 um, zero DRC errors, LVS
 match, and its own row met (SIGNOFF PASS):
 
@@ -45,28 +46,28 @@ The whole circuit (SIGNOFF OPEN: every failure is on the pending list):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Whole circuit down-converts 79 GHz to 0.5 GHz: lower of I and Q conversion gain, typical corner | at least 3 | 8.3422 | dB | tt | 8.3422 | 8.3422 | met on the schematic |
-| Conversion gain at 79 GHz, lower of I and Q, extracted core, every corner | at least 3 | 4.5234 | dB | slow_hot | 4.5234 | 11.176 | met on the schematic |
-| Gain spread over RF at 76, 79 and 81 GHz, both channels | at most 2 | 1.3667 | dB | fast_cold | 0.59414 | 1.3667 | met on the schematic |
-| I/Q gain mismatch at 79 GHz, worst mismatch sample | at most 0.4 | 0.58826 | dB | tt sample 4 | 0.00089987 | 0.58826 | missed on the schematic |
-| I/Q phase error from 90 degrees at 79 GHz, worst mismatch sample (an inverted Q reads 180) | at most 3 | 8.8445 | deg | fast_cold sample 4 | 0.049514 | 8.8445 | missed on the schematic |
-| Untrimmed IF DC offset of the I channel with the LO on, sigma over mismatch | at most 12 | 4.6097 | mV | slow_hot, sigma of 20 samples | 2.7802 | 4.6097 | met on the schematic |
-| Untrimmed IF DC offset of the Q channel with the LO on, sigma over mismatch | at most 12 | 5.0779 | mV | slow_hot, sigma of 20 samples | 3.095 | 5.0779 | met on the schematic |
-| Gain drop at -22 dBm RF input against small signal, 79 GHz, worse channel | at most 1 | 0.14324 | dB | fast_cold | 0.045399 | 0.14324 | met on the schematic |
-| Input S11, highest from 76 to 81 GHz, 100 ohm differential: quiescent sweep and LO-on transients, extracted core | at most -7 | -8.6081 | dB | slow_hot | -11.243 | -8.6081 | met on the schematic |
-| Supply power with the LO on, typical corner | at most 75 | 69.684 | mW | tt | 69.684 | 69.684 | met on the schematic |
-| Double-sideband noise figure at 79 GHz, estimated from .noise with a switching factor | at most 18 | 12.38 | dB | slow_hot | 8.3083 | 12.38 | met on the schematic (stretch) |
-| Highest DC base-collector voltage of any quad HBT, LO off and LO on (reverse bias is below 0) | at most 0 | -0.068104 | V | slow_hot | -0.099441 | -0.068104 | met on the schematic |
+| Whole circuit down-converts 79 GHz to 0.5 GHz: lower of I and Q conversion gain, typical corner | at least 3 | 8.3406 | dB | tt | 8.3406 | 8.3406 | met on the schematic |
+| Conversion gain at 79 GHz, lower of I and Q, extracted core, every corner | at least 3 | 4.5217 | dB | slow_hot | 4.5217 | 11.176 | met on the schematic |
+| Gain spread over RF at 76, 79 and 81 GHz, both channels | at most 2 | 1.3677 | dB | fast_cold | 0.59401 | 1.3677 | met on the schematic |
+| I/Q gain mismatch at 79 GHz, worst mismatch sample | at most 0.4 | 0.58841 | dB | tt sample 4 | 0.0010026 | 0.58841 | missed on the schematic |
+| I/Q phase error from 90 degrees at 79 GHz, worst mismatch sample (an inverted Q reads 180) | at most 3 | 8.8463 | deg | fast_cold sample 4 | 0.047804 | 8.8463 | missed on the schematic |
+| Untrimmed IF DC offset of the I channel with the LO on, sigma over mismatch | at most 12 | 4.6076 | mV | slow_hot, sigma of 20 samples | 2.7797 | 4.6076 | met on the schematic |
+| Untrimmed IF DC offset of the Q channel with the LO on, sigma over mismatch | at most 12 | 5.0757 | mV | slow_hot, sigma of 20 samples | 3.0939 | 5.0757 | met on the schematic |
+| Gain drop at -22 dBm RF input against small signal, 79 GHz, worse channel | at most 1 | 0.14396 | dB | fast_cold | 0.045416 | 0.14396 | met on the schematic |
+| Input S11, highest from 76 to 81 GHz, 100 ohm differential: quiescent sweep and LO-on transients, extracted core | at most -7 | -8.6085 | dB | slow_hot | -11.244 | -8.6085 | met on the schematic |
+| Supply power with the LO on, typical corner | at most 75 | 69.674 | mW | tt | 69.674 | 69.674 | met on the schematic |
+| Double-sideband noise figure at 79 GHz, estimated from .noise with a switching factor | at most 18 | 12.38 | dB | slow_hot | 8.3085 | 12.38 | met on the schematic (stretch) |
+| Highest DC base-collector voltage of any quad HBT, LO off and LO on (reverse bias is below 0) | at most 0 | -0.068134 | V | slow_hot | -0.099477 | -0.068134 | met on the schematic |
 | Highest collector-emitter voltage of any HBT, over a transient with the LO on | at most 1.5 | 1.4459 | V | slow_cold | 1.3208 | 1.4459 | met on the schematic |
-| Lowest transconductor collector-emitter voltage at DC, at 1.9 V and -40 C | at least 0.6 | 0.7686 | V | slow_cold temp=-40 vdd=1.9 | 0.7686 | 0.80411 | met on the schematic |
-| Largest DC drop across an IF load resistor, LO off and LO on | at most 0.15 | 0.14279 | V | slow_hot | 0.10821 | 0.14279 | met on the schematic |
+| Lowest transconductor collector-emitter voltage at DC, at 1.9 V and -40 C | at least 0.6 | 0.76865 | V | slow_cold temp=-40 vdd=1.9 | 0.76865 | 0.80415 | met on the schematic |
+| Largest DC drop across an IF load resistor, LO off and LO on | at most 0.15 | 0.14273 | V | slow_hot | 0.10815 | 0.14273 | met on the schematic |
 | Quality factor of every lumped coil at 79 GHz | at least 9.8, at most 10.2 | 10 |  | tt | 10 | 10 | met |
-| Share of the transconductor current that the bleed PMOS pair supplies (about half) | at least 0.4, at most 0.6 | 0.76445 |  | fast_hot | 0.73862 | 0.76445 | missed on the schematic (stretch) |
-| Bleed PMOS source-drain voltage less the quad Vbe (about 0.2 V) | at least 0.1, at most 0.3 | 0.20985 | V | slow_hot | 0.20353 | 0.20985 | met on the schematic (stretch) |
-| LO buffer output DC level below VDD (about 0.2 V) | at least 0.1, at most 0.3 | 0.21105 | V | slow_hot | 0.20353 | 0.21105 | met on the schematic (stretch) |
-| Tail ringing 1.0 to 1.5 ns after a kick over the first 0.5 ns, LO and RF off; worse of differential and common-mode kicks | at most 0.1 | 0.00051238 |  | slow_cold | 3.5854e-05 | 0.00051238 | met on the schematic |
-| Lowest real part of the differential admittance of a bleed pair with its tail coil and no quad, 10 to 300 GHz | at least 0 | 1.6638 | mS | fast_cold | 1.6638 | 4.3539 | met on the schematic |
-| Phase margin of the IF common-mode loop | at least 45 | 53.067 | deg | slow_cold | 53.067 | 71.364 | met on the schematic |
+| Share of the transconductor current that the bleed PMOS pair supplies (about half) | at least 0.4, at most 0.6 | 0.76455 |  | fast_hot | 0.7387 | 0.76455 | missed on the schematic (stretch) |
+| Bleed PMOS source-drain voltage less the quad Vbe (about 0.2 V) | at least 0.1, at most 0.3 | 0.20982 | V | slow_hot | 0.20351 | 0.20982 | met on the schematic (stretch) |
+| LO buffer output DC level below VDD (about 0.2 V) | at least 0.1, at most 0.3 | 0.21102 | V | slow_hot | 0.20351 | 0.21102 | met on the schematic (stretch) |
+| Tail ringing 1.0 to 1.5 ns after a kick over the first 0.5 ns, LO and RF off; worse of differential and common-mode kicks | at most 0.1 | 0.00051221 |  | slow_cold | 3.4838e-05 | 0.00051221 | met on the schematic |
+| Lowest real part of the differential admittance of a bleed pair with its tail coil and no quad, 10 to 300 GHz | at least 0 | 1.6638 | mS | fast_cold | 1.6638 | 4.3538 | met on the schematic |
+| Phase margin of the IF common-mode loop | at least 45 | 53.07 | deg | slow_cold | 53.07 | 71.366 | met on the schematic |
 | Model conversion gain at 79 GHz against the transistors, same corner, absolute error | at most 0.5 |  | dB |  |  |  | not measured |
 | Range error of a point target found by the model from a 4 GHz chirp, R = T c f_b / (2B) | at most 0.0375 |  | m |  |  |  | not measured |
 | Image rejection that the model derives from the I/Q gain and phase imbalance | no limit |  | dB |  |  |  | not measured (stretch) |

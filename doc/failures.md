@@ -231,9 +231,11 @@ No block stops working: the bleed pairs stay lossy, the kick decays, the loop ke
     core (failure 27), and the iq bench's 100 runs. Fix: KLU with a 1 Gohm shunt on every node
     (`rshunt=1e9`, 2 nA at VDD) in kazmix.toml. The shunt lets KLU's gmin stepping through
     the rppd's inner nodes, which it had reported singular; a 1e12 ohm shunt still lost the
-    operating point of the conversion deck at fast_hot. The figures are the sparse solver's to
-    the printed digits (conversion gain 4.5217 dB at slow_hot, gain mismatch 0.58841 dB, phase
-    error 8.8463 deg, S11 -8.60855 dB), and an iq run takes 35-44 s in place of 60-90 s.
+    operating point of the conversion deck at fast_hot. The figures stay within 0.002 dB and
+    0.002 deg of the sparse solver's (CI runs of 7cc9797 and 9c17f53: conversion gain 4.5234
+    and 4.5217 dB at slow_hot, gain mismatch 0.58826 and 0.58841 dB, phase error 8.8445 and
+    8.8463 deg), an iq run takes 35-44 s in place of 60-90 s, and CI's simulations sum to about
+    5,950 CPU-seconds (CI run of 9c17f53, 816 s on 8 cores).
 39. **The core bench's operating point still fails under KLU** at tt and one more corner with
     the 1 Gohm shunt (it held with 1e12 ohm). Fix: core.toml keeps the sparse solver; its five
     runs cost about 300 CPU-seconds.
