@@ -238,7 +238,7 @@ No block stops working: the bleed pairs stay lossy, the kick decays, the loop ke
     5,950 CPU-seconds (CI run of 9c17f53, 816 s on 8 cores).
 39. **The core bench's operating point still fails under KLU** at tt and one more corner with
     the 1 Gohm shunt (it held with 1e12 ohm). Fix: core.toml keeps the sparse solver; its five
-    runs cost about 300 CPU-seconds.
+    runs cost about 400 CPU-seconds (CI run of 9c17f53).
 40. **ngspice has no .noise under KLU** ("Noise simulation is not (yet) supported"). Fix: the
     noise bench asks for `.option sparse` after signoff's own options.
 

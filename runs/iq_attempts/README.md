@@ -53,7 +53,7 @@ cells, so a cell with more unit area draws more current and has more Gm. A resis
 a cell's 32 emitter resistors (between their common node and ground) degenerates the cell's
 total current without touching the RF, because the P and N sides' RF currents cancel there.
 It was tried as a what-if on the sign-off's own iq decks (extracted core, KLU, seeds 1-20,
-tt and slow_hot): 10 ohm (ideal resistor) under each cell, 39 mV of extra emitter drop, and
+tt and slow_hot): 10 ohm (ideal resistor) under each cell, 78 mV of extra emitter drop at 7.8 mA, and
 320 ohm added in series with the bias replica's emitter resistor so that VBG rises by the
 same drop. attempt3.csv holds each sample against the sign-off's figures.
 
