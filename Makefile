@@ -5,7 +5,7 @@ PYTHON ?= python3
 CONFIG := signoff/kazmix.toml
 CONFIGS := signoff/core.toml signoff/kazmix.toml
 
-.PHONY: all tables sim iq pytest signoff test clean layout layout-png
+.PHONY: all tables sim iq pytest signoff test clean layout layout-png plots
 all: test
 
 tables:
@@ -16,6 +16,10 @@ sim: layout
 
 iq: layout
 	signoff sim $(CONFIG) iq --corner tt
+
+# datasheet plots from the last sign-off run (doc/plots/*.png) and S11 Touchstone files (build/plots)
+plots:
+	$(PYTHON) -m kazmix.plots
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -29,8 +33,8 @@ test: tables pytest signoff
 clean:
 	rm -rf build spec
 
-# core layout: build/gds/core.gds (KLayout with the kit's PCells); layout-png also redraws
-# the committed picture doc/plots/core_layout.png
+# core layout into build/gds/core.gds, drawn by KLayout with the kit's PCells. layout-png
+# also redraws the committed picture doc/plots/core_layout.png.
 KIT_DIR = $(if $(wildcard $(PDK_ROOT)/libs.tech),$(PDK_ROOT),$(PDK_ROOT)/ihp-sg13g2)
 layout:
 	KLAYOUT_PATH=$(KIT_DIR)/libs.tech/klayout klayout -zz -r layout/core.py

@@ -1,9 +1,14 @@
 Kazmix coil bench: Q of every lumped coil at 79 GHz, as it is used
-* Each coil alone, driven by an ac current: Q = Im(Z) / Re(Z). The LO buffer load (200 pH),
-* the match's shunt coil (14 pH) and its coil across the pins (400 pH) end to end; the tail coil (tail_coil)
-* differentially, across its ends, as the tails drive it (its tap carries no differential
-* current). Prints q once for each coil.
+* ==========================================================================
+* coil.sp    Q of the lumped coils at 79 GHz
+* ==========================================================================
+* Each coil alone, driven by an ac current, Q = Im(Z) / Re(Z). The tail coil is driven
+* differentially across its ends, as the tails drive it, since its tap carries no differential
+* current. The others are driven end to end.
+
 .include ../models/coil.sp
+
+* LO load, match shunt, pin coil, tail coil
 XLlo a 0 coil l=200p
 XLrf b 0 coil l=14p
 XLd e 0 coil l=400p
@@ -13,6 +18,7 @@ Ib 0 b dc 0 ac 1
 Ie 0 e dc 0 ac 1
 Id 0 d dc 0 ac 1
 Rtap tap 0 1e9
+
 .control
 ac lin 1 79g 79g
 let qa = imag(v(a))/real(v(a))

@@ -1,9 +1,12 @@
 Kazmix conversion bench: gain of I and Q at 79 GHz, supply power, LO on
-* RF -40 dBm at 79 GHz, LO 78.5 GHz: IF 0.5 GHz. Two coherent 2 ns windows from 2.25 ns:
-* kazmix.measure reads the figures from the second, fails the run if the IF or the bleed gate
-* bias still drifts in it (R13), and checks both for IF lines off the 0.5 GHz grid
-* (stability c, R7), which needs the longer run of this bench alone. Prints gain_i_db,
-* gain_q_db, gain_min_db, power_mw.
+* ==========================================================================
+* conversion.sp    conversion gain and supply power at 79 GHz
+* ==========================================================================
+* Two coherent 2 ns windows from 2.25 ns. kazmix.measure reads the figures from the second and
+* fails the run if the IF or the bleed gate bias still drifts in it, as the bleed gates recover
+* slowly after the LO starts. It also checks both windows for IF lines off the 0.5 GHz grid,
+* a sign of oscillation, which needs the longer run of this bench alone.
+
 .param f_rf=79g f_lo=78.5g p_rf=-40 rf_on=1 lo_on=1 ac_rf=0 f_rf2=76g f_rf3=81g rf23_on=0
 .include fixture.sp
 .include ../cells/kazmix.sp

@@ -2,9 +2,9 @@ Kazmix core bench: conversion gain of the drawn core between its own ports
 * ==========================================================================
 * core.sp    core alone: gain from BP/BN to the IF load
 * ==========================================================================
-* RF -40 dBm at 79 GHz from 100 ohm differential, AC-coupled into the bases; LO 78.5 GHz from
-* 50 ohm sources at VDD - 0.2 V. Gain is the IF over v(BP) - v(BN). Run length and windows as
-* conversion.sp, so kazmix.measure reads conv.txt the same way.
+* Gain is the IF over v(BP) - v(BN). Run length and windows are those of conversion.sp, so
+* kazmix.measure reads conv.txt the same way.
+
 .param f_rf=79g f_lo=78.5g p_rf=-40
 .param a_rf = {sqrt(0.8*10**(p_rf/10))/2}
 .param a_lo = 0.25
@@ -19,7 +19,8 @@ Iref vdd iref dc 100u
 Xbias iref vbg vbl vli vref vdd 0 bias
 Xdvbg vbg 0 cap_cmim w=40u l=40u              ; 2.4 pF: the match's MIMs on VBG, absent here
 
-* RF: 50 ohm a side, AC-coupled; bases biased from VBG through 1 kohm (5 mV of base current)
+* RF: 50 ohm a side, AC-coupled
+* The bases are biased from VBG through 1 kohm (5 mV of base current).
 Vrfp rsp 0 dc 0 sin(0 {a_rf} {f_rf} 0 0 0)
 Rsp rsp rfp 50
 Ccp rfp bp 2p
@@ -29,8 +30,8 @@ Ccn rfn bn 2p
 Rbp vbg bp 1k
 Rbn vbg bn 1k
 
-* LO: 0.25 V EMF a side behind 50 ohm (about 0.22 V at the quad bases, as lo_buffer gives at tt),
-* DC VDD - 0.2 V; Q leads I by 90 deg at the LO
+* LO: 0.25 V EMF a side behind 50 ohm, DC VDD - 0.2 V
+* That is about 0.22 V at the quad bases, as lo_buffer gives at tt. Q leads I by 90 deg at the LO.
 Vlip lsip vdd dc -0.2 sin(-0.2 {a_lo} {f_lo} 0 0 0)
 Rlip lsip lip 50
 Vlin lsin vdd dc -0.2 sin(-0.2 {a_lo} {f_lo} 0 0 180)

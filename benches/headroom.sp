@@ -1,16 +1,12 @@
 Kazmix headroom bench: bias and headroom of every stage, LO off and LO on
-* The quiescent point (LO and RF at zero amplitude: the sources' DC is 0) writes hd_op.txt;
-* an LO-on transient (RF -40 dBm; means and maxima over one 2 ns window from 2.25 ns, in which
-* the bleed gate bias must hold still) writes hd_tran.txt. Vectors, one per device or side
-* (kazmix.measure.headroom takes the worst):
-*   vbc_*    quad base-collector voltage (LO net less IF net)         -> quad_vbc_max_v
-*   vce_*    collector-emitter voltage of every HBT: 64 transconductor
-*            units, 8 quad devices, 4 LO-pair devices, the bias replica -> vce_max_v (transient max)
-*   gmvce_*  transconductor unit Vce at DC                             -> gm_vce_min_v
-*   drop_*   IF load drop, VDD less each IF net                        -> if_drop_max_v
-*   share_*  bleed PMOS current over the transconductor side current   -> bleed_share
-*   vsdvbe_* bleed PMOS Vsd less the quad Vbe, per side                -> bleed_vsd_over_vbe_v
-*   lodrop_* LO buffer output DC below VDD                             -> lo_drop_v
+* ==========================================================================
+* headroom.sp    bias and headroom of every stage
+* ==========================================================================
+* The quiescent point has LO and RF at zero amplitude, as the sources' DC is 0. The LO-on
+* transient (RF -40 dBm) is read as means and, for Vce, maxima over one 2 ns window from
+* 2.25 ns, in which the bleed gate bias must hold still. Each vector is one device or side,
+* and kazmix.measure.headroom takes the worst.
+
 .param f_rf=79g f_lo=78.5g p_rf=-40 rf_on=1 lo_on=1 ac_rf=0 f_rf2=76g f_rf3=81g rf23_on=0
 .include fixture.sp
 .include ../cells/kazmix.sp
@@ -22,6 +18,8 @@ set wr_singlescale
 set wr_vecnames
 * ---- quiescent point
 op
+
+* quad base-collector voltage, LO net less IF net
 let vbc_i1 = v(xdut.xtop.lip) - v(ifip)
 let vbc_i2 = v(xdut.xtop.lin) - v(ifin)
 let vbc_i3 = v(xdut.xtop.lip) - v(ifin)
@@ -30,20 +28,28 @@ let vbc_q1 = v(xdut.xtop.lqp) - v(ifqp)
 let vbc_q2 = v(xdut.xtop.lqn) - v(ifqn)
 let vbc_q3 = v(xdut.xtop.lqp) - v(ifqn)
 let vbc_q4 = v(xdut.xtop.lqn) - v(ifqp)
+
+* bias replica Vce
 let vce_bias = v(xdut.xtop.xbias.cr) - v(xdut.xtop.xbias.er)
+
+* transconductor unit Vce at DC
 foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
   let gmvce_ip$k = v(xdut.xtop.tip) - v(xdut.xtop.xcore.xgm_i_ep$k)
   let gmvce_in$k = v(xdut.xtop.tin) - v(xdut.xtop.xcore.xgm_i_en$k)
   let gmvce_qp$k = v(xdut.xtop.tqp) - v(xdut.xtop.xcore.xgm_q_ep$k)
   let gmvce_qn$k = v(xdut.xtop.tqn) - v(xdut.xtop.xcore.xgm_q_en$k)
 end
+
+* IF load drop, VDD less each IF net
 let drop_ip = v(vdd) - v(ifip)
 let drop_in = v(vdd) - v(ifin)
 let drop_qp = v(vdd) - v(ifqp)
 let drop_qn = v(vdd) - v(ifqn)
-* bleed current from the balance at each tail: the drawn PMOS extract finger by finger, so
-* bleed = transconductor side current + tail coil current - the two quad emitters' current
-* (the device's parameter comes in a variable: ngspice reads '$k[ic]' as a selector of k)
+
+* bleed PMOS current over the transconductor side current
+* The drawn PMOS extract finger by finger, so the bleed current comes from the balance at each
+* tail, transconductor side current + tail coil current - the two quad emitters' current. The
+* device's parameter comes in a variable, because ngspice reads '$k[ic]' as a selector of k.
 set ic = ".qnpn13g2[ic]"
 let gm_ip = 0
 let gm_in = 0
@@ -63,22 +69,30 @@ let share_ip = (gm_ip + l.xdut.xtop.xtc_i.xw.l1#branch - qd_ip) / gm_ip
 let share_in = (gm_in - l.xdut.xtop.xtc_i.xw.l2#branch - qd_in) / gm_in
 let share_qp = (gm_qp + l.xdut.xtop.xtc_q.xw.l1#branch - qd_qp) / gm_qp
 let share_qn = (gm_qn - l.xdut.xtop.xtc_q.xw.l2#branch - qd_qn) / gm_qn
+
+* bleed PMOS Vsd less the quad Vbe, per side
 let vsdvbe_ip = (v(vdd) - v(xdut.xtop.tip)) - (v(xdut.xtop.lip) - v(xdut.xtop.tip))
-let vsdvbe_in = (v(vdd) - v(xdut.xtop.tin)) - (v(xdut.xtop.lip) - v(xdut.xtop.tin))
+let vsdvbe_in = (v(vdd) - v(xdut.xtop.tin)) - (v(xdut.xtop.lin) - v(xdut.xtop.tin))
 let vsdvbe_qp = (v(vdd) - v(xdut.xtop.tqp)) - (v(xdut.xtop.lqp) - v(xdut.xtop.tqp))
-let vsdvbe_qn = (v(vdd) - v(xdut.xtop.tqn)) - (v(xdut.xtop.lqp) - v(xdut.xtop.tqn))
+let vsdvbe_qn = (v(vdd) - v(xdut.xtop.tqn)) - (v(xdut.xtop.lqn) - v(xdut.xtop.tqn))
+
+* LO buffer output DC below VDD
 let lodrop_ip = v(vdd) - v(xdut.xtop.lip)
 let lodrop_in = v(vdd) - v(xdut.xtop.lin)
 let lodrop_qp = v(vdd) - v(xdut.xtop.lqp)
 let lodrop_qn = v(vdd) - v(xdut.xtop.lqn)
+
 wrdata hd_op.txt vbc_i1 vbc_i2 vbc_i3 vbc_i4 vbc_q1 vbc_q2 vbc_q3 vbc_q4 vce_bias gmvce_ip1 gmvce_ip2 gmvce_ip3 gmvce_ip4 gmvce_ip5 gmvce_ip6 gmvce_ip7 gmvce_ip8 gmvce_ip9 gmvce_ip10 gmvce_ip11 gmvce_ip12 gmvce_ip13 gmvce_ip14 gmvce_ip15 gmvce_ip16 gmvce_in1 gmvce_in2 gmvce_in3 gmvce_in4 gmvce_in5 gmvce_in6 gmvce_in7 gmvce_in8 gmvce_in9 gmvce_in10 gmvce_in11 gmvce_in12 gmvce_in13 gmvce_in14 gmvce_in15 gmvce_in16 gmvce_qp1 gmvce_qp2 gmvce_qp3 gmvce_qp4 gmvce_qp5 gmvce_qp6 gmvce_qp7 gmvce_qp8 gmvce_qp9 gmvce_qp10 gmvce_qp11 gmvce_qp12 gmvce_qp13 gmvce_qp14 gmvce_qp15 gmvce_qp16 gmvce_qn1 gmvce_qn2 gmvce_qn3 gmvce_qn4 gmvce_qn5 gmvce_qn6 gmvce_qn7 gmvce_qn8 gmvce_qn9 gmvce_qn10 gmvce_qn11 gmvce_qn12 gmvce_qn13 gmvce_qn14 gmvce_qn15 gmvce_qn16 drop_ip drop_in drop_qp drop_qn share_ip share_in share_qp share_qn vsdvbe_ip vsdvbe_in vsdvbe_qp vsdvbe_qn lodrop_ip lodrop_in lodrop_qp lodrop_qn
 destroy all
+
 * ---- LO on
 save rfp rfn ifip ifin ifqp ifqn vdd xdut.vgbi xdut.vgbq xdut.xtop.lip xdut.xtop.lin xdut.xtop.lqp xdut.xtop.lqn xdut.xtop.tip xdut.xtop.tin xdut.xtop.tqp xdut.xtop.tqn xdut.xtop.xlo_i.tail xdut.xtop.xlo_q.tail xdut.xtop.xbias.cr xdut.xtop.xbias.er
 foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
   save xdut.xtop.xcore.xgm_i_ep$k xdut.xtop.xcore.xgm_i_en$k xdut.xtop.xcore.xgm_q_ep$k xdut.xtop.xcore.xgm_q_en$k
 end
 tran 0.5p 4.25n 0 0.5p
+
+* quad base-collector voltage
 let vbc_i1 = v(xdut.xtop.lip) - v(ifip)
 let vbc_i2 = v(xdut.xtop.lin) - v(ifin)
 let vbc_i3 = v(xdut.xtop.lip) - v(ifin)
@@ -87,6 +101,9 @@ let vbc_q1 = v(xdut.xtop.lqp) - v(ifqp)
 let vbc_q2 = v(xdut.xtop.lqn) - v(ifqn)
 let vbc_q3 = v(xdut.xtop.lqp) - v(ifqn)
 let vbc_q4 = v(xdut.xtop.lqn) - v(ifqp)
+
+* Vce of every HBT
+* 8 quad devices, 4 LO-pair devices, the bias replica and 64 transconductor units
 let vce_qi1 = v(ifip) - v(xdut.xtop.tip)
 let vce_qi2 = v(ifin) - v(xdut.xtop.tip)
 let vce_qi3 = v(ifin) - v(xdut.xtop.tin)
@@ -106,6 +123,8 @@ foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
   let vce_gqp$k = v(xdut.xtop.tqp) - v(xdut.xtop.xcore.xgm_q_ep$k)
   let vce_gqn$k = v(xdut.xtop.tqn) - v(xdut.xtop.xcore.xgm_q_en$k)
 end
+
+* IF load drop and LO buffer output DC
 let drop_ip = v(vdd) - v(ifip)
 let drop_in = v(vdd) - v(ifin)
 let drop_qp = v(vdd) - v(ifqp)
@@ -114,6 +133,8 @@ let lodrop_ip = v(vdd) - v(xdut.xtop.lip)
 let lodrop_in = v(vdd) - v(xdut.xtop.lin)
 let lodrop_qp = v(vdd) - v(xdut.xtop.lqp)
 let lodrop_qn = v(vdd) - v(xdut.xtop.lqn)
+
+* bleed gate bias, to check it holds still
 let vgbi = v(xdut.vgbi)
 let vgbq = v(xdut.vgbq)
 wrdata hd_tran.txt vgbi vgbq vbc_i1 vbc_i2 vbc_i3 vbc_i4 vbc_q1 vbc_q2 vbc_q3 vbc_q4 vce_qi1 vce_qi2 vce_qi3 vce_qi4 vce_qq1 vce_qq2 vce_qq3 vce_qq4 vce_loi1 vce_loi2 vce_loq1 vce_loq2 vce_bias vce_gip1 vce_gip2 vce_gip3 vce_gip4 vce_gip5 vce_gip6 vce_gip7 vce_gip8 vce_gip9 vce_gip10 vce_gip11 vce_gip12 vce_gip13 vce_gip14 vce_gip15 vce_gip16 vce_gin1 vce_gin2 vce_gin3 vce_gin4 vce_gin5 vce_gin6 vce_gin7 vce_gin8 vce_gin9 vce_gin10 vce_gin11 vce_gin12 vce_gin13 vce_gin14 vce_gin15 vce_gin16 vce_gqp1 vce_gqp2 vce_gqp3 vce_gqp4 vce_gqp5 vce_gqp6 vce_gqp7 vce_gqp8 vce_gqp9 vce_gqp10 vce_gqp11 vce_gqp12 vce_gqp13 vce_gqp14 vce_gqp15 vce_gqp16 vce_gqn1 vce_gqn2 vce_gqn3 vce_gqn4 vce_gqn5 vce_gqn6 vce_gqn7 vce_gqn8 vce_gqn9 vce_gqn10 vce_gqn11 vce_gqn12 vce_gqn13 vce_gqn14 vce_gqn15 vce_gqn16 drop_ip drop_in drop_qp drop_qn lodrop_ip lodrop_in lodrop_qp lodrop_qn

@@ -1,17 +1,21 @@
-Kazmix kick bench: the bleed pairs with their tail coils must not ring on (R7)
-* LO and RF at zero amplitude. 1 ps steps of 1 V through 5 fF MIMs into the tails of both
-* channels: a differential kick at 0.1 ns (+1 V into TP, -1 V into TN), a common-mode kick
-* at 1.8 ns (kc: +1 V into both). Prints decay_ratio: the peak tail deviation 1.0-1.5 ns after
-* a kick over that of the first 0.5 ns, the worst of the four (I and Q, differential and
-* common mode).
+Kazmix kick bench: the bleed pairs with their tail coils must not ring on
+* ==========================================================================
+* kick.sp    ringing of the tails after a kick
+* ==========================================================================
+* LO and RF at zero amplitude. Ringing is the peak tail deviation 1.0-1.5 ns after a kick over
+* that of its first 0.5 ns, the worst of the four (I and Q, differential and common mode).
+
 .param f_rf=79g f_lo=78.5g p_rf=-40 rf_on=0 lo_on=0 ac_rf=0 f_rf2=76g f_rf3=81g rf23_on=0
 .include fixture.sp
 .include ../cells/kazmix.sp
 .include ../models/coil.sp
 Xdut rfp rfn loip loin loqp loqn ifip ifin ifqp ifqn iref vdd 0 kazmix
-* Kick sources: kp steps 0 -> 1 V at 0.1 ns and 1 -> 2 V at 1.8 ns; kn 0 -> -1 V at 0.1 ns and
-* -1 -> 0 V at 1.8 ns: a differential kick, then a common-mode one. Each tail gets its own 5 fF
-* MIM (cap_cmim 1.83 um square).
+
+* kicks into the tails of both channels
+* 1 ps steps of 1 V through a 5 fF MIM a tail (cap_cmim 1.83 um square). kp steps 0 -> 1 V at
+* 0.1 ns and 1 -> 2 V at 1.8 ns, kn 0 -> -1 V at 0.1 ns and -1 -> 0 V at 1.8 ns. So a
+* differential kick at 0.1 ns (+1 V into TP, -1 V into TN) comes first, then a common-mode
+* kick at 1.8 ns (+1 V into both).
 Vkp kp 0 pwl(0 0 0.1n 0 0.101n 1 1.8n 1 1.801n 2)
 Vkn kn 0 pwl(0 0 0.1n 0 0.101n -1 1.8n -1 1.801n 0)
 XCkip kp xdut.xtop.tip cap_cmim w=1.83u l=1.83u

@@ -4,9 +4,9 @@
 .subckt bleed TP TN VGB VDD
 
 * pair
-* 22u/0.13u in 11 fingers: 3 mA a device at Vsg 0.94-1.15 V, so the quad keeps 1.0 mA of
-* the 4 mA side current; strong inversion keeps gm_p/2 under the tail coil's loss (bleed_margin);
-* minimum L for the least tail capacitance
+* 22u/0.13u in 11 fingers, 3 mA a device at Vsg 0.94-1.15 V, so the quad keeps 1.0 mA of the
+* 4 mA side current. Strong inversion keeps gm_p/2 under the tail coil's loss, as the bleed
+* bench checks. Minimum L for the least tail capacitance.
 XM1 TP G1 VDD VDD sg13_lv_pmos w=22u l=0.13u ng=11
 XM2 TN G2 VDD VDD sg13_lv_pmos w=22u l=0.13u ng=11
 

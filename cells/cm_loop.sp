@@ -1,9 +1,9 @@
 * ==========================================================================
 * cm_loop.sp    IF common-mode loop driving the bleed gates
 * ==========================================================================
-* IF common mode below VREF (drop too large) -> VGB falls -> the bleed PMOS carry more of the
-* transconductor current -> less through the quad. VGB is a current output: the bleed gates'
-* capacitance (C_gs and cross-coupling MIMs) is the dominant pole, the gate resistors add none.
+* With the IF common mode below VREF (drop too large), VGB falls, and the bleed PMOS carry more
+* of the transconductor current and the quad less. VGB is a current output, so the bleed gates'
+* capacitance (C_gs and cross-coupling MIMs) is the dominant pole and the gate resistors add none.
 * Unity gain 0.6-1.2 GHz, phase margin 54-71 deg, DC loop gain 6.5-14 over corners (cmloop
 * bench), so the loop settles within about 1.25 ns of the LO turning on.
 .subckt cm_loop IFP IFN VREF VGB VBL VDD VSS

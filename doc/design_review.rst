@@ -175,16 +175,20 @@ Where a figure is quoted, it names the run that made it.
      - The Q-inversion fault is wired at the top level, which no block simulation holds, so a
        model built from block figures alone reads the same chirp with and without it.
      - serious
-     - Stage 3 (the model): the I/Q relation is taken from the whole-circuit run of the model
-       bench. Not built here.
-     - ``signoff/pending`` (model, fault_q_inverted)
+     - The model bench (``kazmix/model_bench.py``) runs the whole circuit's conversion deck
+       itself and takes Q's gain and phase against I from that run into the chirp; the
+       receiver reads I - jQ with the design's sign, so an inverted Q puts the echo at the
+       image.
+     - row ``chirp_range`` (model bench); fault ``q_lo_crossed`` aimed at it; test
+       ``test_inverted_q_reaches_the_chirp_through_the_conversion_run``
    * - W3
      - Once the core is drawn, gm, quad and bleed are no longer cells of the sign-off, so a
        model bench that lists them can't simulate them.
      - serious
-     - Stage 3: the model's blocks are rf_match, the extracted core between its own ports (as
-       ``signoff/core.toml``'s bench holds it), lo_buffer, if_load and bias. Not built here.
-     - ``signoff/pending`` (model)
+     - The model's blocks are rf_match, the extracted core between its own ports with its tail
+       coils and IF network (as ``signoff/core.toml``'s bench holds it) at three LO
+       amplitudes, lo_buffer, if_load with cm_loop, and bias (``benches/model/``).
+     - row ``model_agreement`` at every corner (model bench)
    * - W4
      - The worst HBT Vce is the LO pair at the cold corners, and it rises one for one with
        the LO swing.
@@ -269,3 +273,24 @@ Where a figure is quoted, it names the run that made it.
      - The window starts at 2.25 ns; the s11 bench's fit takes the grid's harmonics to 5 GHz as
        static.
      - tests ``test_settled_bias_*``; every LO-on bench at fast_hot and fast_cold
+   * - M1
+     - (stage 3, the model) A model whose gain chain takes a constant that is not a block
+       figure (an assumed LO swing, tail efficiency or load) agrees with the transistors by
+       construction, so the agreement row proves nothing.
+     - serious
+     - Every factor of CG = H_match G_core Z_IF is simulated at the corner: the match's
+       Z-parameters loaded by the core's measured input admittance, the core's IF current over
+       its base voltage interpolated at the LO buffer's own swing into the core's measured LO
+       input, and the IF network's impedance. The whole circuit's conversion deck runs in the
+       same bench and is compared, never fed back.
+     - row ``model_agreement`` (model bench, every corner); tests
+       ``test_match_transfer_of_a_divider``, ``test_conversion_gain_hand_case``
+   * - F1
+     - (stage 3, planted fault) The Q quad's LO inputs crossed at the core's instance: Q comes
+       out inverted.
+     - serious
+     - ``tests/faults/q_lo_crossed.patch`` aims at ``spec:chirp_range``: the inverted Q
+       reaches the model's chirp through the I/Q relation of the whole-circuit run, and the
+       target is found at the image, about -30 m.
+     - the faults check of ``signoff/kazmix.toml``; test
+       ``test_chirp_with_q_inverted_finds_the_image``

@@ -1,3 +1,6 @@
+# ==========================================================================
+# measure.py    figures of the Kazmix benches from their runs
+# ==========================================================================
 """Kazmix measurements: figures from the ngspice output of the benches under benches/.
 
 Each bench deck writes its waveforms or sweeps with `wrdata` (single time scale, vector names
@@ -6,9 +9,9 @@ them there and prints the bench's figures as `name = number` lines. A missing, e
 garbled file, a window the run does not cover, a tone that is not coherent, or a window in
 which the IF or a bias still drifts stops with an error on stderr, exit status 1 and no figure.
 
-Conventions (architecture, section Benches; design review R9): the RF lies above the LO in
-every bench; a tone's phase is that of A cos(2 pi f t + phase) against absolute time; the I/Q
-phase error is |wrap(angle(I) - angle(Q) - 90 deg)|, so an inverted Q reads 180 deg.
+Conventions: the RF lies above the LO in every bench, and a tone's phase is that of
+A cos(2 pi f t + phase) against absolute time. The I/Q phase error is
+|wrap(angle(I) - angle(Q) - 90 deg)|, so an inverted Q reads 180 deg.
 """
 import argparse
 import math
@@ -21,9 +24,10 @@ GRID_HZ = 0.5e9         # every tone of the benches is a multiple of this
 DT = 0.25e-12           # resampling step of transient waveforms, finer than the 0.5 ps step
 SETTLE_S = 2.25e-9      # the window starts this long after the LO turns on (1.75 ns left the bleed gate bias 2.2 mV from still at fast_hot)
 WINDOW_S = 2e-9         # one coherent window: one period of the 0.5 GHz grid
-# Settledness inside the one window (R13): the tone and the DC level are each fitted with a
-# linear drift, and the drift over the window must stay within what two successive windows
-# were allowed to differ by: 0.05 dB and 0.5 deg on a tone, 0.5 mV on a DC level.
+# Settledness inside the one window, as the bleed gates recover slowly after the LO starts.
+# The tone and the DC level are each fitted with a linear drift, and the drift over the window
+# must stay within what two successive windows were allowed to differ by (0.05 dB and 0.5 deg
+# on a tone, 0.5 mV on a DC level).
 PERIODIC_DB = 0.05
 PERIODIC_DEG = 0.5
 PERIODIC_V = 0.5e-3
@@ -35,7 +39,8 @@ PERIODIC_BIAS_V = 2e-3
 # the IF's second at -60 dBc, the bleed gate bias carries 1.3 mV at 1 GHz at -22 dBm).
 FIT_LEAD_S = 0.5e-9
 FIT_HARMONICS = 5
-# Stability (c), R7: no tone off the 0.5 GHz grid within 40 dB of the IF tone.
+# A tone off the 0.5 GHz grid within 40 dB of the IF tone means the circuit oscillates or has
+# not settled.
 SPUR_DBC = -40.0
 
 
@@ -187,8 +192,8 @@ def gain_db(out, inp):
 def iq_errors(i_tone, q_tone):
     """I/Q gain mismatch (dB, >= 0) and phase error (deg) of the two IF tones.
 
-    The phase error is |wrap(angle(I) - angle(Q) - 90)|: with the RF above the LO, Q lags I by
-    90 deg at the IF; an inverted Q reads 180 deg (R9).
+    The phase error is |wrap(angle(I) - angle(Q) - 90)|. With the RF above the LO, Q lags I by
+    90 deg at the IF, so an inverted Q reads 180 deg.
     """
     mismatch = abs(gain_db(i_tone, q_tone))
     d = math.degrees(np.angle(i_tone)) - math.degrees(np.angle(q_tone)) - 90.0
@@ -417,8 +422,8 @@ def if_tones(d, f_rf, f_if=F_IF, channels=("ifi", "ifq"), spurs=False):
     """Tones of one LO-on transient: RF at the port and each IF channel, from the last window.
 
     Each IF tone and DC level, and the bleed gate biases, are fitted with a linear drift over
-    that window and must hold still (R13). With spurs, the IF channels must hold no line off
-    the 0.5 GHz grid over all the windows after the settle, at least two (R7).
+    that window and must hold still. With spurs, the IF channels must hold no line off the
+    0.5 GHz grid, the sign of an oscillation, over all the windows after the settle, at least two.
     """
     t = d["time"]
     wins = windows(t)

@@ -1,11 +1,11 @@
-"""Sizing tables for Kazmix from ngspice sweeps of the kit's devices at the typical corner.
+# ==========================================================================
+# tables.py    sizing tables from sweeps of the kit's devices
+# ==========================================================================
+"""Sizing tables for Kazmix from ngspice sweeps of the kit's devices at the typical corner,
+written under build/tables/ with the plot doc/plots/npn13g2_ft.png. The device comments in
+cells/ cite these files.
 
     python3 -m kazmix.tables            (make tables)
-
-Writes build/tables/npn13g2_ic.csv (Ic against Vbe at Vce 0.7 V, Nx 1 2 4),
-build/tables/npn13g2_ft.csv (fT against Ic at Vce 0.7 V: |h21| at 10 GHz times 10 GHz),
-build/tables/pmos_gmid.csv (sg13_lv_pmos, l 0.13 um, Vsd 1.1 V: gm/Id against Id/W) and the
-plot doc/plots/npn13g2_ft.png. The device comments in cells/ cite these files.
 """
 import os
 import subprocess
@@ -45,6 +45,8 @@ def run(name, deck):
 
 
 def npn_tables(hdr):
+    """Rows of npn13g2_ic.csv (Ic against Vbe) and npn13g2_ft.csv (fT against Ic, |h21| at
+    10 GHz times 10 GHz), at Vce 0.7 V for Nx 1 2 4."""
     rows_ic, rows_ft = [], []
     for nx in NX:
         lines = []
@@ -65,6 +67,7 @@ def npn_tables(hdr):
 
 
 def pmos_table(hdr):
+    """Rows of pmos_gmid.csv: gm/Id against Id/W of sg13_lv_pmos, l 0.13 um, at Vsd 1.1 V."""
     w = 10e-6
     deck = (f"sg13_lv_pmos w=10u l=0.13u: Id against Vsg at Vsd 1.1 V\n{hdr}\n"
             "Vs s 0 2.0\nVg g 0 1.5\nVd d 0 0.9\nX1 d g s s sg13_lv_pmos w=10u l=0.13u ng=4\n"

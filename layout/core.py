@@ -33,8 +33,8 @@ DR = 3.78            # HBT centre to the shared collector bus: the two rows' rin
 RING = 3.33          # npn13G2 ring pSD below the centre (3.78 above)
 TAIL = "M5"          # tail buses: least area and fringe capacitance of the thin metals
 I_SIDE = 4.0         # mA DC a tail at most: the transconductor side current
-J_MAX = 1.0          # mA/um, Metal2-5 at 125 C: the kit's 2 at 105 C halved (Black, n 2, Ea 0.9 eV);
-                     # likewise 0.2 mA a Via1-Via4 cut, 0.5 mA/um of Metal1
+J_MAX = 1.0          # mA/um, Metal2-5 at 125 C: the kit's 2 at 105 C halved (Black, n 2, Ea 0.9 eV),
+                     # and likewise 0.2 mA a Via1-Via4 cut and 0.5 mA/um of Metal1
 TAIL_W = 4.4         # tail bus from the last gm column to the bleed pair: I_SIDE, 10 % spare
 C_X = 1.6            # collector stack right of the HBT centre: clear of the emitter's Metal2
 COIL_W = 1.0         # bleed pair to the coil pin: only the P-N mismatch current (under 1 mA)

@@ -1,5 +1,6 @@
-"""Tests of kazmix.measure: signals with known answers, worst picks in both orders, and missing,
-empty or garbled inputs, which must fail with no figure."""
+# ==========================================================================
+# test_measure.py    tests of kazmix.measure
+# ==========================================================================
 import math
 import os
 
@@ -57,7 +58,7 @@ def test_gain_factor_of_two():
     assert m.gain_db(1.0 + 0j, 2.0 + 0j) == pytest.approx(-6.0206, abs=1e-4)
 
 
-# ---- I/Q conventions (R9) ---------------------------------------------------------------------
+# ---- I/Q conventions --------------------------------------------------------------------------
 
 def iq_pair(gain_db, lag_deg):
     i = 1.0 + 0j
@@ -115,7 +116,7 @@ def test_compression_worse_channel_both_orders():
         m.compression_drop({"i": 6.0}, {"q": 5.0})
 
 
-# ---- settled windows and spurs (R7, R13) ------------------------------------------------------
+# ---- settled windows and spurs ----------------------------------------------------------------
 
 def test_off_grid_line_is_found():
     t = grid()
@@ -412,8 +413,9 @@ def two_pole(s):
 
 @pytest.mark.parametrize("sign", [1.0, -1.0])
 def test_cmloop_cli_both_signs(tmp_path, capsys, sign):
-    # crossover near 0.57 GHz: PM = 180 - atan(5.7) - atan(0.285) = 84.1 deg; the cm_loop
-    # with its sense inputs swapped reads 84.1 - 180 deg, a figure, not an error (W1)
+    # crossover near 0.57 GHz: PM = 180 - atan(5.7) - atan(0.285) = 84.1 deg. The cm_loop with
+    # its sense inputs swapped reads 84.1 - 180 deg, a figure and not an error, because signoff
+    # counts an error as a crash of the planted fault, not a catch.
     cm_files(tmp_path, lambda s: sign * two_pole(s))
     assert m.main(["cmloop", "--run", str(tmp_path)]) == 0
     out = dict(ln.split(" = ") for ln in capsys.readouterr().out.split("\n") if ln)

@@ -1,0 +1,319 @@
+# ==========================================================================
+# model_bench.py    model bench: block runs, model, whole-circuit check
+# ==========================================================================
+"""python3 -m kazmix.model_bench, the command of bench model in signoff/kazmix.toml.
+
+Runs the block decks of benches/model/ and the whole circuit's conversion deck in $SIGNOFF_DIR
+through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, builds kazmix.model from the blocks, and prints
+model.* figures as name = number lines. Any failed run or unreadable figure exits 1.
+"""
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+from kazmix import measure as ms
+from kazmix import model as md
+
+ROOT = os.getcwd()
+DECKS = os.path.join("benches", "model")
+F_LO, F_IF = 78.5e9, 0.5e9
+BAND = (76e9, 79e9, 80.5e9)                 # the core run's RF tones
+BAND_IF = {76e9: 2.5e9, 79e9: 0.5e9, 80.5e9: 2.0e9}
+A_LO_SWEEP = (0.15, 0.26, 0.37)             # LO EMF a side: 0.26-0.64 V differential at the quads
+P_SMALL, P_LARGE = -40.0, -22.0             # dBm: the compression row's levels
+WINDOW = (2.25e-9, 4.25e-9)
+RUN_MINUTES = 20
+
+
+class BenchError(Exception):
+    """A block run failed or wrote nothing usable."""
+
+
+# ---- running ngspice --------------------------------------------------------------------------
+
+def wire_caps(path=os.path.join("cells", "kazmix.sp")):
+    """The top level's wiring estimates, {net: farad}, from its cparasitic lines."""
+    caps = {}
+    with open(path) as fh:
+        for ln in fh:
+            m = re.match(r"\s*X\S+\s+(\S+)\s+VSS\s+cparasitic\s+c=([\d.]+)f", ln, re.I)
+            if m:
+                caps[m.group(1).upper()] = float(m.group(2)) * 1e-15
+    for net in ("LIP", "LIN", "IFIP", "IFIN"):
+        if net not in caps:
+            raise BenchError(f"{path}: no wiring estimate on {net}")
+    return caps
+
+
+def run_deck(name, params, run_dir, body=None):
+    """Write run folder deck NAME.sp (title, header, cells, coils, params, body) and run it."""
+    src = body or os.path.join(ROOT, DECKS, name + ".sp")
+    with open(src) as fh:
+        lines = fh.read().splitlines()
+    head = [lines[0],
+            f".include {os.environ['SIGNOFF_HEADER']}",
+            f".include {os.environ['SIGNOFF_NETLIST']}",
+            f".include {os.path.join(ROOT, 'models', 'coil.sp')}"]
+    if params:
+        head.append(".param " + " ".join(f"{k}={v:.9g}" for k, v in params.items()))
+    deck = os.path.join(run_dir, name + ".sp")
+    with open(deck, "w") as fh:
+        fh.write("\n".join(head + lines[1:]) + "\n")
+    log = os.path.join(run_dir, name + ".log")
+    try:
+        with open(log, "w") as fh:
+            rc = subprocess.run(["ngspice", "-b", deck], cwd=run_dir, stdout=fh,
+                                stderr=subprocess.STDOUT, timeout=RUN_MINUTES * 60).returncode
+    except FileNotFoundError:
+        raise BenchError("ngspice is not on the PATH") from None
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{name}: ngspice ran over {RUN_MINUTES} minutes") from None
+    with open(log) as fh:
+        text = fh.read()
+    bad = re.search(r"^.*(error|aborted|timestep too small|no convergence).*$", text, re.I | re.M)
+    if rc != 0 or bad:
+        raise BenchError(f"{name}: ngspice failed ({bad.group(0).strip() if bad else f'exit {rc}'})")
+
+
+def conversion_deck(run_dir):
+    """benches/conversion.sp with its includes made absolute, as the conversion bench runs it."""
+    with open(os.path.join(ROOT, "benches", "conversion.sp")) as fh:
+        text = fh.read()
+    bench = os.path.join(ROOT, "benches")
+    text = re.sub(r"^\.include\s+(\S+)", lambda m: ".include " + os.path.normpath(
+        os.path.join(bench, m.group(1))), text, flags=re.M)
+    path = os.path.join(run_dir, "conversion_src.sp")
+    with open(path, "w") as fh:
+        fh.write(text)
+    return path
+
+
+# ---- block figures ----------------------------------------------------------------------------
+
+def tone(d, name, f):
+    return ms.tone(d["time"], d[name], f, *WINDOW)
+
+
+def core_figures(run_dir):
+    """The core at one LO amplitude: G_core = i_IF / v_bases and Y_in at each RF tone, the LO
+    input admittance, the quad and transconductor currents, tail level and IF offset."""
+    d = ms.read_wrdata(os.path.join(run_dir, "m_core.txt"),
+                       ("time", "rf", "irf", "lo", "ilo", "ifi", "ifq", "iifi", "iifq", "iq",
+                        "ivss", "tail", "vgbi", "vgbq"))
+    # settled: the IF tones and bleed gate biases of the window and of the one 1 ns earlier agree
+    # (plain transforms: the IF currents carry the 76 and 80.5 GHz tones, which the measure
+    # module's drift fit does not null)
+    early = (WINDOW[0] - 1e-9, WINDOW[1] - 1e-9)
+    for ch in ("iifi", "iifq"):
+        ms.periodic(ms.tone(d["time"], d[ch], F_IF, *early), tone(d, ch, F_IF), f"core run {ch}")
+    for node in ("vgbi", "vgbq"):
+        ms.periodic(ms.tone(d["time"], d[node], 0, *early).real, tone(d, node, 0).real,
+                    f"core run {node}", volts=True, limit_v=ms.PERIODIC_BIAS_V)
+    out = {"g_i": {}, "g_q": {}, "y_in": {}}
+    for f in BAND:
+        rf = tone(d, "rf", f)
+        out["g_i"][f] = tone(d, "iifi", BAND_IF[f]) / rf
+        out["g_q"][f] = tone(d, "iifq", BAND_IF[f]) / rf
+        out["y_in"][f] = tone(d, "irf", f) / rf
+    lo = tone(d, "lo", F_LO)
+    out.update(lo_amp=abs(lo), y_lo=tone(d, "ilo", F_LO) / lo,
+               i_quad=-tone(d, "iq", 0).real, i_gm=tone(d, "ivss", 0).real / 4,
+               v_tail=tone(d, "tail", 0).real,
+               offset_i=tone(d, "ifi", 0).real, offset_q=tone(d, "ifq", 0).real)
+    if not out["i_quad"] > 0 or not out["i_gm"] > 0:
+        raise BenchError("the core run carries no quad or transconductor current")
+    return out
+
+
+def lobuf_figures(run_dir):
+    d = ms.read_wrdata(os.path.join(run_dir, "m_lobuf.txt"), ("time", "lo", "lodc"))
+    t, w = d["time"], (1e-9, 3e-9)
+    return abs(ms.tone(t, d["lo"], F_LO, *w)), ms.tone(t, d["lodc"], 0, *w).real
+
+
+def match_figures(run_dir):
+    a = ms.read_wrdata(os.path.join(run_dir, "m_match.txt"), ("frequency", "z11", "z21", "z12", "z22"))
+    return {k: a[k] for k in ("z11", "z21", "z12", "z22")} | {"f": np.real(a["frequency"])}
+
+
+def noise_at(path, f, column="onoise_spectrum"):
+    a = ms.read_wrdata(path, ("frequency", column))
+    k = int(np.argmin(np.abs(np.real(a["frequency"]) - f)))
+    if abs(a["frequency"][k] - f) > 1:
+        raise BenchError(f"{path}: no point at {f:.4g} Hz")
+    return float(np.real(a[column][k])) ** 2
+
+
+def circuit_iq(run_dir):
+    """The whole circuit's conversion run: I and Q gain (dB) and the I/Q relation rho, delta."""
+    conv = ms.read_wrdata(os.path.join(run_dir, "conv.txt"), ("time", "rf", "ifi", "ifq", "p"))
+    tn = ms.if_tones(conv, 79e9)
+    rho, delta = md.iq_relation(tn["ifi"], tn["ifq"])
+    return ms.gain_db(tn["ifi"], tn["rf"]), ms.gain_db(tn["ifq"], tn["rf"]), rho, delta
+
+
+def chirp_with_relation(c_i, rho, delta, offset, noise_v2hz):
+    """The chirp with Q made from I by the circuit's relation: c_Q = c_I rho e^(-j delta)."""
+    def c_q(f):
+        return c_i(f) * rho * np.exp(-1j * math.radians(delta))
+    return md.chirp_range(c_i, c_q, offset, noise_v2hz)
+
+
+# ---- the bench --------------------------------------------------------------------------------
+
+def main():
+    run_dir = os.environ.get("SIGNOFF_DIR", ".")
+    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not os.environ.get(key):
+            raise BenchError(f"${key} is not set: the model bench runs under signoff")
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    temp = float(os.environ["SIGNOFF_TEMP"])
+    caps = wire_caps()
+
+    # LO buffer, first pass: its DC level, loaded by the wiring alone
+    run_deck("lobuf", {"c_lo": 0.0, "g_lo": 0.0, "c_wire": caps["LIP"]}, run_dir)
+    _, lo_level = lobuf_figures(run_dir)
+    lo_dc = vdd - lo_level
+
+    # core, LO amplitude swept
+    a_rf = md.source_emf(P_SMALL) / 2       # a side, as the fixture's -40 dBm source
+    sweep = []
+    for k, a_lo in enumerate(A_LO_SWEEP):
+        run_deck("core", {"a_lo": a_lo, "lo_dc": lo_dc, "a_rf": a_rf, "c_if": caps["IFIP"]}, run_dir)
+        sweep.append(core_figures(run_dir))
+        os.replace(os.path.join(run_dir, "m_core.txt"), os.path.join(run_dir, f"m_core{k}.txt"))
+    amps = np.array([c["lo_amp"] for c in sweep])
+
+    # LO buffer into the core's LO input: two passes, the load taken at the swing found
+    a_buf = float(np.mean(amps))
+    for _ in range(2):
+        y_lo = md.at_lo(amps, np.array([c["y_lo"] for c in sweep]), a_buf)
+        # y_lo is differential (i_d / v_d); a side it is twice that
+        run_deck("lobuf", {"c_lo": 2 * y_lo.imag / (2 * math.pi * F_LO), "g_lo": max(2 * y_lo.real, 1e-9),
+                           "c_wire": caps["LIP"]}, run_dir)
+        a_buf, _ = lobuf_figures(run_dir)
+
+    def core_at(key, f=None):
+        vals = [c[key][f] if f else c[key] for c in sweep]
+        return md.at_lo(amps, np.array(vals), a_buf)
+
+    g_i = {f: core_at("g_i", f) for f in BAND}
+    g_q = {f: core_at("g_q", f) for f in BAND}
+    y_in = {f: core_at("y_in", f) for f in BAND}
+    i_quad, i_gm, v_tail = core_at("i_quad"), core_at("i_gm"), core_at("v_tail")
+
+    # transconductors' DC transfer with the tails held
+    run_deck("gmdc", {"lo_dc": lo_dc, "v_tail": v_tail}, run_dir)
+    dc = ms.read_wrdata(os.path.join(run_dir, "m_gmdc.txt"), ("v-sweep", "igm"))
+    v_d, i_d = dc["v-sweep"], dc["igm"]
+    gm_dc = float(np.gradient(i_d, v_d)[int(np.argmin(np.abs(v_d)))])
+
+    # match, loaded by the core's input at 79 GHz for its noise
+    y79 = y_in[79e9]
+    run_deck("match", {"c_in": 2 * y79.imag / (2 * math.pi * 79e9), "g_in": 2 * y79.real}, run_dir)
+    mt = match_figures(run_dir)
+    n_match = noise_at(os.path.join(run_dir, "m_match_noise.txt"), 79e9, "inoise_spectrum")
+
+    # IF network
+    run_deck("ifload", {"i_q": i_quad, "c_if": caps["IFIP"]}, run_dir)
+    zf = ms.read_wrdata(os.path.join(run_dir, "m_ifload.txt"), ("frequency", "zif"))
+    f_if_axis = np.real(zf["frequency"])
+
+    def z_if(f):
+        return np.interp(f, f_if_axis, zf["zif"].real) + 1j * np.interp(f, f_if_axis, zf["zif"].imag)
+    n_if = noise_at(os.path.join(run_dir, "m_ifload_noise.txt"), F_IF)
+
+    # model: gain against RF frequency, per channel, from the port
+    def z_match(f):
+        return [np.interp(f, mt["f"], mt[k].real) + 1j * np.interp(f, mt["f"], mt[k].imag)
+                for k in ("z11", "z21", "z12", "z22")]
+
+    def y_core(f):
+        return md.over_band(BAND, np.array([y_in[b] for b in BAND]), f)
+
+    def gain(f, channel, f_if=F_IF):
+        g = md.over_band(BAND, np.array([(g_i if channel == "i" else g_q)[b] for b in BAND]), f)
+        return md.conversion_gain(md.match_transfer(*z_match(f), y_core(f)), g, z_if(f_if))
+
+    cg_i, cg_q = gain(79e9, "i"), gain(79e9, "q")
+
+    # the whole circuit's conversion run: its gain and its I/Q relation
+    run_deck("conversion", None, run_dir, body=conversion_deck(run_dir))
+    circuit_i, circuit_q, rho, delta = circuit_iq(run_dir)
+    mismatch_db, phase_err = md.iq_imbalance(rho, delta)
+
+    # compression at the bases for the port's available power
+    z_in79 = md.input_impedance(*z_match(79e9), y79)
+    h_emf = md.match_transfer(*z_match(79e9), y79) * md.port_share(z_in79)
+    switched = md.quad_current(v_d, i_d, i_quad, md.tail_efficiency(g_i[79e9], gm_dc))
+
+    def drop(p_dbm):
+        return md.gain_drop_db(switched, abs(h_emf) * md.source_emf(P_SMALL),
+                               abs(h_emf) * md.source_emf(p_dbm))
+
+    # noise estimate and the chirp
+    cg_emf = cg_i * md.port_share(z_in79)
+    nf = md.nf_dsb_estimate(temp, n_match, i_gm, gm_dc, h_emf, n_if, cg_emf)
+    f_b = md.beat_frequency(md.CHIRP["range"], md.CHIRP["bandwidth"], md.CHIRP["duration"])
+
+    def c_i(f):
+        return np.array([gain(x, "i", f_b) * md.port_share(md.input_impedance(*z_match(x), y_core(x)))
+                         for x in np.atleast_1d(f)])
+
+    f_grid = np.linspace(76.9e9, 81.1e9, 43)
+    c_grid = c_i(f_grid)
+
+    def c_interp(f):
+        return np.interp(f, f_grid, c_grid.real) + 1j * np.interp(f, f_grid, c_grid.imag)
+
+    noise_out = 10 ** (nf / 10) * 2 * 4 * md.K_B * (temp + 273.15) * md.R_SOURCE * abs(cg_emf) ** 2
+    offset = (core_at("offset_i"), core_at("offset_q"))
+    r_found, f_ax, spec = chirp_with_relation(c_interp, rho, delta, offset, noise_out)
+
+    figs = {
+        "gain_i_db": md.db20(cg_i), "gain_q_db": md.db20(cg_q),
+        "circuit_gain_i_db": circuit_i, "circuit_gain_q_db": circuit_q,
+        "gain_error_db": max(abs(md.db20(cg_i) - circuit_i), abs(md.db20(cg_q) - circuit_q)),
+        "match_db": md.db20(md.match_transfer(*z_match(79e9), y79)),
+        "core_ms": abs(g_i[79e9]) * 1e3, "if_load_ohm": abs(z_if(F_IF)),
+        "lo_amp_v": a_buf, "lo_drop_v": lo_dc, "gm_dc_ms": gm_dc * 1e3,
+        "gain_drop_db": drop(P_LARGE),
+        "iq_gain_mismatch_db": mismatch_db, "iq_phase_error_deg": phase_err,
+        "irr_db": md.image_rejection_db(rho, phase_err),
+        "offset_i_mv": offset[0] * 1e3, "offset_q_mv": offset[1] * 1e3,
+        "nf_dsb_db": nf,
+        "range_m": r_found, "range_error_m": abs(r_found - md.CHIRP["range"]),
+    }
+
+    # curves for the datasheet's plots
+    f_band = np.linspace(76e9, 81e9, 21)
+    p_axis = np.arange(-40.0, -9.0, 1.0)
+    curves = {
+        "band_ghz": list(f_band / 1e9),
+        "gain_i_db": [md.db20(gain(f, "i")) for f in f_band],
+        "gain_q_db": [md.db20(gain(f, "q")) for f in f_band],
+        "s11_ghz": list(mt["f"] / 1e9),
+        "s11_db": list(md.s11_db(np.array([md.input_impedance(*z_match(f), y_core(f)) for f in mt["f"]]))),
+        "pin_dbm": list(p_axis), "gain_pin_db": [md.db20(cg_i) - drop(p) for p in p_axis],
+        "beat_mhz": list(f_ax / 1e6), "beat_db": list(20 * np.log10(spec / spec.max() + 1e-12)),
+        "beat_true_mhz": f_b / 1e6, "figures": figs,
+    }
+    with open(os.path.join(run_dir, "model.json"), "w") as fh:
+        json.dump(curves, fh)
+    for k, v in figs.items():
+        if not math.isfinite(v):
+            raise BenchError(f"{k} is not finite")
+        print(f"{k} = {v:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, ms.MeasureError, md.ModelError, OSError, KeyError, ValueError) as e:
+        print(f"kazmix.model_bench: error: {e}", file=sys.stderr)
+        sys.exit(1)

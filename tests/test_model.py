@@ -1,0 +1,204 @@
+# ==========================================================================
+# test_model.py    tests of the model and its bench's readers
+# ==========================================================================
+import math
+
+import numpy as np
+import pytest
+
+from kazmix import measure as ms
+from kazmix import model as md
+from kazmix import model_bench as mb
+
+
+# ---- gain chain -------------------------------------------------------------------------------
+
+def test_match_transfer_of_a_divider():
+    # series za then shunt zb, loaded by y: v2 / v1 = zp / (za + zp), zp = zb || 1/y
+    za, zb, y = 10 + 20j, 50 - 30j, 0.01 + 0.02j
+    zp = 1 / (1 / zb + y)
+    h = md.match_transfer(za + zb, zb, zb, zb, y)
+    assert h == pytest.approx(zp / (za + zp), rel=1e-12)
+    assert md.input_impedance(za + zb, zb, zb, zb, y) == pytest.approx(za + zp, rel=1e-12)
+
+
+def test_conversion_gain_hand_case():
+    # 0.9 port to bases, 15 mS bases to IF current, 200 ohm IF load: 2.7, 8.63 dB
+    cg = md.conversion_gain(0.9, 15e-3, 200.0)
+    assert md.db20(cg) == pytest.approx(20 * math.log10(2.7), abs=1e-9)
+    assert md.db20(md.conversion_gain(0.9, 7.5e-3, 200.0)) == pytest.approx(8.627 - 6.021, abs=0.01)
+
+
+def test_source_emf_matches_the_fixture():
+    # fixture: a side sqrt(0.8 P_mW) / 2, so the differential EMF is sqrt(0.8 P_mW)
+    assert md.source_emf(-40) == pytest.approx(math.sqrt(0.8 * 1e-4), rel=1e-12)
+
+
+def test_lo_interpolation_exact_on_a_parabola():
+    amps = np.array([0.3, 0.4, 0.5])
+    vals = 1 + 2 * amps - 3 * amps ** 2
+    assert md.at_lo(amps, vals, 0.45) == pytest.approx(1 + 0.9 - 3 * 0.2025, rel=1e-9)
+    assert md.at_lo(amps[::-1], vals[::-1], 0.45) == pytest.approx(1 + 0.9 - 3 * 0.2025, rel=1e-9)
+
+
+def test_band_interpolation_magnitude_and_phase():
+    f = np.array([76e9, 79e9, 80.5e9])
+    v = np.array([1.0, 2.0, 1.5]) * np.exp(1j * np.radians([10, 20, 25]))
+    assert md.over_band(f, v, 79e9) == pytest.approx(v[1], rel=1e-9)
+
+
+# ---- compression ------------------------------------------------------------------------------
+
+def test_compression_of_a_clipping_quad():
+    # a linear transconductor into a quad of 1 mA: no drop until the signal current reaches it
+    v = np.linspace(-0.3, 0.3, 61)
+    sw = md.quad_current(v, 0.04 * v, 1e-3, 1.0)
+    assert md.gain_drop_db(sw, 1e-3, 0.02) == pytest.approx(0.0, abs=1e-6)
+    # at 0.05 V the swing is 2 mA, twice the quad current: past 1 mA one pair is off and the
+    # difference grows at half the slope, so the fundamental is (1 + c) / 2 of the linear one,
+    # c that of a sine clipped at half its amplitude
+    x = 0.5
+    c = (2 / math.pi) * (math.asin(x) + x * math.sqrt(1 - x * x))
+    assert md.gain_drop_db(sw, 1e-3, 0.05) == pytest.approx(-20 * math.log10((1 + c) / 2), abs=0.01)
+
+
+def test_compression_of_a_tanh_pair():
+    # third-order: drop in dB about 20 log10(1 - (a / 2 Vt)^2 / 4 ... ): compare with the series
+    vt = 0.02585
+    v = np.linspace(-0.3, 0.3, 601)
+    sw = md.quad_current(v, 1e-3 * np.tanh(v / (2 * vt)), 1.0, 1.0)
+    a = 0.01
+    x = a / (2 * vt)
+    expect = -20 * math.log10(1 - x * x / 4)
+    assert md.gain_drop_db(sw, 1e-4, a) == pytest.approx(expect, rel=0.05)
+
+
+def test_tail_efficiency():
+    assert md.tail_efficiency(20e-3, 40e-3) == pytest.approx(math.pi / 4, rel=1e-12)
+    with pytest.raises(md.ModelError):
+        md.tail_efficiency(20e-3, 0.0)
+
+
+# ---- I/Q, image rejection and the chirp -------------------------------------------------------
+
+def test_iq_relation_and_imbalance():
+    i = 1.0 + 0j
+    q = 10 ** (0.3 / 20) * np.exp(-1j * math.radians(88.0))
+    rho, delta = md.iq_relation(i, q)
+    assert delta == pytest.approx(88.0, abs=1e-9)
+    assert md.iq_imbalance(rho, delta) == pytest.approx((0.3, 2.0), abs=1e-9)
+    assert md.iq_imbalance(*md.iq_relation(i, -q))[1] == pytest.approx(178.0, abs=1e-9)
+
+
+def test_image_rejection_known_imbalance():
+    # 0.3 dB and 2 deg: 32.2 dB by the formula; the small-error form 4 / (eps^2 + phi^2) agrees
+    rho = 10 ** (0.3 / 20)
+    irr = md.image_rejection_db(rho, 2.0)
+    assert irr == pytest.approx(32.2, abs=0.05)
+    small = 10 * math.log10(4 / ((rho - 1) ** 2 + math.radians(2.0) ** 2))
+    assert irr == pytest.approx(small, abs=0.1)
+    assert md.image_rejection_db(10 ** (0.4 / 20), 3.0) == pytest.approx(29.2, abs=0.1)
+    assert md.image_rejection_db(1.0, 180.0) < -100
+
+
+def test_range_formula():
+    assert md.range_from_beat(20e6, 4e9, 40e-6) == pytest.approx(40e-6 * md.C_LIGHT * 20e6 / 8e9, rel=1e-12)
+    assert md.range_from_beat(md.beat_frequency(30.0, 4e9, 40e-6), 4e9, 40e-6) == pytest.approx(30.0, rel=1e-12)
+    assert md.beat_frequency(30.0, 4e9, 40e-6) == pytest.approx(20.0138e6, rel=1e-4)
+
+
+def flat(f):
+    return np.full(np.shape(f), 2.0 + 1.0j)
+
+
+def test_chirp_finds_a_target_between_bins():
+    p = md.CHIRP
+    assert (p["range"] / (md.C_LIGHT / (2 * p["bandwidth"]))) % 1 == pytest.approx(0.5, abs=1e-6)
+    r, _, _ = mb.chirp_with_relation(flat, 1.0, 90.0, (0.0, 0.0), 0.0)
+    assert abs(r - p["range"]) < 0.01
+
+
+def test_chirp_with_q_inverted_finds_the_image():
+    r, _, _ = mb.chirp_with_relation(flat, 1.0, -90.0, (0.0, 0.0), 0.0)
+    assert r == pytest.approx(-md.CHIRP["range"], abs=0.01)
+
+
+def test_chirp_with_offset_noise_and_imbalance():
+    r, _, _ = mb.chirp_with_relation(flat, 10 ** (0.4 / 20), 93.0, (5e-3, -3e-3), 1e-17)
+    assert abs(r - md.CHIRP["range"]) < 0.0375
+    r, f, spec = mb.chirp_with_relation(flat, 10 ** (0.4 / 20), 93.0, (0.0, 0.0), 0.0)
+    f_b = md.beat_frequency(md.CHIRP["range"], md.CHIRP["bandwidth"], md.CHIRP["duration"])
+    image = spec[np.argmin(np.abs(f + f_b))] / spec.max()
+    assert 20 * math.log10(image) == pytest.approx(-29.2, abs=0.3)
+
+
+def conv_file(path, q_lag):
+    # a settled conversion run: I 6 dB, Q 5 dB, Q lagging I by q_lag at the IF
+    t = np.arange(0.0, ms.SETTLE_S + 2 * ms.WINDOW_S + 0.05e-12, 0.1e-12)
+    rf = 0.0045
+    cols = {"time": t, "rf": rf * np.cos(2 * np.pi * 79e9 * t),
+            "ifi": rf * 10 ** (6 / 20) * np.cos(2 * np.pi * 0.5e9 * t + 0.3),
+            "ifq": rf * 10 ** (5 / 20) * np.cos(2 * np.pi * 0.5e9 * t + 0.3 - math.radians(q_lag)),
+            "p": np.full_like(t, 0.06), "vgbi": np.full_like(t, 1.0), "vgbq": np.full_like(t, 1.0)}
+    with open(path / "conv.txt", "w") as fh:
+        fh.write(" ".join(cols) + "\n")
+        for k in range(len(t)):
+            fh.write(" ".join(f"{cols[c][k]:.12e}" for c in cols) + "\n")
+
+
+def test_inverted_q_reaches_the_chirp_through_the_conversion_run(tmp_path):
+    conv_file(tmp_path, 90.0)
+    gi, gq, rho, delta = mb.circuit_iq(str(tmp_path))
+    assert (gi, gq) == pytest.approx((6.0, 5.0), abs=0.01)
+    assert abs(mb.chirp_with_relation(flat, rho, delta, (0, 0), 0.0)[0] - md.CHIRP["range"]) < 0.0375
+    conv_file(tmp_path, -90.0)
+    _, _, rho, delta = mb.circuit_iq(str(tmp_path))
+    r = mb.chirp_with_relation(flat, rho, delta, (0, 0), 0.0)[0]
+    assert r == pytest.approx(-md.CHIRP["range"], abs=0.0375)
+
+
+# ---- missing or garbled block figures ---------------------------------------------------------
+
+def test_missing_or_garbled_block_figures_fail(tmp_path):
+    with pytest.raises(md.ModelError):
+        md.match_transfer(np.nan, 1.0, 1.0, 1.0, 0.01)
+    with pytest.raises(md.ModelError):
+        md.match_transfer(np.array([]), 1.0, 1.0, 1.0, 0.01)
+    with pytest.raises(md.ModelError):
+        md.at_lo([0.3, 0.4, 0.5], [1.0, 2.0, 3.0], 0.9)           # far outside the sweep
+    with pytest.raises(md.ModelError):
+        md.at_lo([0.3, 0.3], [1.0, 2.0], 0.3)                     # one amplitude twice
+    with pytest.raises(md.ModelError):
+        md.quad_current([0.1, 0.0, 0.2, 0.3, 0.4], [0, 0, 0, 0, 0], 1e-3, 1.0)
+    with pytest.raises(md.ModelError):
+        md.iq_relation(1.0, 0.0)
+    with pytest.raises(md.ModelError):
+        md.beat_spectrum(np.ones(100), np.ones(99), 1e8)
+    with pytest.raises(md.ModelError):
+        md.db20(0.0)
+    # a core run that wrote nothing, and one that is garbled
+    with pytest.raises(ms.MeasureError):
+        mb.core_figures(str(tmp_path))
+    (tmp_path / "m_core.txt").write_text("time rf irf\n0 1 x\n")
+    with pytest.raises(ms.MeasureError):
+        mb.core_figures(str(tmp_path))
+    (tmp_path / "conv.txt").write_text("time rf ifi ifq p\n")
+    with pytest.raises(ms.MeasureError):
+        mb.circuit_iq(str(tmp_path))
+
+
+def test_wiring_estimates_read_and_missing(tmp_path):
+    top = tmp_path / "top.sp"
+    top.write_text("Xa LIP VSS cparasitic c=6f\nXb LIN VSS cparasitic c=6f\n"
+                   "Xc IFIP VSS cparasitic c=5f   ; note\nXd IFIN VSS cparasitic c=5f\n")
+    caps = mb.wire_caps(str(top))
+    assert caps["LIP"] == pytest.approx(6e-15) and caps["IFIP"] == pytest.approx(5e-15)
+    top.write_text("Xa LIP VSS cparasitic c=6f\n")
+    with pytest.raises(mb.BenchError):
+        mb.wire_caps(str(top))
+
+
+def test_bench_refuses_to_run_outside_signoff(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(mb.BenchError):
+        mb.main()

@@ -197,7 +197,8 @@ passives at 1.9 V, 125 C.
 No block stops working: the bleed pairs stay lossy, the kick decays, the loop keeps its margin.
 29. **Conversion gain 1.92 dB with slow transistors and best-case passives at 125 C.** Cause:
     the match's MIMs and the base wiring shrink while the slow HBTs' Gm falls, and the input
-    match detunes by 3.3 dB. Not mended: listed in signoff/pending (crossed_ss_bcs_hot).
+    match detunes by 3.3 dB. Not mended. The combination lies outside the five sign-off
+    corners, and the datasheet (section 3) states it as a limit of use.
 
 ### Benches and the IF common-mode loop
 30. **The stage 1 IF loop took 2-3 ns to settle after the LO turned on** (unity gain 0.26-0.58
@@ -250,3 +251,23 @@ No block stops working: the bleed pairs stay lossy, the kick decays, the loop ke
     tails (1.85 deg per fF at tt) and the gain through their DC current. A shared emitter
     resistor per transconductor cut the worst gain mismatch to 0.47 dB at tt (runs/iq_attempts
     section 5); not taken.
+
+## Stage 3: the model
+
+### Model bench
+42. **The model's core run lost its operating point at slow_hot under KLU** ("Transient op
+    failed, timestep too small", `signoff sim` of the model bench), as the core bench did
+    (failure 39). Fix: `benches/model/core.sp` and `gmdc.sp` ask for `.option sparse`; a core
+    run then takes about 55 s in place of 33 s.
+43. **The LO buffer's swing at fast_cold, 0.62 V differential, lay outside the core's LO sweep**
+    (EMF 0.16-0.30 V a side gave 0.28-0.53 V at the quad bases), and the model stops rather
+    than extrapolate. Fix: the sweep takes 0.15, 0.26 and 0.37 V a side.
+44. **The core run's settledness check failed at fast_hot** (0.051 dB of drift on the I current
+    over the window, limit 0.05). Cause: the IF pins' currents carry the 76 and 80.5 GHz tones
+    into the IF load's capacitance, and the measure module's drift fit nulls only the LO and
+    the 79 GHz tone; the same run's tone agreed within 0.03 dB between two coherent windows
+    1 ns apart. Fix: the model bench compares plain transforms of the window and of the one
+    1 ns earlier, both exact for every tone of the 0.5 GHz grid.
+45. **The chirp's first target, 30 m plus half a range bin, lay 0.05 of a bin from a bin**
+    (30 m itself is 800.55 bins of 3.747 cm), so it tested no interpolation. Found by
+    `test_chirp_finds_a_target_between_bins`. Fix: the target at 800.5 bins, 29.994 m.
