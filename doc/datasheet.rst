@@ -1,0 +1,553 @@
+Kazmix: 76-81 GHz quadrature down-conversion mixer
+==================================================
+
+IHP SG13G2 hard macro. Figures in this datasheet come from the clean-clone CI run of commit
+3f08bc6 (``make test``; ``build/signoff/kazmix/spec/`` and ``build/signoff/core/spec/``)
+unless a section names another run.
+
+1. Description
+--------------
+
+Kazmix converts a 76-81 GHz radar echo to a complex IF for an automotive FMCW receiver. One
+100 ohm differential RF input drives two Gilbert mixers, I and Q, from a quadrature LO 0.5 GHz
+below the RF in the benches. Each mixer has a resistor-degenerated pseudo-differential npn13G2
+transconductor of 32 units a side, an npn13G2 switching quad and resistive IF loads.
+
+The mixer uses dynamic current bleeding. A cross-coupled sg13_lv PMOS pair sits at the tail
+nodes of each quad, with a centre-tapped tail coil across them. The pair supplies most of the
+transconductor current, so the quad carries 1.0 of 4 mA a side and the IF load can be 124 ohm
+for a 0.126 V drop. Its negative conductance raises the Q of the tail tank, which tunes out the
+tail capacitance at 79 GHz. An IF common-mode loop per channel drives the bleed gates so that
+the IF drop holds at a reference set by IREF, whatever the mirror and resistor errors.
+
+The core (both transconductors, quads and bleed pairs) is drawn as mirror-image I and Q halves
+and extracted; the input match, LO buffers, IF loads, loops and bias are schematics. Every coil
+is a lumped model with a Q of 10 at 79 GHz.
+
+The block diagram shows the signal path of both channels::
+
+                 VDD ──┬──────────────── if_load (I) ── IFIP/IFIN ──► 1 kohm || 100 fF
+                       │              │      │
+     LOIP/LOIN ─► lo_buffer (I) ─ LO_I ─► quad (I) ◄─ tails TIP/TIN ─ bleed (I) + tail coil
+                                      │      ▲                  ▲
+     RFP/RFN ──► rf_match ── BP/BN ──┬──► gm (I)    cm_loop (I) ─┘ VGBI (holds the IF drop)
+                                     └──► gm (Q)    cm_loop (Q) ─┐ VGBQ
+                                             ▼                  ▼
+     LOQP/LOQN ─► lo_buffer (Q) ─ LO_Q ─► quad (Q) ◄─ tails TQP/TQN ─ bleed (Q) + tail coil
+                                             │
+                 VDD ──────────────────── if_load (Q) ── IFQP/IFQN ──► 1 kohm || 100 fF
+     IREF ─► bias ─► VBG (gm bases), VBL (LO tails), VLI (LO input DC), VREF (IF target)
+
+2. Pins
+-------
+
+The macro's pins are those of ``cells/kazmix.sp``:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - pin
+     - type
+     - description
+   * - RFP, RFN
+     - input
+     - RF input, 100 ohm differential, AC-coupled inside; no DC current
+   * - LOIP, LOIN
+     - input
+     - I-channel LO, 100 ohm differential, AC-coupled inside, 0 dBm per phase
+   * - LOQP, LOQN
+     - input
+     - Q-channel LO, as LOIP and LOIN, leading the I LO by 90 deg
+   * - IFIP, IFIN
+     - output
+     - I-channel IF, about VDD - 0.13 V DC, for 1 kohm differential and 100 fF a side
+   * - IFQP, IFQN
+     - output
+     - Q-channel IF, as IFIP and IFIN
+   * - IREF
+     - input
+     - reference current, 100 uA into the pin, which sits near 0.9 V
+   * - VDD
+     - supply
+     - 1.9 to 2.1 V
+   * - VSS
+     - ground
+     - one ground for every block
+
+3. Operating conditions
+-----------------------
+
+Every figure of section 4 holds over the following conditions:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - parameter
+     - min
+     - typ
+     - max
+   * - supply VDD (V)
+     - 1.9
+     - 2.0
+     - 2.1
+   * - junction temperature (C)
+     - -40
+     - 27
+     - 125
+   * - RF frequency (GHz)
+     - 76
+     - 79
+     - 81
+   * - LO power per phase, 100 ohm differential (dBm)
+     -
+     - 0
+     -
+   * - IREF (uA)
+     -
+     - 100
+     -
+   * - IF load, differential || per side
+     -
+     - 1 kohm || 100 fF
+     -
+
+The five sign-off corners pair the kit's process corners with the supply and temperature
+extremes:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - corner
+     - MOS
+     - HBT, R, C
+     - VDD (V)
+     - T (C)
+   * - tt
+     - tt
+     - typ
+     - 2.0
+     - 27
+   * - slow_cold
+     - ss
+     - wcs
+     - 1.9
+     - -40
+   * - slow_hot
+     - ss
+     - wcs
+     - 1.9
+     - 125
+   * - fast_cold
+     - ff
+     - bcs
+     - 2.1
+     - -40
+   * - fast_hot
+     - ff
+     - bcs
+     - 2.1
+     - 125
+
+Crossed corners were run once outside CI (``signoff sim`` of every bench with the corners
+edited in a scratch copy, stage 2). No block stops working with ss transistors and bcs passives
+at -40 and 125 C, with ff transistors and wcs passives at 125 C, or at 1.9 V with ff and 125 C.
+One figure falls short there: the conversion gain is 1.92 dB with ss transistors, bcs passives,
+1.9 V and 125 C, because the input match detunes by 3.3 dB (``doc/failures.md``, 29). That
+combination lies outside the corners above and is not covered by this datasheet.
+
+4. Electrical characteristics
+-----------------------------
+
+Each row was checked at the five corners of section 3 unless its "where" column names one
+corner, and the I/Q and offset rows at 20 mismatch samples of each corner. "Worst" is the worst
+figure over the corners and samples, "where" the corner (and sample) that gave it. Rows
+marked stretch are goals, not limits. Whole-circuit rows come from ngspice with the core
+extracted from its layout (capacitance only) and the other blocks as schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 13 10 7 16 14
+
+   * - parameter
+     - limit
+     - worst
+     - unit
+     - where
+     - status
+   * - Whole circuit down-converts 79 GHz to 0.5 GHz: lower of I and Q conversion gain, typical corner
+     - at least 3
+     - 8.3406
+     - dB
+     - tt
+     - met, whole circuit, core extracted
+   * - Conversion gain at 79 GHz, lower of I and Q, extracted core, every corner
+     - at least 3
+     - 4.5217
+     - dB
+     - slow_hot
+     - met, whole circuit, core extracted
+   * - Gain spread over RF at 76, 79 and 81 GHz, both channels
+     - at most 2
+     - 1.3677
+     - dB
+     - fast_cold
+     - met, whole circuit, core extracted
+   * - I/Q gain mismatch at 79 GHz, worst mismatch sample
+     - at most 0.4
+     - 0.58841
+     - dB
+     - tt sample 4
+     - missed, whole circuit, core extracted
+   * - I/Q phase error from 90 degrees at 79 GHz, worst mismatch sample (an inverted Q reads 180)
+     - at most 3
+     - 8.8463
+     - deg
+     - fast_cold sample 4
+     - missed, whole circuit, core extracted
+   * - Untrimmed IF DC offset of the I channel with the LO on, sigma over mismatch
+     - at most 12
+     - 4.6076
+     - mV
+     - slow_hot, sigma of 20 samples
+     - met, whole circuit, core extracted
+   * - Untrimmed IF DC offset of the Q channel with the LO on, sigma over mismatch
+     - at most 12
+     - 5.0757
+     - mV
+     - slow_hot, sigma of 20 samples
+     - met, whole circuit, core extracted
+   * - Gain drop at -22 dBm RF input against small signal, 79 GHz, worse channel
+     - at most 1
+     - 0.14396
+     - dB
+     - fast_cold
+     - met, whole circuit, core extracted
+   * - Input S11, highest from 76 to 81 GHz, 100 ohm differential: quiescent sweep and LO-on transients, extracted core
+     - at most -7
+     - -8.6085
+     - dB
+     - slow_hot
+     - met, whole circuit, core extracted
+   * - Supply power with the LO on, typical corner
+     - at most 75
+     - 69.674
+     - mW
+     - tt
+     - met, whole circuit, core extracted
+   * - Double-sideband noise figure at 79 GHz, estimated from .noise with a switching factor
+     - at most 18
+     - 12.38
+     - dB
+     - slow_hot
+     - met (stretch), whole circuit, core extracted
+   * - Highest DC base-collector voltage of any quad HBT, LO off and LO on (reverse bias is below 0)
+     - at most 0
+     - -0.068134
+     - V
+     - slow_hot
+     - met, whole circuit, core extracted
+   * - Highest collector-emitter voltage of any HBT, over a transient with the LO on
+     - at most 1.5
+     - 1.4459
+     - V
+     - slow_cold
+     - met, whole circuit, core extracted
+   * - Lowest transconductor collector-emitter voltage at DC, at 1.9 V and -40 C
+     - at least 0.6
+     - 0.76865
+     - V
+     - slow_cold temp=-40 vdd=1.9
+     - met, whole circuit, core extracted
+   * - Largest DC drop across an IF load resistor, LO off and LO on
+     - at most 0.15
+     - 0.14273
+     - V
+     - slow_hot
+     - met, whole circuit, core extracted
+   * - Quality factor of every lumped coil at 79 GHz
+     - at least 9.8, at most 10.2
+     - 10
+     - 
+     - tt
+     - met, coil model
+   * - Share of the transconductor current that the bleed PMOS pair supplies (about half)
+     - at least 0.4, at most 0.6
+     - 0.76455
+     - 
+     - fast_hot
+     - missed (stretch), whole circuit, core extracted
+   * - Bleed PMOS source-drain voltage less the quad Vbe (about 0.2 V)
+     - at least 0.1, at most 0.3
+     - 0.20982
+     - V
+     - slow_hot
+     - met (stretch), whole circuit, core extracted
+   * - LO buffer output DC level below VDD (about 0.2 V)
+     - at least 0.1, at most 0.3
+     - 0.21102
+     - V
+     - slow_hot
+     - met (stretch), whole circuit, core extracted
+   * - Tail ringing 1.0 to 1.5 ns after a kick over the first 0.5 ns, LO and RF off; worse of differential and common-mode kicks
+     - at most 0.1
+     - 0.00051221
+     - 
+     - slow_cold
+     - met, whole circuit, core extracted
+   * - Lowest real part of the differential admittance of a bleed pair with its tail coil and no quad, 10 to 300 GHz
+     - at least 0
+     - 1.6638
+     - mS
+     - fast_cold
+     - met, whole circuit, core extracted
+   * - Phase margin of the IF common-mode loop
+     - at least 45
+     - 53.07
+     - deg
+     - slow_cold
+     - met, whole circuit, core extracted
+   * - Model conversion gain at 79 GHz against the transistors, same corner, absolute error
+     - at most 0.5
+     - 0.19553
+     - dB
+     - fast_hot
+     - met, model
+   * - Range error of a point target found by the model from a 4 GHz chirp, R = T c f_b / (2B)
+     - at most 0.0375
+     - 0.0076185
+     - m
+     - slow_cold
+     - met, model
+   * - Image rejection that the model derives from the I/Q gain and phase imbalance
+     - no limit
+     - 98.118
+     - dB
+     - tt
+     - measured (stretch), model
+
+5. Typical curves
+-----------------
+
+The curves are drawn by ``make plots`` (``kazmix/plots.py``) from the same CI run's folders.
+Points are transistor-level figures with the core extracted; lines are the model's.
+
+Conversion gain against RF frequency, at three corners (band bench points, model lines):
+
+.. image:: plots/gain_band.png
+
+Conversion gain against available input power at tt (compression bench points at -40 and
+-22 dBm, model line):
+
+.. image:: plots/gain_pin.png
+
+Input S11 against frequency at the five corners (s11 bench, quiescent ``.ac`` sweep; the
+same data as Touchstone files in ``build/plots/``):
+
+.. image:: plots/s11.png
+
+I/Q gain mismatch and phase error over the 20 mismatch samples of each corner (iq bench):
+
+.. image:: plots/iq_samples.png
+
+Beat spectrum of the model's chirp at tt, the target's beat frequency dotted:
+
+.. image:: plots/beat.png
+
+6. Behavioural model
+--------------------
+
+The Python model (``kazmix/model.py``) gives the conversion gain against RF frequency,
+compression, I/Q imbalance, IF offset and a noise estimate, and runs an FMCW chirp through
+them. The model bench (``kazmix/model_bench.py``, bench ``model`` of
+``signoff/kazmix.toml``) takes every parameter from block simulations at the same corner
+(``benches/model/``) and runs the whole circuit's conversion deck beside them, which it
+compares but never feeds into the gain chain.
+
+6.1 Equations
+~~~~~~~~~~~~~
+
+The conversion gain of each channel from the RF port is the product of three block figures::
+
+    CG(f) = H_match(f) * G_core(f, A_LO) * Z_IF(f_IF)
+
+    H_match = Z21 / (Z11 (1 + Z22 Y_in) - Z12 Z21 Y_in)
+
+``Z11 ... Z22`` are the input match's differential Z-parameters (``.ac`` of ``rf_match``),
+and ``Y_in`` is the core's differential input admittance, read from the core run's base
+currents at 76, 79 and 80.5 GHz. ``G_core`` is the core's IF current over its base voltage,
+from the extracted core between its own ports with its tail coils, IF loads, loops and the
+bench's IF load around it. It is simulated at three LO amplitudes and taken at the swing
+``A_LO`` that the LO buffer delivers into the core's measured LO input. ``Z_IF`` is the IF
+network's differential impedance (``if_load`` with ``cm_loop``, the wiring and 1 kohm ||
+100 fF). Between the three RF tones the figures follow a parabola in frequency.
+
+Compression comes from the transconductors' DC transfer ``i_gm(v)`` with the tails held (a
+``.dc`` sweep of the core) and the quad current ``I_q`` of the core run. Each quad pair carries
+``I_q + e i_gm(v)``, never less than zero, where ``e = |G_core| / ((2/pi) Gm_dc)`` is the share
+of the transconductor current that reaches the quads at 79 GHz. The gain drop is the ratio of
+the fundamentals at the two drive levels.
+
+The I/Q relation is ``rho = |Q| / |I|`` and ``delta = angle(I) - angle(Q)`` from the whole
+circuit's conversion run (90 deg as designed). The image rejection follows from it::
+
+    IRR = (1 + 2 rho cos phi + rho^2) / (1 - 2 rho cos phi + rho^2),   phi = delta - 90 deg
+
+The noise figure is an estimate, double-sideband, referred to the port::
+
+    F = 1 + (N_match + N_gm) / N_src + N_IF / (2 N_src |CG|^2)
+
+with ``N_src = 4 k T 100 ohm``, the match's own noise from ``.noise``, the transconductors'
+collector shot noise ``q I_gm / Gm_dc^2`` and the IF network's noise from ``.noise``. It leaves
+out the quads' switching noise, the HBTs' base resistance and the noise folded from the LO's
+harmonics, so it reads lower than the noise bench's transistor-level estimate.
+
+6.2 Chirp
+~~~~~~~~~
+
+One up-chirp of 4 GHz (77 to 81 GHz in T = 40 us) meets a point target at 800.5 range bins of
+c / 2B = 3.747 cm (29.998 m), half-way between FFT bins. The echo arrives f_b = 2 R B / (c T)
+= 20.01 MHz below the LO. Each channel's sample is ``Re(c(f) s(t))``, where ``s`` is the echo
+at -90 dBm and ``c(f)`` the channel's gain at the echo's instantaneous RF frequency, Q made
+from I by the circuit's ``rho`` and ``delta``. The model's offsets and white noise at the
+estimated noise figure (fixed seed) are added, and 4000 samples at 100 MHz are taken. The
+receiver removes each channel's mean, forms I - jQ, applies a Hann window, finds the
+strongest line away from DC and refines it by a parabola through the log magnitudes. The range
+is R = T c f_b / (2B). With Q inverted, the line lies at -f_b and the range reads about -30 m.
+
+6.3 Agreement
+~~~~~~~~~~~~~
+
+The model bench printed the following at each corner, CI run of commit 3f08bc6. The gain error
+is the larger of the I and Q channels' errors against the whole circuit's conversion run; the
+I/Q relation of that run gives the image rejection.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 12 12 12 12 12 12
+
+   * - corner
+     - model I (dB)
+     - circuit I (dB)
+     - gain error (dB)
+     - range error (mm)
+     - IRR (dB)
+     - drop at -22 dBm (dB)
+     - NF est. (dB)
+   * - tt
+     - 8.42
+     - 8.34
+     - 0.127
+     - 6.5
+     - 98
+     - 0.013
+     - 6.5
+   * - slow_cold
+     - 8.93
+     - 8.92
+     - 0.043
+     - 7.6
+     - 80
+     - 0.017
+     - 7.2
+   * - slow_hot
+     - 4.42
+     - 4.52
+     - 0.107
+     - 7.5
+     - 94
+     - 0.006
+     - 8.6
+   * - fast_cold
+     - 11.29
+     - 11.18
+     - 0.182
+     - 5.5
+     - 82
+     - 0.029
+     - 5.2
+   * - fast_hot
+     - 7.46
+     - 7.33
+     - 0.196
+     - 5.6
+     - 106
+     - 0.004
+     - 6.1
+
+The model's gain agrees with the transistors within 0.2 dB at every corner, against a limit of
+0.5 dB, and it reads high at four corners of five. The image rejection of 80-106 dB is that of
+the circuit without mismatch, whose I/Q imbalance comes from the extracted layout alone. At the
+worst mismatch samples of the iq bench (0.588 dB, 8.85 deg) the same formula gives 21.5 dB,
+and at the I/Q rows' limits (0.4 dB, 3 deg) it gives 29.2 dB.
+
+Two of the model's side figures read lower than their transistor-level counterparts, and gate
+nothing. Its gain drop at -22 dBm, 0.004-0.029 dB, lies under the compression bench's
+0.045-0.144 dB, because the quasi-static transfer leaves out the tails' and bases' dynamics. Its
+noise figure estimate, 5.2-8.6 dB, lies under the noise bench's 8.3-12.4 dB for the noise
+sources named in section 6.1.
+
+7. Layout
+---------
+
+The core is drawn by ``layout/core.py`` (KLayout with the kit's PCells, ``make layout``) as
+mirror-image I and Q halves about a vertical axis, so both channels see the same wires. Each
+transconductor side is one double row of 16 units sharing a collector bus, the quad stands as a
+column on the tail buses, and the bleed pair sits beside it. The coils stay lumped models
+outside the core: the tails and their coil pins are ports at its edge.
+
+The core's sign-off (``signoff/core.toml``, kind analog) gave the following, CI run of
+commit 3f08bc6:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - item
+     - result
+   * - size
+     - 179.8 x 56.8 um
+   * - DRC (the kit's KLayout decks)
+     - 0 errors
+   * - LVS (Magic extraction, netgen)
+     - match
+   * - conversion gain of the extracted core between its own ports, 79 GHz, worst corner
+     - 4.49 dB at slow_hot (at least 3; 11.42 dB at the best corner)
+   * - planted layout fault (a Q-half wire on the wrong net)
+     - caught by LVS
+
+.. image:: plots/core_layout.png
+   :width: 100%
+
+The tails and via stacks are sized against the kit's 105 C current-density limits halved for
+125 C. The kit gives no 125 C figure, so the halving assumes an activation energy of 0.9 eV;
+the mismatch current in a tail coil's segment was not simulated.
+
+8. Open items
+-------------
+
+Three rows are not met. Each stands in ``signoff/pending`` with its best figure and three
+recorded attempts (``runs/iq_attempts``, ``runs/bleed_share``):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 15 65
+
+   * - row
+     - best figure
+     - reason
+   * - I/Q gain mismatch (at most 0.4 dB)
+     - 0.588 dB, tt sample 4
+     - The transconductor units' area draws carry it through their DC current and Gm. A shared
+       10 ohm emitter resistor a transconductor gave 0.47 dB at tt for 0.15 dB of gain, and was
+       not taken. The macro has no trim pins.
+   * - I/Q phase error (at most 3 deg)
+     - 8.85 deg, fast_cold sample 4
+     - The units' collector capacitance on the tails, through the tail network's phase slope of
+       1.85-2.3 deg per fF. A lower-impedance tail node would be an architecture change.
+   * - bleed share (stretch, 0.4-0.6)
+     - 0.74-0.76
+     - The quad current is the IF drop over the IF load. A share of 0.6 needs a 78 ohm load,
+       which left 1.65 dB of conversion gain at slow_hot, under its 3 dB limit.

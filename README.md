@@ -27,16 +27,22 @@ KLayout as mirror-image I and Q halves and signed off extracted.
 
 ## Results
 
-From the clean-clone CI run of commit 9c17f53 (`make test`: `signoff run signoff/core.toml`,
-then `signoff run signoff/kazmix.toml`; build/signoff/*/spec/table.md). CI took 816 s on 8
-cores, with about 5,950 CPU-seconds of simulation (each run folder's first to last file
-write). Every whole-circuit figure comes from ngspice with the core extracted from its layout
-(Magic, capacitance only) and the other blocks (rf_match, lo_buffer, bias, cm_loop, if_load)
-as schematics; signoff's status column calls that "on the schematic" because those blocks are
-not drawn. Corners: tt 2.0 V 27 C; slow_cold and slow_hot ss/wcs 1.9 V at -40 and 125 C;
-fast_cold and fast_hot ff/bcs 2.1 V. The I/Q rows take the worst of 20 mismatch samples at each corner. Rows missed here
-are in signoff/pending with their reasons. The core: 179.8 x 56.8 um, zero DRC errors, LVS
-match, and its own row met (SIGNOFF PASS):
+From the clean-clone CI run of commit 3f08bc6 (`make test`: `signoff run signoff/core.toml`,
+then `signoff run signoff/kazmix.toml`; build/signoff/*/spec/table.md). CI took 1,577 s on 8
+cores, with about 9,340 CPU-seconds of simulation (each run folder's first to last file
+write): kazmix 8,890 (iq 4,396, model 997 and its Q-inversion fault 1,021, band 631, headroom
+449, compression 430, conversion 312, noise 270, s11 229, kick 78, cmloop 33 and its fault 28,
+bleed 14) and core 454. Every whole-circuit figure comes from ngspice with the core extracted
+from its layout (Magic, capacitance only) and the other blocks (rf_match, lo_buffer, bias,
+cm_loop, if_load) as schematics; signoff's status column calls that "on the schematic" because
+those blocks are not drawn. The model rows compare kazmix/model.py, built from block
+simulations at each corner, with the whole circuit's conversion run. Corners: tt 2.0 V 27 C;
+slow_cold and slow_hot ss/wcs 1.9 V at -40 and 125 C; fast_cold and fast_hot ff/bcs 2.1 V.
+The I/Q rows take the worst of 20 mismatch samples at each corner. Rows missed here are in
+signoff/pending with their reasons and three recorded attempts each. Both planted faults of
+kazmix.toml were caught (cm_sense_swapped by cm_loop_pm, q_lo_crossed by chirp_range: the
+target found at -30 m). The core: 179.8 x 56.8 um, zero DRC errors, LVS match, its own row
+met and its layout fault caught (SIGNOFF PASS):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -68,9 +74,9 @@ The whole circuit (SIGNOFF OPEN: every failure is on the pending list):
 | Tail ringing 1.0 to 1.5 ns after a kick over the first 0.5 ns, LO and RF off; worse of differential and common-mode kicks | at most 0.1 | 0.00051221 |  | slow_cold | 3.4838e-05 | 0.00051221 | met on the schematic |
 | Lowest real part of the differential admittance of a bleed pair with its tail coil and no quad, 10 to 300 GHz | at least 0 | 1.6638 | mS | fast_cold | 1.6638 | 4.3538 | met on the schematic |
 | Phase margin of the IF common-mode loop | at least 45 | 53.07 | deg | slow_cold | 53.07 | 71.366 | met on the schematic |
-| Model conversion gain at 79 GHz against the transistors, same corner, absolute error | at most 0.5 |  | dB |  |  |  | not measured |
-| Range error of a point target found by the model from a 4 GHz chirp, R = T c f_b / (2B) | at most 0.0375 |  | m |  |  |  | not measured |
-| Image rejection that the model derives from the I/Q gain and phase imbalance | no limit |  | dB |  |  |  | not measured (stretch) |
+| Model conversion gain at 79 GHz against the transistors, same corner, absolute error | at most 0.5 | 0.19553 | dB | fast_hot | 0.043247 | 0.19553 | met on the schematic |
+| Range error of a point target found by the model from a 4 GHz chirp, R = T c f_b / (2B) | at most 0.0375 | 0.0076185 | m | slow_cold | 0.0055296 | 0.0076185 | met on the schematic |
+| Image rejection that the model derives from the I/Q gain and phase imbalance | no limit | 98.118 | dB | tt | 79.623 | 105.73 | measured on the schematic (stretch) |
 
 ## Use
 
@@ -78,6 +84,12 @@ The main job, the conversion bench at the typical corner (prints the I and Q con
 the lower of the two, and the supply power):
 
     make sim
+
+The model bench at one corner (block runs, the model, the whole circuit's conversion run and
+the chirp; prints model.gain_error_db, model.range_error_m, model.irr_db and the model's other
+figures):
+
+    signoff sim signoff/kazmix.toml model --corner tt
 
 The tests: the sizing tables, the measurement code's tests, the core layout, and the whole
 sign-off of both configurations (signoff/core.toml: DRC, LVS and the core's own gain row;
@@ -87,7 +99,13 @@ core):
     make test
 
 `make tables` rebuilds the sizing tables alone (build/tables/, doc/plots/npn13g2_ft.png);
-`make layout` draws build/gds/core.gds; `make layout-png` also redraws doc/plots/core_layout.png.
+`make layout` draws build/gds/core.gds; `make layout-png` also redraws doc/plots/core_layout.png;
+`make plots` draws the datasheet's curves (doc/plots/) from the last sign-off run in
+build/signoff/kazmix and writes the S11 Touchstone files to build/plots/.
+
+The datasheet is doc/datasheet.rst: pins, operating conditions, the electrical characteristics
+from the CI run, typical curves, the model's equations and agreement, the layout and the open
+items.
 
 ## What it needs
 
@@ -105,10 +123,13 @@ core):
 | cells/ | one block a file, hand-written SPICE: rf_match, gm, quad, bleed, cm_loop, lo_buffer, if_load, bias; the levels above: core, kazmix |
 | layout/core.py | the core's layout: a KLayout script with the kit's PCells |
 | models/coil.sp | the lumped coils (Q = 10 at 79 GHz) |
-| benches/ | plain ngspice decks, one a bench, and the fixture they share |
+| benches/ | plain ngspice decks, one a bench, and the fixture they share; benches/model/ the model bench's block decks |
 | kazmix/measure.py | figures from the benches' output (FFT tones, I/Q, S11, stability, noise estimate) |
+| kazmix/model.py | the behavioural model: gain against frequency, compression, I/Q, offset, noise estimate, the chirp |
+| kazmix/model_bench.py | the model bench: block runs (benches/model/), the model, the whole circuit's conversion run |
+| kazmix/plots.py | the datasheet's curves from a sign-off run |
 | kazmix/tables.py | sizing tables from ngspice sweeps |
 | signoff/ | the sign-off configurations (kazmix.toml, core.toml), the locked limits' copy, the pending list |
-| doc/ | design review table, design failures, plots |
-| runs/ | recorded runs outside CI: the I/Q attributions by block and the I/Q attempts |
-| tests/ | tests of the measurement code; tests/faults/ holds the planted faults |
+| doc/ | datasheet, design review table, design failures, plots |
+| runs/ | recorded runs outside CI: the I/Q attributions by block, the I/Q and bleed share attempts |
+| tests/ | tests of the measurement code, the model and the plots; tests/faults/ holds the planted faults |
