@@ -2,9 +2,9 @@ Kazmix model bench: the drawn core between its own ports at one LO amplitude
 * ==========================================================================
 * core.sp    model block run: core with tails, IF loads, loops
 * ==========================================================================
-* kazmix.model_bench sets a_lo (LO EMF a side), lo_dc (LO DC level below VDD, from the LO
-* buffer run) and p_rf, and writes the includes. Sense sources at every signal pin read the
-* core's own currents: the IF current into its load, the input and LO admittances.
+* The model bench writes the includes and the parameters a_lo, lo_dc, a_rf and c_if. Sense
+* sources at the signal pins read the core's own currents, so the IF current and the input and
+* LO admittances are the core's alone.
 
 * supply and bias
 Vdd vdd 0 {vdd}

@@ -2,9 +2,8 @@ Kazmix model bench: the transconductors' large-signal DC transfer
 * ==========================================================================
 * gmdc.sp    model block run: core at DC, tails held
 * ==========================================================================
-* kazmix.model_bench sets lo_dc and v_tail (the tails' mean in the core run). With the tails
-* held at v_tail the quads and bleed pairs carry fixed currents, so the tail sources' difference
-* is the transconductors' own differential current. The LO is off.
+* The tails are held at v_tail, their mean in the core run. The quads and bleed pairs then
+* carry fixed currents, so the tail sources' difference is the transconductors' own.
 
 * supply and bias
 Vdd vdd 0 {vdd}

@@ -2,11 +2,8 @@ Kazmix model bench: the IF network one core channel drives
 * ==========================================================================
 * ifload.sp    model block run: IF load impedance and noise
 * ==========================================================================
-* One IF load with its common-mode loop, the top level's wiring (c_if) and the bench's 1 kohm ||
-* 100 fF. i_q, the quad current a side from the core run, sets the drop; the loop is open
-* here (no bleed gates to drive), which leaves its sense divider's load unchanged. 1 A
-* differential into IFP gives the impedance; the bench's own load is noiseless, as in the
-* fixture.
+* The loop is open here, with no bleed gates to drive, which leaves its sense divider's load
+* unchanged. The quad current of the core run (i_q) sets the drop.
 
 * supply and bias
 Vdd vdd 0 {vdd}

@@ -2,8 +2,7 @@ Kazmix model bench: one LO buffer into the core's LO input
 * ==========================================================================
 * lobuf.sp    model block run: LO buffer swing and DC level
 * ==========================================================================
-* kazmix.model_bench sets c_lo and g_lo (the core's LO input a side, from the core run;
-* zero on the first pass) and c_wire (the top level's LO wiring, read from kazmix.sp).
+* The first pass has no core load (c_lo and g_lo zero) and gives the DC level alone.
 
 * supply and bias
 Vdd vdd 0 {vdd}

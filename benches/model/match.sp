@@ -2,9 +2,8 @@ Kazmix model bench: the input match as a differential two-port
 * ==========================================================================
 * match.sp    model block run: match Z-parameters and noise
 * ==========================================================================
-* Port 1 is RFP - RFN, port 2 BP - BN. Two copies, each driven by 1 A at one port with the
-* other open, give the Z-parameters. A third, from a noiseless 100 ohm source into the core's
-* input (g_in, c_in a side at 79 GHz, noiseless), gives the match's own noise at BP - BN.
+* Port 1 is RFP - RFN, port 2 BP - BN. The noise copy's source and its load, the core's input
+* at 79 GHz, are noiseless, so the noise is the match's own.
 
 Vbg vbg 0 dc 0.9
 
