@@ -11,7 +11,7 @@ unless a section names another run.
 Kazmix converts a 76-81 GHz radar echo to a complex IF for an automotive FMCW receiver. One
 100 ohm differential RF input drives two Gilbert mixers, I and Q, from a quadrature LO 0.5 GHz
 below the RF in the benches. Each mixer has a resistor-degenerated pseudo-differential npn13G2
-transconductor of 32 units a side, an npn13G2 switching quad and resistive IF loads.
+transconductor of 16 units a side, an npn13G2 switching quad and resistive IF loads.
 
 The mixer uses dynamic current bleeding. A cross-coupled sg13_lv PMOS pair sits at the tail
 nodes of each quad, with a centre-tapped tail coil across them. The pair supplies most of the
@@ -151,9 +151,10 @@ extremes:
      - 2.1
      - 125
 
-Crossed corners were run once outside CI (``signoff sim`` of every bench with the corners
-edited in a scratch copy, stage 2). No block stops working with ss transistors and bcs passives
-at -40 and 125 C, with ff transistors and wcs passives at 125 C, or at 1.9 V with ff and 125 C.
+Crossed corners were run once outside CI, on the extracted core, nominal, in scratch copies of
+the kick, bleed, cmloop and conversion decks (``doc/failures.md``, section Crossed corners).
+No block stops working with ss transistors and bcs passives at 1.9 V, -40 and 125 C, with ff
+transistors and wcs passives at 2.1 V and 125 C, or with ff and bcs at 1.9 V and 125 C.
 One figure falls short there: the conversion gain is 1.92 dB with ss transistors, bcs passives,
 1.9 V and 125 C, because the input match detunes by 3.3 dB (``doc/failures.md``, 29). That
 combination lies outside the corners above and is not covered by this datasheet.
