@@ -189,6 +189,12 @@ def nf_dsb_estimate(temp_c, n_match, i_gm, gm_dc, h_emf, n_if, cg_emf):
     return 10 * math.log10(f)
 
 
+def output_noise(nf_db, temp_c, cg_emf):
+    """Each channel's IF noise density (V^2/Hz) at a DSB noise figure: F 2 N_src |CG|^2, the
+    source's noise from both sidebands."""
+    return 10 ** (nf_db / 10) * 2 * 4 * K_B * (temp_c + 273.15) * R_SOURCE * abs(cg_emf) ** 2
+
+
 # ---- the chirp --------------------------------------------------------------------------------
 
 # 77-81 GHz in 40 us; the target near 30 m half-way between range bins of c / 2B (800.5 bins)

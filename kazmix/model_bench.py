@@ -248,8 +248,10 @@ def main():
     mismatch_db, phase_err = md.iq_imbalance(rho, delta)
 
     # compression at the bases for the port's available power
-    z_in79 = md.input_impedance(*z_match(79e9), y79)
-    h_emf = md.match_transfer(*z_match(79e9), y79) * md.port_share(z_in79)
+    z79 = z_match(79e9)
+    h79 = md.match_transfer(*z79, y79)
+    z_in79 = md.input_impedance(*z79, y79)
+    h_emf = h79 * md.port_share(z_in79)
     switched = md.quad_current(v_d, i_d, i_quad, md.tail_efficiency(g_i[79e9], gm_dc))
 
     def drop(p_dbm):
@@ -271,7 +273,7 @@ def main():
     def c_interp(f):
         return np.interp(f, f_grid, c_grid.real) + 1j * np.interp(f, f_grid, c_grid.imag)
 
-    noise_out = 10 ** (nf / 10) * 2 * 4 * md.K_B * (temp + 273.15) * md.R_SOURCE * abs(cg_emf) ** 2
+    noise_out = md.output_noise(nf, temp, cg_emf)
     offset = (core_at("offset_i"), core_at("offset_q"))
     r_found, f_ax, spec = chirp_with_relation(c_interp, rho, delta, offset, noise_out)
 
@@ -279,7 +281,7 @@ def main():
         "gain_i_db": md.db20(cg_i), "gain_q_db": md.db20(cg_q),
         "circuit_gain_i_db": circuit_i, "circuit_gain_q_db": circuit_q,
         "gain_error_db": max(abs(md.db20(cg_i) - circuit_i), abs(md.db20(cg_q) - circuit_q)),
-        "match_db": md.db20(md.match_transfer(*z_match(79e9), y79)),
+        "match_db": md.db20(h79),
         "core_ms": abs(g_i[79e9]) * 1e3, "if_load_ohm": abs(z_if(F_IF)),
         "lo_amp_v": a_buf, "lo_drop_v": lo_dc, "gm_dc_ms": gm_dc * 1e3,
         "gain_drop_db": drop(P_LARGE),

@@ -202,3 +202,10 @@ def test_bench_refuses_to_run_outside_signoff(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(mb.BenchError):
         mb.main()
+
+
+def test_output_noise_of_a_noiseless_mixer():
+    # F = 1 (0 dB): the source's 4 k T R from both sidebands through |CG| = 2
+    n = md.output_noise(0.0, 26.85, 2.0)
+    assert n == pytest.approx(2 * 4 * md.K_B * 300.0 * 100.0 * 4.0, rel=1e-9)
+    assert md.output_noise(3.0103, 26.85, 2.0) == pytest.approx(2 * n, rel=1e-4)
