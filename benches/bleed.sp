@@ -21,14 +21,15 @@ Xdut rfp rfn loip loin loqp loqn ifip ifin ifqp ifqn iref vdd 0 kazmix
 Xfb fp fn fgb vdd bleed
 Xfc fp fn fct tail_coil
 Xft fct 0 cap_cmim w=40u l=40u
-Xfg fbg fbg fp fn 0 gm
+Xfg fbg fbg fp fn fec 0 gm
 
 * held at the mixer's bias
-* Gate bias, base bias and tail voltage come from the whole mixer's quiescent point. The tails
+* Gate bias, base bias, emitter return and tail voltage come from the whole mixer's quiescent point. The tails
 * take theirs through a 1 uH DC feed, an open above 10 MHz.
 Vfgb fgb 0 dc 1
 Vfbg fbg 0 dc 0.9
 Vft ftail 0 dc 0.9
+Vfec fec 0 dc 0.08
 Lfeed ftail fct 1u
 
 * differential drive
@@ -39,11 +40,13 @@ Iac fn fp dc 0 ac 1
 op
 let vgb = v(xdut.vgbi)
 let vbg = v(xdut.xtop.vbg)
+let vec = v(xdut.xtop.eci)
 let vtail = (v(xdut.xtop.tip) + v(xdut.xtop.tin)) / 2
 
 * the fixture alone, held there
 alter vfgb dc = $&vgb
 alter vfbg dc = $&vbg
+alter vfec dc = $&vec
 alter vft dc = $&vtail
 ac dec 40 10g 300g
 let zd = v(fp) - v(fn)

@@ -11,12 +11,13 @@ Kazmix core bench: conversion gain of the drawn core between its own ports
 .include ../cells/bias.sp
 .include ../cells/cm_loop.sp
 .include ../cells/if_load.sp
+.include ../cells/gm_return.sp
 .include ../models/coil.sp
 
 * supply and bias
 Vdd vdd 0 {vdd}
 Iref vdd iref dc 100u
-Xbias iref vbg vbl vli vref vdd 0 bias
+Xbias iref vbg vbl vli vref erb vdd 0 bias
 Xdvbg vbg 0 cap_cmim w=40u l=40u              ; 2.4 pF: the match's MIMs on VBG, absent here
 
 * RF: 50 ohm a side, AC-coupled
@@ -41,8 +42,9 @@ Rlqp lsqp lqp 50
 Vlqn lsqn vdd dc -0.2 sin(-0.2 {a_lo} {f_lo} 0 0 270)
 Rlqn lsqn lqn 50
 
-* the core, its tail coils, IF loads and common-mode loops, as in kazmix.sp
-Xdut bp bn lip lin lqp lqn ifip ifin ifqp ifqn tip tin tqp tqn vgbi vgbq vdd 0 core
+* the core, its returns, tail coils, IF loads and common-mode loops, as in kazmix.sp
+Xdut bp bn lip lin lqp lqn ifip ifin ifqp ifqn tip tin tqp tqn eci ecq vgbi vgbq vdd 0 core
+Xret eci ecq erb 0 gm_return
 Xtc_i tip tin tci tail_coil
 Xtap_i tci 0 cap_cmim w=40u l=40u
 Xtc_q tqp tqn tcq tail_coil

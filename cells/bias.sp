@@ -3,7 +3,7 @@
 * ==========================================================================
 * Every bias is mirrored from IREF (100 uA into the pin), so nothing here needs a start-up
 * circuit. VBG sources and sinks: above about 1.3 V Vce avalanche reverses the gm base current.
-.subckt bias IREF VBG VBL VLI VREF VDD VSS
+.subckt bias IREF VBG VBL VLI VREF ERB VDD VSS
 
 * reference copies
 * Self-cascoded NMOS: narrow bottom, 5.3 x wider top with the gates tied. The copies hold
@@ -32,7 +32,7 @@ XCBL VBL VSS cap_cmim w=18.3u l=18.3u             ; 0.5 pF: keeps the line quiet
 * VBG: a transconductor of 3 x 6.1 mS into VBG, so the MIMs on VBG set its dominant pole and
 * more capacitance only steadies it. Output impedance about 60 ohm at DC.
 XQR CR VBG ER VSS npn13G2 Nx=1                    ; replica of one gm unit
-XRER ER VSS VSS rppd w=6u l=1.1u                  ; the unit's 59 ohm emitter resistor
+XRER ER ERB VSS rppd w=6u l=0.52u                 ; 34 ohm, with gm_return's 25 ohm the unit's 59 ohm emitter resistor, on the units' emitter return
 XRX C CR VSS rppd w=2u l=9u                       ; 1.2 kohm: the replica's Vce near the units' (Early effect 0.6 % per 0.1 V)
 XMC1 C C VDD VDD sg13_lv_pmos w=12u l=0.3u ng=2   ; collector diode, 0.25 mA; short L puts its pole near 10 GHz
 XMC2 N C VDD VDD sg13_lv_pmos w=6u l=0.3u         ; half copy

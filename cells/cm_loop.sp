@@ -2,28 +2,34 @@
 * cm_loop.sp    IF common-mode loop driving the bleed gates
 * ==========================================================================
 * With the IF common mode below VREF (drop too large), VGB falls, and the bleed PMOS carry more
-* of the transconductor current and the quad less. VGB is a current output, so the bleed gates'
-* capacitance (C_gs and cross-coupling MIMs) is the dominant pole and the gate resistors add none.
-* Unity gain 0.6-1.2 GHz, phase margin 54-71 deg, DC loop gain 6.5-14 over corners (cmloop
-* bench), so the loop settles within about 1.25 ns of the LO turning on.
+* of the transconductor current and the quad less. The loop's input offset moves that channel's
+* quad current, 0.8 % per mV, and with it its gain, so every device that sets the offset is
+* sized for it. VGB is a current output: the bleed gates' capacitance is the dominant pole, and
+* the capacitance of XM2's drain is the one that costs phase margin, which keeps XM2 narrow.
 .subckt cm_loop IFP IFN VREF VGB VBL VDD VSS
 
 * common-mode sense
-XRSP IFP S VSS rppd w=0.5u l=38.6u            ; 20 kohm: under 1 % of the IF load, no DC current
-XRSN IFN S VSS rppd w=0.5u l=38.6u            ; matched to XRSP, midpoint = common mode
-XCFP IFP S cap_cmim w=6.3u l=6.3u             ; 60 fF across XRSP: three times S's load, so the divider stays near 1 past the crossover (20 fF lost 2 dB and 8 deg at 1 GHz)
-XCFN IFN S cap_cmim w=6.3u l=6.3u             ; same across XRSN; differential IF cancels at S
+* A follower on each IF line and the average of their sources: no high-impedance sense node,
+* whose RC would leave a slow tail after the LO turns on. VREF has two followers likewise.
+XMSP VDD IFP FP VSS sg13_lv_nmos w=20u l=1u ng=4   ; 300 uA; 20 um2 for 0.9 mV of threshold sigma
+XMSN VDD IFN FN VSS sg13_lv_nmos w=20u l=1u ng=4   ; matched to XMSP
+XMR1 VDD VREF FR1 VSS sg13_lv_nmos w=20u l=1u ng=4 ; matched to XMSP
+XMR2 VDD VREF FR2 VSS sg13_lv_nmos w=20u l=1u ng=4 ; matched to XMSP
 
-* level shift, matched followers
-XMSP VDD S A VSS sg13_lv_nmos w=7.5u l=0.5u ng=3   ; 340 uA, A = S - 0.77 V: the NMOS pair needs the shift at this common mode
-XMSR VDD VREF B VSS sg13_lv_nmos w=7.5u l=0.5u ng=3 ; matched to XMSP, so the shifts cancel
-XMBP A VBL VSS VSS sg13_lv_nmos w=7.5u l=0.5u ng=3 ; three VBL units (2.5u/0.5u, 100 uA each)
-XMBR B VBL VSS VSS sg13_lv_nmos w=7.5u l=0.5u ng=3 ; matched to XMBP
+* level divider
+* rppd in place of mirror sinks: a wide rppd matches to 0.1 %, a 3.75 um2 sink copy to 2 %.
+* A sits at 0.82 of the followers' sources, so XM2 keeps 0.5 V across it at 1.9 V, -40 C.
+XRAP FP A VSS rppd w=8u l=22.8u    ; 0.76 kohm, half of the divider's upper arm
+XRAN FN A VSS rppd w=8u l=22.8u    ; matched to XRAP: the IF's differential cancels at A
+XRR1 FR1 B VSS rppd w=8u l=22.8u   ; matched to XRAP
+XRR2 FR2 B VSS rppd w=8u l=22.8u   ; matched to XRAP
+XRBP A VSS VSS rppd w=8u l=52u     ; 1.75 kohm, lower arm: 0.6 mA through the two followers
+XRBR B VSS VSS rppd w=8u l=52u     ; matched to XRBP
 
 * error amplifier
-XM1 D1 A T VSS sg13_lv_nmos w=8u l=0.13u      ; 200 uA, gm 1.9 mS sets the crossover with the gate C; minimum L for the least load on the follower (w=32u l=0.5u cost 10 deg)
-XM2 VGB B T VSS sg13_lv_nmos w=8u l=0.13u     ; matched to XM1
-XMT T VBL VSS VSS sg13_lv_nmos w=10u l=0.5u ng=4   ; 400 uA, four VBL units
-XM3 D1 D1 VDD VDD sg13_lv_pmos w=1.3u l=0.13u ; bleed.sp's PMOS length at a little more density (154 against 135 A/m): the balanced VGB sits near what the bleed needs, and the IF within -1.5 to +7.4 mV of VREF over corners (1.45u: -5.6 mV at slow_hot, an IF drop over 0.15 V); small, so the mirror pole stays clear (w=5u l=0.5u cost 13 deg)
-XM4 VGB D1 VDD VDD sg13_lv_pmos w=1.3u l=0.13u ; matched to XM3
+XM1 D1 A T VSS sg13_lv_nmos w=8u l=0.5u ng=2    ; 200 uA; L=0.5u, as 0.13u carried 12 mV of I-Q offset (2 nm L sigma); 8u wide, as 32u cost 20 deg
+XM2 VGB B T VSS sg13_lv_nmos w=8u l=0.5u ng=2   ; matched to XM1
+XMT T VBL VSS VSS sg13_lv_nmos w=10u l=0.5u ng=4 ; 400 uA, four VBL units
+XM3 D1 D1 VDD VDD sg13_lv_pmos w=2.6u l=0.26u   ; balanced VGB within 0.1 V of what the bleed needs, the IF within -0.6 to +15 mV of VREF (3.2u: -7.9 mV at slow_hot); 1.3u/0.13u carried 8 mV of offset
+XM4 VGB D1 VDD VDD sg13_lv_pmos w=2.6u l=0.26u  ; matched to XM3
 .ends cm_loop

@@ -12,7 +12,7 @@ Xtop RFP RFN LOIP LOIN LOQP LOQN IFIP IFIN IFQP IFQN IREF VGBI VGBI VGBQ VGBQ VD
 .subckt kazmix_open RFP RFN LOIP LOIN LOQP LOQN IFIP IFIN IFQP IFQN IREF VGBI_O VGBI VGBQ_O VGBQ VDD VSS
 
 * bias and input match
-Xbias  IREF VBG VBL VLI VREF VDD VSS bias
+Xbias  IREF VBG VBL VLI VREF ERB VDD VSS bias
 Xmatch RFP RFN BP BN VBG VSS rf_match
 
 * LO buffers
@@ -20,7 +20,10 @@ Xlo_i  LOIP LOIN LIP LIN VLI VBL VDD VSS lo_buffer
 Xlo_q  LOQP LOQN LQP LQN VLI VBL VDD VSS lo_buffer
 
 * drawn core
-Xcore  BP BN LIP LIN LQP LQN IFIP IFIN IFQP IFQN TIP TIN TQP TQN VGBI VGBQ VDD VSS core
+Xcore  BP BN LIP LIN LQP LQN IFIP IFIN IFQP IFQN TIP TIN TQP TQN ECI ECQ VGBI VGBQ VDD VSS core
+
+* transconductor returns
+Xret   ECI ECQ ERB VSS gm_return
 
 * tail coils
 Xtc_i  TIP TIN TCI tail_coil

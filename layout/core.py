@@ -174,7 +174,8 @@ YC = {"P": -(DR - rail_out), "N": DR - rail_out}   # collector buses; the inner 
 emitters = []                               # (schematic net, x, y) of each unit's emitter
 gm_x = [GM_X0 - PITCH * c for c in range(GM_COLS)]
 x_bp, x_bn = -3.0, -6.5                      # base spines (Metal4), apart: little P-N coupling
-x_vss = -5.0                                 # VSS strap (Metal2) and ptaps, under the spines
+x_ec = -5.0                                  # emitter-return strap (Metal2), under the spines
+RAIL_END = -0.9                              # the rails stop short of the axis: ECI and ECQ stay apart
 Y_BPL, Y_BNL = YC["N"] + DR - rail_out + 2.4, YC["P"] - DR + rail_out - 2.4   # base lines
 xq = gm_x[-1] - 7.5                          # quad column
 p_act = 0.51 * BLEED_NG + 0.30               # bleed PMOS active length
@@ -204,8 +205,8 @@ for side, xb in (("P", x_bp), ("N", x_bn)):
             scuts("V1", x - 0.35, y, s, re_top - 0.1, x + 0.35, re_top + 0.1)
         wire(half, "M3", gm_x[-1] - 2.4, y - s * 1.9, xb, y - s * 1.9, BUS_W)
         stack(half, xb, y - s * 1.9, "M3", "M4", SPINE_W, BUS_W)
-        # VSS rail under the resistors, across the axis
-        sbox("M1", gm_x[-1] - 3.5, y, s, rail_out, 0.0, rail_in)
+        # emitter-return rail under the resistors, short of the axis
+        sbox("M1", gm_x[-1] - 3.5, y, s, rail_out, RAIL_END, rail_in)
     # tail bus: a bar over each column's two collector stacks, joined by pieces as wide as
     # the current they carry (0.5 mA more at each column, 10 % spare)
     for c, x in enumerate(gm_x):
@@ -214,11 +215,11 @@ for side, xb in (("P", x_bp), ("N", x_bn)):
         x_next = gm_x[c + 1] + C_X + 0.8 if c < GM_COLS - 1 else gm_x[-1] - 1.0
         box(half, TAIL, x_next, yc - w / 2, x + C_X, yc + w / 2)
 
-# VSS: ptaps on the three rails, one strap joining them
-for yr in (YC["P"] - DR + (rail_in + rail_out) / 2, 0.0, YC["N"] + DR - (rail_in + rail_out) / 2):
-    place(half, ptap, x_vss - 0.5, yr - 0.5)
-    stack(half, x_vss, yr, "M1", "M2", 1.0, 0.6)
-wire(half, "M2", x_vss, YC["P"] - DR + rail_out + 0.4, x_vss, YC["N"] + DR - rail_out - 0.4, 1.0)
+# emitter return: one strap joining the three rails; the ptaps sit on the axis (top cell)
+Y_RAILS = (YC["P"] - DR + (rail_in + rail_out) / 2, 0.0, YC["N"] + DR - (rail_in + rail_out) / 2)
+for yr in Y_RAILS:
+    stack(half, x_ec, yr, "M1", "M2", 1.0, 0.6)
+wire(half, "M2", x_ec, YC["P"] - DR + rail_out + 0.4, x_ec, YC["N"] + DR - rail_out - 0.4, 1.0)
 
 # neutralization MIMs over the outer column, each on the other side's collector bus:
 # XNP (BP over CN) over the N rows, XNN (BN over CP) over the P rows
@@ -347,7 +348,14 @@ for m, ch in ((1, "i"), (-1, "q")):
         top.shapes(ly.layer(LAYERS["M2"][0], 25)).insert(pya.DText("xgm_%s/%s" % (ch, net), m * x, y))
 pin("BP", "TM1", 0.0, Y_BPL, TM_W, TM_W)
 pin("BN", "TM1", 0.0, Y_BNL, TM_W, TM_W)
-pin("VSS", "M1", 0.0, YC["P"] - DR + (rail_in + rail_out) / 2, 1.0, 0.6)
+# VSS: a ptap on the axis at each rail's height, one strap joining them
+for yr in Y_RAILS:
+    place(top, ptap, -0.5, yr - 0.5)
+    stack(top, 0.0, yr, "M1", "M2", 1.0, 0.6)
+wire(top, "M2", 0.0, Y_RAILS[0] - 0.3, 0.0, Y_RAILS[-1] + 0.3, 1.0)
+pin("VSS", "M1", 0.0, Y_RAILS[0], 1.0, 0.6)
+pin("ECI", "M2", x_ec, 0.0, 1.0, 0.6)
+pin("ECQ", "M2", -x_ec, 0.0, 1.0, 0.6)
 pin("VDD", "M2", 0.0, Y_VDD, 1.0, 1.0)
 
 os.makedirs(os.path.dirname(OUT) or ".", exist_ok=True)

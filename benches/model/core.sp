@@ -9,9 +9,8 @@ Kazmix model bench: the drawn core between its own ports at one LO amplitude
 * supply and bias
 Vdd vdd 0 {vdd}
 Iref vdd iref dc 100u
-Xbias iref vbg vbl vli vref vdd 0 bias
+Xbias iref vbg vbl vli vref erb vdd 0 bias
 Xdvbg vbg 0 cap_cmim w=52u l=52u          ; the match's VBG return, 4.1 pF
-Vsvss vssc 0 0                            ; the transconductors' emitter current
 
 * RF: 79 GHz (IF 0.5 GHz), 76 GHz (IF 2.5 GHz, below the LO) and 80.5 GHz (IF 2 GHz)
 * 50 ohm a side, AC-coupled; a bias tee from VBG, so the bias block carries the base current
@@ -44,8 +43,11 @@ Vlqn lsqn vdd dc {-lo_dc} sin({-lo_dc} {a_lo} 78.5g 0 0 270)
 Rlqn lsqn lqnx 50
 Vslqn lqnx lqn 0
 
-* the core, tail coils and taps as in kazmix.sp
-Xdut bp bn lip lin lqp lqn ifipc ifinc ifqpc ifqnc tip tin tqp tqn vgbi vgbq vdd vssc core
+* the core, its returns, tail coils and taps as in kazmix.sp
+Xdut bp bn lip lin lqp lqn ifipc ifinc ifqpc ifqnc tip tin tqp tqn ecic ecqc vgbi vgbq vdd 0 core
+Vsvsi ecic eci 0                          ; the transconductors' emitter current
+Vsvsq ecqc ecq 0
+Xret eci ecq erb 0 gm_return
 Xtc_i tip tin tci tail_coil
 Xtap_i tci 0 cap_cmim w=40u l=40u
 Xtc_q tqp tqn tcq tail_coil
@@ -79,7 +81,7 @@ Cifqn ifqn 0 100f
 .control
 save bp bn lip lin lqp lqn ifip ifin ifqp ifqn tip tin vgbi vgbq vsbp#branch vsbn#branch
 + vslip#branch vslin#branch vslqp#branch vslqn#branch vsip#branch vsin#branch vsqp#branch
-+ vsqn#branch vsvss#branch
++ vsqn#branch vsvsi#branch vsvsq#branch
 tran 0.5p 4.25n 0 0.5p
 let rf = v(bp) - v(bn)
 let irf = (i(vsbp) - i(vsbn)) / 2
@@ -91,7 +93,7 @@ let ifq = v(ifqp) - v(ifqn)
 let iifi = (i(vsip) - i(vsin)) / 2
 let iifq = (i(vsqp) - i(vsqn)) / 2
 let iq = (i(vsip) + i(vsin) + i(vsqp) + i(vsqn)) / 4
-let ivss = i(vsvss)
+let ivss = i(vsvsi) + i(vsvsq)
 let lodc = (v(lip) + v(lin)) / 2
 let tail = (v(tip) + v(tin)) / 2
 let vgbi = v(vgbi)

@@ -8,7 +8,7 @@ Kazmix model bench: the transconductors' large-signal DC transfer
 * supply and bias
 Vdd vdd 0 {vdd}
 Iref vdd iref dc 100u
-Xbias iref vbg vbl vli vref vdd 0 bias
+Xbias iref vbg vbl vli vref erb vdd 0 bias
 Xdvbg vbg 0 cap_cmim w=52u l=52u
 
 * differential base drive around VBG, the base current from the bias block
@@ -25,7 +25,8 @@ Vtip tip 0 dc {v_tail}
 Vtin tin 0 dc {v_tail}
 Vtqp tqp 0 dc {v_tail}
 Vtqn tqn 0 dc {v_tail}
-Xdut bp bn lip lin lqp lqn ifip ifin ifqp ifqn tip tin tqp tqn vgbi vgbq vdd 0 core
+Xdut bp bn lip lin lqp lqn ifip ifin ifqp ifqn tip tin tqp tqn eci ecq vgbi vgbq vdd 0 core
+Xret eci ecq erb 0 gm_return
 
 * IF network as in the core run
 Xifl_i ifip ifin vdd if_load
