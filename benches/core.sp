@@ -5,7 +5,12 @@ Kazmix core bench: conversion gain of the drawn core between its own ports
 * Gain is the IF over v(BP) - v(BN). Run length and windows are those of conversion.sp, so
 * kazmix.measure reads conv.txt the same way.
 
-.param f_rf=79g f_lo=78.5g p_rf=-40
+* RF at -30 dBm, not -40
+* At -40 dBm the Q tone's drift fit read 0.1 dB at slow_cold in the last window while its plain
+* DFT held within 0.005 dB from window to window; at -30 dBm it reads 0.004 dB. Still small
+* signal: the transconductors drop under 0.15 dB at -22 dBm.
+
+.param f_rf=79g f_lo=78.5g p_rf=-30
 .param a_rf = {sqrt(0.8*10**(p_rf/10))/2}
 .param a_lo = 0.25
 .include ../cells/bias.sp

@@ -30,7 +30,10 @@ XCBL VBL VSS cap_cmim w=18.3u l=18.3u             ; 0.5 pF: keeps the line quiet
 * VBG replica loop
 * A replica gm unit whose collector current is halved into an NMOS diode and sunk 6 x from
 * VBG: a transconductor of 3 x 6.1 mS into VBG, so the MIMs on VBG set its dominant pole and
-* more capacitance only steadies it. Output impedance about 60 ohm at DC.
+* more capacitance only steadies it. The replica's emitter returns to the transconductors' own
+* return nodes (gm_return.sp), where about 0.65 of a VBG change comes back through the cells'
+* current, so the loop is 2.2-2.7 times slower than the replica alone: about 170 ohm at DC and
+* a -3 dB point of 140-200 MHz (operating-point and .ac runs of the stage 4 review).
 XQR CR VBG ER VSS npn13G2 Nx=1                    ; replica of one gm unit
 XRER ER ERB VSS rppd w=6u l=0.52u                 ; 34 ohm, with gm_return's 25 ohm the unit's 59 ohm emitter resistor, on the units' emitter return
 XRX C CR VSS rppd w=2u l=9u                       ; 1.2 kohm: the replica's Vce near the units' (Early effect 0.6 % per 0.1 V)

@@ -176,6 +176,7 @@ gm_x = [GM_X0 - PITCH * c for c in range(GM_COLS)]
 x_bp, x_bn = -3.0, -6.5                      # base spines (Metal4), apart: little P-N coupling
 x_ec = -5.0                                  # emitter-return strap (Metal2), under the spines
 RAIL_END = -0.9                              # the rails stop short of the axis: ECI and ECQ stay apart
+EC_OUT, EC_IN = 1.0, 0.6                     # rail bars past the Metal1 rail: 2.35 um, clear of the emitter stubs
 Y_BPL, Y_BNL = YC["N"] + DR - rail_out + 2.4, YC["P"] - DR + rail_out - 2.4   # base lines
 xq = gm_x[-1] - 7.5                          # quad column
 p_act = 0.51 * BLEED_NG + 0.30               # bleed PMOS active length
@@ -205,8 +206,14 @@ for side, xb in (("P", x_bp), ("N", x_bn)):
             scuts("V1", x - 0.35, y, s, re_top - 0.1, x + 0.35, re_top + 0.1)
         wire(half, "M3", gm_x[-1] - 2.4, y - s * 1.9, xb, y - s * 1.9, BUS_W)
         stack(half, xb, y - s * 1.9, "M3", "M4", SPINE_W, BUS_W)
-        # emitter-return rail under the resistors, short of the axis
-        sbox("M1", gm_x[-1] - 3.5, y, s, rail_out, RAIL_END, rail_in)
+        # emitter-return rail under the resistors, short of the axis: Metal1 on the resistors'
+        # ends, Metal2 and Metal3 bars over it for the row's 2 mA (4 mA where two rows meet)
+        x_rail = gm_x[-1] - 3.5
+        sbox("M1", x_rail, y, s, rail_out, RAIL_END, rail_in)
+        for m in ("M2", "M3"):
+            sbox(m, x_rail, y, s, rail_out - EC_OUT, RAIL_END, rail_in + EC_IN)
+        scuts("V1", x_rail + 0.2, y, s, rail_out + 0.15, RAIL_END - 0.2, rail_in - 0.15)
+        scuts("V2", x_rail + 0.2, y, s, rail_out + 0.15, RAIL_END - 0.2, rail_in - 0.15)
     # tail bus: a bar over each column's two collector stacks, joined by pieces as wide as
     # the current they carry (0.5 mA more at each column, 10 % spare)
     for c, x in enumerate(gm_x):
@@ -215,11 +222,9 @@ for side, xb in (("P", x_bp), ("N", x_bn)):
         x_next = gm_x[c + 1] + C_X + 0.8 if c < GM_COLS - 1 else gm_x[-1] - 1.0
         box(half, TAIL, x_next, yc - w / 2, x + C_X, yc + w / 2)
 
-# emitter return: one strap joining the three rails; the ptaps sit on the axis (top cell)
+# emitter return: one strap joining the three rails' bars; the ptaps sit on the axis (top cell)
 Y_RAILS = (YC["P"] - DR + (rail_in + rail_out) / 2, 0.0, YC["N"] + DR - (rail_in + rail_out) / 2)
-for yr in Y_RAILS:
-    stack(half, x_ec, yr, "M1", "M2", 1.0, 0.6)
-wire(half, "M2", x_ec, YC["P"] - DR + rail_out + 0.4, x_ec, YC["N"] + DR - rail_out - 0.4, 1.0)
+wire(half, "M2", x_ec, YC["P"] - DR + rail_out + 0.4, x_ec, YC["N"] + DR - rail_out - 0.4, 2.6)   # 2 mA an outer rail
 
 # neutralization MIMs over the outer column, each on the other side's collector bus:
 # XNP (BP over CN) over the N rows, XNN (BN over CP) over the P rows

@@ -271,3 +271,41 @@ No block stops working: the bleed pairs stay lossy, the kick decays, the loop ke
 45. **The chirp's first target, 30 m plus half a range bin, lay 0.05 of a bin from a bin**
     (30 m itself is 800.55 bins of 3.747 cm), so it tested no interpolation. Found by
     `test_chirp_finds_a_target_between_bins`. Fix: the target at 800.5 bins, 29.994 m.
+
+## Stage 4: the I/Q gain route
+
+### IF common-mode loop
+46. **The MOS, resistor and MIM route of the gain mismatch was never measured, and it was the
+    IF common-mode loops.** runs/attribution/stage4.md: with every device's draw split, the
+    loops alone gave 0.08-0.15 dB at eight of the nine samples over 0.4 dB and 0.44 dB at
+    fast_hot sample 18. Their input offset (12.6 mV sigma of I-Q IF level at tt) moves the
+    quad current 0.8 % per mV, and the gain 0.012-0.019 dB per mV. The short devices of the
+    error amplifier carried it (2 nm length sigma on 0.13 um). Fix: failures 47-49.
+47. **An error amplifier of larger devices cost the loop its phase margin.** 32u/0.5u input
+    devices took slow_cold from 53 to 21 deg, because XM2's drain capacitance sits on VGB,
+    where the bleed gates' network leaves a second pole; every size that kept 45 deg left 6-9
+    mV of offset, and at fast_hot sample 4 that still gave 0.54 dB. An RC network on VGB
+    restored 56 deg but cut the hot corners' crossover to 0.23-0.29 GHz, and the bleed gate bias
+    then drifted 2.5 mV over the window (limit 2 mV). Fix: the amplifier stays small and a
+    slow servo of large devices holds the IF common mode at DC (1.9 mV sigma, 52-74 deg).
+48. **A larger sense follower behind the 20 kohm averaging resistors left a slow tail** after
+    the LO turned on: the gate capacitance against the 60 fF feed-forward MIMs is a pole-zero
+    pair at about 3 ns, and VGB drifted 2.1-2.2 mV over the window at fast_hot. Fix: a follower
+    on each IF line and an rppd average of their sources, so no sense node is high-impedance.
+49. **The servo's 0.4 pF of input gate on the followers' sources cost 10 deg** (slow_cold 41 in
+    place of 52). Fix: 20 kohm rppd low-passes between the followers and the servo's gates.
+
+### Transconductor DC route
+50. **A 320 ohm resistor in the bias replica's emitter, to track a 10 ohm resistor shared by each
+    transconductor, cost 0.15 dB of gain and slowed the VBG loop** (its replica transconductance
+    fell from 6.1 to 2.1 mS): VBG crept 4 mV over the run after the LO turned on and the cell
+    current with it. Fix: the replica's emitter resistor returns to both shared nodes
+    (cells/gm_return.sp), so VBG follows them and the replica keeps its 59 ohm; 0.03 dB of gain.
+
+### Solver and benches
+51. **KLU lost the operating point of the iq deck at fast_hot sample 7** with the 1 Gohm shunt
+    (the rppd's inner nodes singular through gmin and source stepping), where the sparse solver
+    and a 0.1 Gohm shunt found it. Fix: rshunt=1e8 in kazmix.toml (20 nA at VDD).
+52. **The core bench's Q tone failed its drift fit at slow_cold** (0.10 dB over the last window,
+    limit 0.05) while plain DFTs of 2 ns windows 0.5 ns apart agreed within 0.005 dB. Fix: RF at
+    -30 dBm in benches/core.sp, as the iq bench; the fit then reads 0.004 dB.
