@@ -18,7 +18,12 @@ nodes of each quad, with a centre-tapped tail coil across them. The pair supplie
 transconductor current, so the quad carries 1.0 of 4 mA a side and the IF load can be 124 ohm
 for a 0.126 V drop. Its negative conductance raises the Q of the tail tank, which tunes out the
 tail capacitance at 79 GHz. An IF common-mode loop per channel drives the bleed gates so that
-the IF drop holds at a reference set by IREF, whatever the mirror and resistor errors.
+the IF drop holds at a reference set by IREF, whatever the mirror and resistor errors. The
+loop's input offset sets that channel's quad current and with it the channel's gain, so its
+small, fast amplifier is trimmed at DC by a slow offset servo of large devices. Each
+transconductor's emitter resistors return to ground through a 10 ohm resistor of their own,
+which degenerates the cell's DC current where the two sides' RF currents cancel; the bias
+replica returns to the same nodes, so VBG follows them.
 
 The core (both transconductors, quads and bleed pairs) is drawn as mirror-image I and Q halves
 and extracted; the input match, LO buffers, IF loads, loops and bias are schematics. Every coil
@@ -151,8 +156,9 @@ extremes:
      - 2.1
      - 125
 
-Crossed corners were run once outside CI, on the extracted core, nominal, in scratch copies of
-the kick, bleed, cmloop and conversion decks (``doc/failures.md``, section Crossed corners).
+Crossed corners were run once outside CI on the stage 2 circuit, extracted core, nominal, in
+scratch copies of the kick, bleed, cmloop and conversion decks (``doc/failures.md``, section
+Crossed corners); they were not run again on the stage 4 circuit.
 No block stops working with ss transistors and bcs passives at 1.9 V, -40 and 125 C, with ff
 transistors and wcs passives at 2.1 V and 125 C, or with ff and bcs at 1.9 V and 125 C.
 One figure falls short there: the conversion gain is 1.92 dB with ss transistors, bcs passives,

@@ -294,3 +294,82 @@ Where a figure is quoted, it names the run that made it.
        target is found at the image, about -30 m.
      - the faults check of ``signoff/kazmix.toml``; test
        ``test_chirp_with_q_inverted_finds_the_image``
+   * - K1
+     - (stage 3 review) The I/Q gain mismatch was attributed to HBT groups only; with every HBT's
+       mismatch negligible, the MOS, resistor and MIM draws alone read 0.14-0.46 dB at tt, so a
+       route of the main figure that is the design's own was never measured.
+     - serious
+     - Attributed at the nine sign-off samples over 0.4 dB (``runs/attribution/stage4.md``): the
+       IF common-mode loops carry all of that route (0.08-0.44 dB), through their input offset
+       (12.6 mV sigma I-Q), which sets the quad current. The loop keeps a small fast amplifier
+       and gains a slow offset servo of large devices (1.7 mV sigma); each transconductor's
+       emitter resistors return through a 10 ohm resistor of their own (``cells/gm_return.sp``),
+       which takes two thirds of the cells' DC current route, the bias replica returned to the
+       same nodes.
+     - row ``iq_gain_mismatch`` (iq bench, 20 samples, every corner); ``runs/attribution``
+   * - K2
+     - (stage 3 review) The phase error, 8.85 deg at fast_cold sample 4, comes from the kit's
+       area-scaled junction capacitance of the transconductor units on a high-Q tail (1.85-2.3
+       deg per fF), not from the design's own route.
+     - serious
+     - Out of reach by analysis and three recorded attempts (the lock's ``out_of_reach``): a
+       flatter tail needs about three times the quad current, which the 0.15 V IF drop turns
+       into a third of the IF load and several dB less gain. Printed as unmet; under the kit
+       maintainers' size-scaled HBT sigmas it reads a fraction of that (``runs/iq_kit_model``).
+     - row ``iq_phase_error`` (printed, unmet); ``runs/iq_attempts``, ``runs/iq_kit_model``
+   * - G1
+     - (stage 4 review) The first offset servo pulled only node A, from a PMOS biased at 11 uA,
+       so it ran out at -7 to -15 mV of amplifier offset (1.8-2.6 sigma) at the five corners.
+     - serious
+     - The servo steers into VGB and the mirror's diode D1, where 10 uA moves the amplifier's
+       balance 7.7 mV, from two 6u/0.5u PMOS, and its devices have L = 4u: with a source in
+       series with XM2 swept over +-30 mV (LO off), the IF common mode stays within -10 to
+       +7 mV, -3.8 to +5.1 mV over +-20 mV.
+     - review sweep (``runs/attribution/stage4.md`` section 4); row ``iq_gain_mismatch``
+   * - G2
+     - (stage 4 review) The servo is no integrator: with L = 2u its gain was about 20 at 125 C,
+       and the comments said it holds the IF common mode to VREF.
+     - minor
+     - L = 4u doubles it; the IF common mode moves 0.13-0.2 mV per mV of amplifier offset in
+       place of 1.4, and sits -0.2 to +1.9 mV from VREF with none. The comments say so.
+     - the same sweep; row ``if_drop``
+   * - G3
+     - (stage 4 review, for stage 7) Started at either rail, the servo recovers in 300-500 ns,
+       with no latch; the power-down mode's 50 ns wake-up cannot wait for it, and with its
+       integrator at 0 V a 2.1 V supply puts 2.1 V across XIA.
+     - serious for stage 7
+     - Not built yet: in power-down the integrator node ZS must hold its value (or be parked
+       at ZD), and the wake-up bench must start it from there.
+     - stage 7's wake bench and ``mos_soa`` (not built)
+   * - G4
+     - (stage 4 review) The amplifier's tail XMT had 0.28 V across it against a 0.39 V
+       saturation voltage at slow_hot, behind a 0.82 level divider.
+     - minor
+     - The divider is gone (80 ohm averaging resistors): XMT has 0.39 V at slow_hot and XM2
+       0.39 V at slow_cold, each at its saturation voltage or more.
+     - operating points of the cmloop decks at every corner; row ``cm_loop_pm``
+   * - G5
+     - (stage 4 review) The emitter-return rails, 0.75 um of Metal1, carry 2 mA a row (4 mA
+       where two rows meet), 5 times the layout's own density limit, through two Via1 cuts at
+       each join.
+     - serious
+     - Metal2 and Metal3 bars 2.35 um wide over every rail, Via1 and Via2 cuts along its whole
+       length, and a 2.6 um Metal2 strap.
+     - DRC and LVS of ``signoff/core.toml``
+   * - G6
+     - (stage 4 review) The resistance of the rails between the units' emitter resistors and
+       the ECI/ECQ pins is not extracted (capacitance only), and the replica, returned at the
+       pins, does not see it: 0.75 ohm of it cut the cells' current by 10 %.
+     - serious
+     - The rail bars cut that resistance several fold; no run with the rails' resistance was
+       made. The covering run is an extraction of the core with resistance on ECI and ECQ, or
+       a sense tap inside the core for the replica's return.
+     - open (datasheet section 8)
+   * - G7
+     - (stage 4 review) With the replica returned through the cells' nodes, about 0.65 of a VBG
+       change comes back at its emitter: the VBG loop is 2.2-2.7 times slower (170 ohm at DC,
+       -3 dB at 140-200 MHz) than the stage 5 estimate assumes.
+     - minor
+     - The bias block's comment says so; stage 5's loop bench must include gm_return and both
+       transconductors' emitter currents.
+     - stage 5's ``biasloop`` bench (not built)

@@ -304,8 +304,10 @@ No block stops working: the bleed pairs stay lossy, the kick decays, the loop ke
 
 ### Solver and benches
 51. **KLU lost the operating point of the iq deck at fast_hot sample 7** with the 1 Gohm shunt
-    (the rppd's inner nodes singular through gmin and source stepping), where the sparse solver
-    and a 0.1 Gohm shunt found it. Fix: rshunt=1e8 in kazmix.toml (20 nA at VDD).
+    (the HBTs' temperature went NaN in gmin stepping, then an rppd's inner node was singular),
+    where the sparse solver and a 0.1 Gohm shunt found it; with 0.1 Gohm the final circuit then
+    lost slow_hot and fast_hot sample 15 (a cm_loop averaging resistor's inner node). Fix:
+    rshunt=1e7 in kazmix.toml (0.2 uA at VDD), which found both.
 52. **The core bench's Q tone failed its drift fit at slow_cold** (0.10 dB over the last window,
     limit 0.05) while plain DFTs of 2 ns windows 0.5 ns apart agreed within 0.005 dB. Fix: RF at
     -30 dBm in benches/core.sp, as the iq bench; the fit then reads 0.004 dB.
