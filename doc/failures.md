@@ -306,8 +306,10 @@ No block stops working: the bleed pairs stay lossy, the kick decays, the loop ke
 51. **KLU lost the operating point of the iq deck at fast_hot sample 7** with the 1 Gohm shunt
     (the HBTs' temperature went NaN in gmin stepping, then an rppd's inner node was singular),
     where the sparse solver and a 0.1 Gohm shunt found it; with 0.1 Gohm the final circuit then
-    lost slow_hot and fast_hot sample 15 (a cm_loop averaging resistor's inner node). Fix:
-    rshunt=1e7 in kazmix.toml (0.2 uA at VDD), which found both.
+    lost slow_hot and fast_hot sample 15 (a cm_loop averaging resistor's inner node), and with
+    10 Mohm slow_hot sample 10 and fast_hot sample 17 (the same resistor, the servo's tail).
+    Fix: rshunt=3e6 in kazmix.toml (0.7 uA at VDD), which found all four; gmin=1e-11 with
+    10 Mohm found two of them.
 52. **The core bench's Q tone failed its drift fit at slow_cold** (0.10 dB over the last window,
     limit 0.05) while plain DFTs of 2 ns windows 0.5 ns apart agreed within 0.005 dB. Fix: RF at
     -30 dBm in benches/core.sp, as the iq bench; the fit then reads 0.004 dB.
