@@ -1,14 +1,17 @@
 # Kazmix
 
-Kazmix is a 76-81 GHz quadrature down-conversion mixer for automotive FMCW radar receivers,
-a hard macro in IHP SG13G2 (npn13G2 HBTs, sg13_lv MOS, rppd and rsil resistors, MIM
-capacitors). One 100 ohm differential RF input drives two Gilbert mixers, I and Q, from a
-quadrature LO 0.5 GHz below the RF. It uses dynamic current bleeding: at the tail nodes of each
-quad a cross-coupled PMOS pair with a centre-tapped tail coil supplies about half of the
+Kazmix is a 76-81 GHz quadrature down-conversion mixer for automotive FMCW radar receivers, a
+hard macro in IHP SG13G2 (npn13G2 HBTs, sg13_lv MOS, rppd and rsil resistors, MIM capacitors).
+One 100 ohm differential RF input drives two Gilbert mixers, I and Q, from a quadrature LO 0.5
+GHz below the RF. It uses dynamic current bleeding: at the tail nodes of each quad a
+cross-coupled PMOS pair with a centre-tapped tail coil supplies about half of the
 transconductor current and cancels part of the coil's loss, so the quad carries a quarter of it
 (1.0 of 4 mA a side) and the IF load can be 124 ohm for a 0.126 V drop, while the tail
-capacitance is tuned out. The core (both transconductors, quads and bleed pairs) is drawn in
-KLayout as mirror-image I and Q halves and signed off extracted.
+capacitance is tuned out. Because the IF common-mode loop's offset sets each channel's quad
+current and with it its gain, the loop's fast amplifier is trimmed by a slow offset servo, and
+each transconductor's emitter resistors return to ground through a resistor of their own, which
+degenerates the cell's DC current (gm_return). The core (both transconductors, quads and bleed
+pairs) is drawn in KLayout as mirror-image I and Q halves and signed off extracted.
 
 ```
              VDD ──┬──────────────── if_load (I) ── IFIP/IFIN ──► 1 kohm || 100 fF
@@ -22,6 +25,7 @@ KLayout as mirror-image I and Q halves and signed off extracted.
                                          │
              VDD ──────────────────── if_load (Q) ── IFQP/IFQN ──► 1 kohm || 100 fF
  IREF ─► bias ─► VBG (gm bases), VBL (LO tails), VLI (LO input DC), VREF (IF target)
+ gm (I), gm (Q) emitter returns ECI, ECQ ─► gm_return (10 ohm each) ◄─ ERB (bias replica)
  core = gm (I, Q) + quad (I, Q) + bleed (I, Q), drawn as mirror-image I and Q halves
 ```
 
@@ -120,7 +124,7 @@ items.
 
 | path | what |
 |---|---|
-| cells/ | one block a file, hand-written SPICE: rf_match, gm, quad, bleed, cm_loop, lo_buffer, if_load, bias; the levels above: core, kazmix |
+| cells/ | one block a file, hand-written SPICE: rf_match, gm, quad, bleed, gm_return, cm_loop, lo_buffer, if_load, bias; the levels above: core, kazmix |
 | layout/core.py | the core's layout: a KLayout script with the kit's PCells |
 | models/coil.sp | the lumped coils (Q = 10 at 79 GHz) |
 | benches/ | plain ngspice decks, one a bench, and the fixture they share; benches/model/ the model bench's block decks |
@@ -131,5 +135,5 @@ items.
 | kazmix/tables.py | sizing tables from ngspice sweeps |
 | signoff/ | the sign-off configurations (kazmix.toml, core.toml), the locked limits' copy, the pending list |
 | doc/ | datasheet, design review table, design failures, plots |
-| runs/ | recorded runs outside CI: the I/Q attributions by block, the I/Q and bleed share attempts |
+| runs/ | recorded runs outside CI: the I/Q attributions by block and by device group, the I/Q and bleed share attempts, both I/Q rows under a size-scaled HBT mismatch |
 | tests/ | tests of the measurement code, the model and the plots; tests/faults/ holds the planted faults |

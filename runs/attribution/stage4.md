@@ -84,7 +84,8 @@ sign-off; gains are signed I over Q in dB.
 | both | -0.342 | -0.290 | | |
 | 10 ohm, replica returned to both nodes through 25 ohm (stage 3 loop) | -0.472 | | | -0.383 |
 | that, with a loop of larger devices and no servo (7.7 mV sigma) | -0.482 | -0.345 | -0.414 | -0.543 |
-| that, with the loop and offset servo as built (1.9 mV sigma) | -0.354 | -0.256 | -0.331 | -0.301 |
+| that, with a first offset servo (1.9 mV sigma) | -0.354 | -0.256 | -0.331 | -0.301 |
+| as built, sign-off run (magnitude, ../iq_attempts/attempt4.csv) | 0.358 | 0.256 | 0.335 | 0.301 |
 
 The shared resistor removes about two thirds of the transconductors' DC route (0.12 dB at tt
 sample 4) and costs 0.03 dB of gain once the replica returns to the same nodes; with a 320 ohm
@@ -93,11 +94,16 @@ window. Larger devices in the loop's own amplifier cut its offset but put their 
 the bleed gate node: 32u/0.5u input devices took the phase margin at slow_cold from 53 to 21
 deg, and every size that kept 45 deg left 6-9 mV of offset, the draw of sample 4 falling on
 the wrong side at fast_hot. A slow servo of large devices outside the fast path, as built
-(cells/cm_loop.sp), leaves 1.9 mV sigma with the phase margin of the small amplifier.
+(cells/cm_loop.sp), leaves 1.7 mV sigma with the phase margin of the small amplifier. The
+servo as built was swept with a source in series with XM2's gate (LO off, operating points,
+the review harness of doc/design_review.rst row G1): over +-20 mV of amplifier offset the IF
+common mode stays within -3.8 to +5.1 mV of VREF at the five corners, and within -10 to +7 mV
+over +-30 mV, where the amplifier alone would move it 1.4 mV per mV.
 
 ## 5. What is left
 
 At these samples the transconductor units' area draws remain, through the Gm that the kit
 scales with area beyond the DC current (emitter and base resistance), and the quads' through
-the tail network: -0.26 to -0.35 dB at the four worst. The full sign-off of the built circuit
-is in README.md and the datasheet.
+the tail network: -0.26 to -0.35 dB at the four worst. As built, the row is met at every
+corner, 0.358 dB at tt sample 4 the worst of 100 in the sign-off run above; the CI run's
+figures are in README.md and the datasheet.

@@ -67,3 +67,40 @@ error does not move (it comes from the units' tail capacitance), and the gain fa
 dB at slow_hot, where the conversion gain has 1.5 dB of margin. Not taken. With stage 1
 (section 1), stage 2 (sections 2 and 4) and this one, iq_gain_mismatch has three recorded
 attempts; it stays in signoff/pending with its best figure.
+
+## 6. Stage 4: the loops' offset and the transconductors' DC route
+
+runs/attribution/stage4.md splits every device's draw at the nine samples over 0.4 dB of the
+stage 3 circuit: the IF common-mode loops carry the whole MOS, resistor and MIM route (0.08-0.15
+dB, 0.44 dB at fast_hot sample 18), through an input offset of 12.6 mV sigma (I-Q, LO off, tt)
+that moves the quad current; the transconductor units and the quads carry the rest. Two
+changes were made at those causes:
+
+- cells/cm_loop.sp: a follower on each IF line (no high-impedance sense node), the source
+  average without a divider, an amplifier of 8u/0.5u and 2.6u/0.26u devices, and a slow
+  offset servo of 80 um2 devices that steers into VGB and the mirror's diode. I-Q sigma of the
+  IF common modes 1.7 mV (tt, LO off, 40 seeds, the loops' devices drawn alone); phase margin
+  51.7-75.6 deg over the corners.
+- cells/gm_return.sp: each transconductor's 32 emitter resistors return through 10 ohm (1 pF
+  across it) of their own, the bias replica through 25 ohm to both nodes. About two thirds of
+  the cells' DC current route is gone (0.12 dB at tt sample 4), for 0.03 dB of gain.
+
+attempt4.csv holds every sample of the stage 3 circuit (the sign-off decks of commit 018b828)
+and of the stage 4 circuit (`signoff run signoff/kazmix.toml` in the working tree at commit
+614a2b0, KLU with a 10 Mohm shunt; the two samples that lost their operating point there, slow_hot
+10 and fast_hot 17, have no row). The table gives, at each corner, the worst sample, the count over
+0.4 dB and the rms over the samples.
+
+| corner | stage 3: worst (dB) | over 0.4 | rms | stage 4: worst (dB) | over 0.4 | rms |
+|---|---|---|---|---|---|---|
+| tt | 0.588 (sample 4) | 2 | 0.247 | 0.358 (sample 4) | 0 | 0.161 |
+| slow_cold | 0.541 (sample 4) | 2 | 0.229 | 0.335 (sample 4) | 0 | 0.184 |
+| slow_hot | 0.466 (sample 4) | 2 | 0.228 | 0.306 (sample 15) | 0 | 0.175 |
+| fast_cold | 0.321 (sample 6) | 0 | 0.146 | 0.205 (sample 15) | 0 | 0.113 |
+| fast_hot | 0.527 (sample 4) | 3 | 0.262 | 0.301 (sample 4) | 0 | 0.146 |
+
+The row is met at every corner, with 0.04 dB to spare at tt sample 4, where the transconductor
+units' area draws still give about 0.35 dB (the AC route: emitter and base resistance that the
+kit scales with area, besides the DC current). The final figures of the sign-off are those of
+the CI run in README.md. The phase error moves little (7.4 deg worst at fast_cold sample 4):
+it stays out of reach, by the route of stage2.md.
