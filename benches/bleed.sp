@@ -16,6 +16,8 @@ Kazmix bleed bench: the bleed pair with its tail coil must be lossy at every fre
 .include ../cells/bleed.sp
 .include ../cells/gm.sp
 Xdut rfp rfn loip loin loqp loqn ifip ifin ifqp ifqn iref vdd 0 kazmix
+* servo integrators start near their operating point: KLU loses it from 0 V
+.nodeset v(xdut.xtop.xcm_i.zs)=1.4 v(xdut.xtop.xcm_i.zd)=1.4 v(xdut.xtop.xcm_q.zs)=1.4 v(xdut.xtop.xcm_q.zd)=1.4
 
 * the fixture: bleed pair, tail coil with its tap MIM, transconductor (bases held at VBG)
 Xfb fp fn fgb vdd bleed

@@ -16,6 +16,8 @@ Kazmix cmloop bench: phase margin of each IF common-mode loop, LO off
 .include ../cells/kazmix.sp
 .include ../models/coil.sp
 Xdut rfp rfn loip loin loqp loqn ifip ifin ifqp ifqn iref vgbi_o vgbi vgbq_o vgbq vdd 0 kazmix_open
+* servo integrators start near their operating point: KLU loses it from 0 V
+.nodeset v(xdut.xcm_i.zs)=1.4 v(xdut.xcm_i.zd)=1.4 v(xdut.xcm_q.zs)=1.4 v(xdut.xcm_q.zd)=1.4
 
 * injection at each loop's break
 Vii vgbi vgbi_o dc 0 ac {vi_i}

@@ -12,6 +12,8 @@ Kazmix headroom bench: bias and headroom of every stage, LO off and LO on
 .include ../cells/kazmix.sp
 .include ../models/coil.sp
 Xdut rfp rfn loip loin loqp loqn ifip ifin ifqp ifqn iref vdd 0 kazmix
+* servo integrators start near their operating point: KLU loses it from 0 V
+.nodeset v(xdut.xtop.xcm_i.zs)=1.4 v(xdut.xtop.xcm_i.zd)=1.4 v(xdut.xtop.xcm_q.zs)=1.4 v(xdut.xtop.xcm_q.zd)=1.4
 
 .control
 set wr_singlescale

@@ -10,6 +10,8 @@ Kazmix kick bench: the bleed pairs with their tail coils must not ring on
 .include ../cells/kazmix.sp
 .include ../models/coil.sp
 Xdut rfp rfn loip loin loqp loqn ifip ifin ifqp ifqn iref vdd 0 kazmix
+* servo integrators start near their operating point: KLU loses it from 0 V
+.nodeset v(xdut.xtop.xcm_i.zs)=1.4 v(xdut.xtop.xcm_i.zd)=1.4 v(xdut.xtop.xcm_q.zs)=1.4 v(xdut.xtop.xcm_q.zd)=1.4
 
 * kicks into the tails of both channels
 * 1 ps steps of 1 V through a 5 fF MIM a tail (cap_cmim 1.83 um square). kp steps 0 -> 1 V at

@@ -10,11 +10,10 @@
 
 * common-mode sense
 * A follower on each IF line and the average of their sources: no high-impedance sense node,
-* whose RC would leave a slow tail after the LO turns on. VREF has two followers likewise.
+* whose RC would leave a slow tail after the LO turns on. VREF has one of twice the width.
 XMSP VDD IFP FP VSS sg13_lv_nmos w=20u l=1u ng=4   ; 20 um2 for 0.9 mV of threshold sigma
 XMSN VDD IFN FN VSS sg13_lv_nmos w=20u l=1u ng=4   ; matched to XMSP
-XMR1 VDD VREF FR1 VSS sg13_lv_nmos w=20u l=1u ng=4 ; matched to XMSP
-XMR2 VDD VREF FR2 VSS sg13_lv_nmos w=20u l=1u ng=4 ; matched to XMSP
+XMR VDD VREF FR VSS sg13_lv_nmos w=40u l=1u ng=8   ; the two of XMSP and XMSN in one: the same density
 
 * source average
 * rppd loads in place of mirror sinks: a wide rppd matches to 0.1 %, a 3.75 um2 sink copy to 2 %.
@@ -22,8 +21,7 @@ XMR2 VDD VREF FR2 VSS sg13_lv_nmos w=20u l=1u ng=4 ; matched to XMSP
 * 1.9 V, 125 C, and XM2 0.39 V across it at 1.9 V, -40 C (a 0.82 divider left XMT in triode).
 XRAP FP A VSS rppd w=8u l=2.3u     ; 80 ohm: with XRAN the average, the IF's differential cancels at A
 XRAN FN A VSS rppd w=8u l=2.3u     ; matched to XRAP
-XRR1 FR1 B VSS rppd w=8u l=2.3u    ; matched to XRAP
-XRR2 FR2 B VSS rppd w=8u l=2.3u    ; matched to XRAP
+XRR FR B VSS rppd w=16u l=2.3u     ; XRAP and XRAN in parallel
 XRBP A VSS VSS rppd w=8u l=52u     ; 1.75 kohm: 0.35 mA a follower
 XRBR B VSS VSS rppd w=8u l=52u     ; matched to XRBP
 
@@ -37,20 +35,17 @@ XM4 VGB D1 VDD VDD sg13_lv_pmos w=2.6u l=0.26u  ; matched to XM3
 * offset servo
 * Compares the followers' sources with their references through rppd low-passes and steers
 * a few tens of uA into VGB and D1, where 10 uA moves the amplifier's balance by 7.7 mV. Its
-* own offset is 0.4 mV sigma; it cuts the amplifier's 7-10 fold (the IF common mode moves 0.1-0.2
+* own offset is 0.3 mV sigma; it cuts the amplifier's 7-10 fold (the IF common mode moves 0.1-0.2
 * mV per mV of XM2 offset, not 1.4) over +-25 mV, unity gain near 2 MHz, so it adds no phase at
 * the crossover. The followers' own offset is inside it, under 1 mV.
 XRGP FP SG VSS rppd w=1u l=77u                   ; 20 kohm: 0.4 pF of servo gate stays off the followers (it cost 10 deg)
 XRGN FN SG VSS rppd w=1u l=77u                   ; matched to XRGP, SG the average
-XRG1 FR1 RG VSS rppd w=1u l=77u                  ; matched to XRGP
-XRG2 FR2 RG VSS rppd w=1u l=77u                  ; matched to XRGP
-XS1 ZS SG SS VSS sg13_lv_nmos w=20u l=4u ng=2    ; 80 um2 for 0.4 mV; L=4u for the output resistance (2u: gain 20 at 125 C)
-XS2 ZS SG SS VSS sg13_lv_nmos w=20u l=4u ng=2    ; as XS1, in parallel
-XS3 ZD RG SS VSS sg13_lv_nmos w=20u l=4u ng=2    ; matched to XS1
-XS4 ZD RG SS VSS sg13_lv_nmos w=20u l=4u ng=2    ; matched to XS1
+XRG FR RG VSS rppd w=2u l=77u                    ; XRGP and XRGN in parallel
+XS1 ZS SG SS VSS sg13_lv_nmos w=40u l=4u ng=4    ; 160 um2 for 0.3 mV; L=4u for the output resistance (2u: gain 20 at 125 C)
+XS2 ZD RG SS VSS sg13_lv_nmos w=40u l=4u ng=4    ; matched to XS1
 XST SS VBL VSS VSS sg13_lv_nmos w=1u l=2u        ; 15 uA from the VBL line
-XS5 ZD ZD VDD VDD sg13_lv_pmos w=10u l=4u ng=2   ; mirror, 40 um2
-XS6 ZS ZD VDD VDD sg13_lv_pmos w=10u l=4u ng=2   ; matched to XS5
+XS3 ZD ZD VDD VDD sg13_lv_pmos w=10u l=4u ng=2   ; mirror, 40 um2
+XS4 ZS ZD VDD VDD sg13_lv_pmos w=10u l=4u ng=2   ; matched to XS3
 XCI ZS VSS cap_cmim w=26u l=26u                  ; 1 pF: with the servo's 0.1 mS, slow against the 2 ns window
 XIA VGB ZS VDD VDD sg13_lv_pmos w=6u l=0.5u      ; into VGB, more as the IF rises; small, as VGB's capacitance costs phase
 XIB D1 ZD VDD VDD sg13_lv_pmos w=6u l=0.5u       ; matched to XIA: into the mirror's diode, the balancing side

@@ -64,6 +64,8 @@ Xifl_i ifip ifin vdd if_load
 Xifl_q ifqp ifqn vdd if_load
 Xcm_i ifip ifin vref vgbi vbl vdd 0 cm_loop
 Xcm_q ifqp ifqn vref vgbq vbl vdd 0 cm_loop
+* servo integrators start near their operating point: KLU loses it from 0 V
+.nodeset v(xcm_i.zs)=1.4 v(xcm_i.zd)=1.4 v(xcm_q.zs)=1.4 v(xcm_q.zd)=1.4
 Xwii_p ifip 0 cparasitic c={c_if}
 Xwii_n ifin 0 cparasitic c={c_if}
 Xwiq_p ifqp 0 cparasitic c={c_if}
