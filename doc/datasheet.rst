@@ -503,7 +503,10 @@ The core is drawn by ``layout/core.py`` (KLayout with the kit's PCells, ``make l
 mirror-image I and Q halves about a vertical axis, so both channels see the same wires. Each
 transconductor side is one double row of 16 units sharing a collector bus, the quad stands as a
 column on the tail buses, and the bleed pair sits beside it. The coils stay lumped models
-outside the core: the tails and their coil pins are ports at its edge.
+outside the core: the tails and their coil pins are ports at its edge. Each transconductor's
+emitter resistors return on rails of their own (Metal1 with Metal2 and Metal3 bars, 2-4 mA a
+rail), joined by a Metal2 strap to the pins ECI and ECQ; gm_return's resistors stay outside the
+core until the top level is drawn. The substrate ties sit on the axis with their own VSS strap.
 
 The core's sign-off (``signoff/core.toml``, kind analog) gave the following, CI run of
 commit 3f08bc6:

@@ -303,13 +303,14 @@ No block stops working: the bleed pairs stay lossy, the kick decays, the loop ke
     (cells/gm_return.sp), so VBG follows them and the replica keeps its 59 ohm; 0.03 dB of gain.
 
 ### Solver and benches
-51. **KLU lost the operating point of the iq deck at fast_hot sample 7** with the 1 Gohm shunt
-    (the HBTs' temperature went NaN in gmin stepping, then an rppd's inner node was singular),
-    where the sparse solver and a 0.1 Gohm shunt found it; with 0.1 Gohm the final circuit then
-    lost slow_hot and fast_hot sample 15 (a cm_loop averaging resistor's inner node), and with
-    10 Mohm slow_hot sample 10 and fast_hot sample 17 (the same resistor, the servo's tail).
-    Fix: rshunt=3e6 in kazmix.toml (0.7 uA at VDD), which found all four; gmin=1e-11 with
-    10 Mohm found two of them.
+51. **KLU lost the operating point of the iq deck at two to four samples** of the stage 4
+    circuit (slow_hot and fast_hot samples 7, 10, 15, 17, depending on the shunt): the HBTs'
+    temperature went NaN in gmin stepping, then a cm_loop node or an rppd's inner node was
+    singular. A 3 Mohm shunt found every one of them, but the CI run made with it moved VREF
+    by 13 mV and the transconductor current by 7 % (operating points with 3 Mohm and 1 Gohm),
+    and read the conversion gain 0.6 dB low. Fix: the shunt stays 1 Gohm and the benches set
+    the servo integrators' nodes (ZS, ZD) near 1.4 V with .nodeset; the four decks then
+    converged.
 52. **The core bench's Q tone failed its drift fit at slow_cold** (0.10 dB over the last window,
     limit 0.05) while plain DFTs of 2 ns windows 0.5 ns apart agreed within 0.005 dB. Fix: RF at
     -30 dBm in benches/core.sp, as the iq bench; the fit then reads 0.004 dB.
