@@ -2,7 +2,7 @@ Kazmix: 76-81 GHz quadrature down-conversion mixer
 ==================================================
 
 IHP SG13G2 hard macro. Figures in this datasheet come from the clean-clone CI run of commit
-3f08bc6 (``make test``; ``build/signoff/kazmix/spec/`` and ``build/signoff/core/spec/``)
+2f3bd86 (``make test``; ``build/signoff/kazmix/spec/`` and ``build/signoff/core/spec/``)
 unless a section names another run.
 
 1. Description
@@ -186,91 +186,91 @@ extracted from its layout (capacitance only) and the other blocks as schematics.
      - status
    * - Whole circuit down-converts 79 GHz to 0.5 GHz: lower of I and Q conversion gain, typical corner
      - at least 3
-     - 8.3406
+     - 8.1152
      - dB
      - tt
      - met, whole circuit, core extracted
    * - Conversion gain at 79 GHz, lower of I and Q, extracted core, every corner
      - at least 3
-     - 4.5217
+     - 4.1964
      - dB
      - slow_hot
      - met, whole circuit, core extracted
    * - Gain spread over RF at 76, 79 and 81 GHz, both channels
      - at most 2
-     - 1.3677
+     - 1.3488
      - dB
      - fast_cold
      - met, whole circuit, core extracted
    * - I/Q gain mismatch at 79 GHz, worst mismatch sample
      - at most 0.4
-     - 0.58841
+     - 0.32898
      - dB
      - tt sample 4
-     - missed, whole circuit, core extracted
+     - met, whole circuit, core extracted
    * - I/Q phase error from 90 degrees at 79 GHz, worst mismatch sample (an inverted Q reads 180)
      - at most 3
-     - 8.8463
+     - 7.6596
      - deg
-     - fast_cold sample 4
+     - tt sample 4
      - missed, whole circuit, core extracted
    * - Untrimmed IF DC offset of the I channel with the LO on, sigma over mismatch
      - at most 12
-     - 4.6076
+     - 4.7298
      - mV
      - slow_hot, sigma of 20 samples
      - met, whole circuit, core extracted
    * - Untrimmed IF DC offset of the Q channel with the LO on, sigma over mismatch
      - at most 12
-     - 5.0757
+     - 5.1746
      - mV
      - slow_hot, sigma of 20 samples
      - met, whole circuit, core extracted
    * - Gain drop at -22 dBm RF input against small signal, 79 GHz, worse channel
      - at most 1
-     - 0.14396
+     - 0.12428
      - dB
      - fast_cold
      - met, whole circuit, core extracted
    * - Input S11, highest from 76 to 81 GHz, 100 ohm differential: quiescent sweep and LO-on transients, extracted core
      - at most -7
-     - -8.6085
+     - -8.2381
      - dB
      - slow_hot
      - met, whole circuit, core extracted
    * - Supply power with the LO on, typical corner
      - at most 75
-     - 69.674
+     - 71.987
      - mW
      - tt
      - met, whole circuit, core extracted
    * - Double-sideband noise figure at 79 GHz, estimated from .noise with a switching factor
      - at most 18
-     - 12.38
+     - 12.531
      - dB
      - slow_hot
      - met (stretch), whole circuit, core extracted
    * - Highest DC base-collector voltage of any quad HBT, LO off and LO on (reverse bias is below 0)
      - at most 0
-     - -0.068134
+     - -0.069157
      - V
-     - slow_hot
+     - slow_cold
      - met, whole circuit, core extracted
    * - Highest collector-emitter voltage of any HBT, over a transient with the LO on
      - at most 1.5
-     - 1.4459
+     - 1.4457
      - V
      - slow_cold
      - met, whole circuit, core extracted
    * - Lowest transconductor collector-emitter voltage at DC, at 1.9 V and -40 C
      - at least 0.6
-     - 0.76865
+     - 0.68165
      - V
      - slow_cold temp=-40 vdd=1.9
      - met, whole circuit, core extracted
    * - Largest DC drop across an IF load resistor, LO off and LO on
      - at most 0.15
-     - 0.14273
+     - 0.1416
      - V
      - slow_hot
      - met, whole circuit, core extracted
@@ -282,7 +282,7 @@ extracted from its layout (capacitance only) and the other blocks as schematics.
      - met, coil model
    * - Share of the transconductor current that the bleed PMOS pair supplies (about half)
      - at least 0.4, at most 0.6
-     - 0.76455
+     - 0.74877
      - 
      - fast_hot
      - missed (stretch), whole circuit, core extracted
@@ -300,40 +300,70 @@ extracted from its layout (capacitance only) and the other blocks as schematics.
      - met (stretch), whole circuit, core extracted
    * - Tail ringing 1.0 to 1.5 ns after a kick over the first 0.5 ns, LO and RF off; worse of differential and common-mode kicks
      - at most 0.1
-     - 0.00051221
+     - 0.00082171
      - 
      - slow_cold
      - met, whole circuit, core extracted
    * - Lowest real part of the differential admittance of a bleed pair with its tail coil and no quad, 10 to 300 GHz
      - at least 0
-     - 1.6638
+     - 1.6996
      - mS
      - fast_cold
      - met, whole circuit, core extracted
    * - Phase margin of the IF common-mode loop
      - at least 45
-     - 53.07
+     - 51.648
      - deg
      - slow_cold
      - met, whole circuit, core extracted
+   * - Phase margin of the transconductor bias loop that drives VBG
+     - at least 45
+     - 
+     - deg
+     - 
+     - not built (stage 5)
    * - Model conversion gain at 79 GHz against the transistors, same corner, absolute error
      - at most 0.5
-     - 0.19553
+     - 0.15095
      - dB
      - fast_hot
      - met, model
    * - Range error of a point target found by the model from a 4 GHz chirp, R = T c f_b / (2B)
      - at most 0.0375
-     - 0.0076185
+     - 0.0076711
      - m
      - slow_cold
      - met, model
    * - Image rejection that the model derives from the I/Q gain and phase imbalance
      - no limit
-     - 98.118
+     - 91.747
      - dB
      - tt
      - measured (stretch), model
+
+4.1 I/Q matching
+~~~~~~~~~~~~~~~~
+
+The I/Q rows are signed off on the kit as installed, whose npn13G2 mismatch is one area factor
+per instance (10 % sigma whatever its size), scaling every junction capacitance with it. The
+kit's maintainers list that as an open issue and propose separate sigmas per parameter over
+sqrt(Nx). ``runs/iq_kit_model`` records the iq bench of the same circuit at tt and fast_cold
+with the HBTs drawn by those sigmas, beside the sign-off's samples. Only the first set of
+figures below is signed off.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - worst of 20 samples
+     - gain mismatch (dB)
+     - phase error (deg)
+     - source
+SS_TABLE
+
+The gain route that is the design's own, the IF common-mode loops' offset, is trimmed by the
+loops' offset servo (``runs/attribution/stage4.md``); what remains on the kit as installed is
+the transconductor units' area draw, which the size-scaled sigmas cut as well.
 
 5. Typical curves
 -----------------
@@ -427,7 +457,7 @@ is R = T c f_b / (2B). With Q inverted, the line lies at -f_b and the range read
 6.3 Agreement
 ~~~~~~~~~~~~~
 
-The model bench printed the following at each corner, CI run of commit 3f08bc6. The gain error
+The model bench printed the following at each corner, CI run of commit 2f3bd86. The gain error
 is the larger of the I and Q channels' errors against the whole circuit's conversion run; the
 I/Q relation of that run gives the image rejection.
 
@@ -444,50 +474,50 @@ I/Q relation of that run gives the image rejection.
      - drop at -22 dBm (dB)
      - NF est. (dB)
    * - tt
-     - 8.42
-     - 8.34
-     - 0.127
-     - 6.5
-     - 98
-     - 0.013
-     - 6.5
+     - 8.21
+     - 8.12
+     - 0.093
+     - 6.6
+     - 92
+     - 0.014
+     - 6.6
    * - slow_cold
-     - 8.93
-     - 8.92
-     - 0.043
-     - 7.6
-     - 80
+     - 8.64
+     - 8.62
+     - 0.026
+     - 7.7
+     - 70
      - 0.017
-     - 7.2
+     - 7.3
    * - slow_hot
-     - 4.42
-     - 4.52
-     - 0.107
-     - 7.5
-     - 94
+     - 4.10
+     - 4.20
+     - 0.118
+     - 7.6
+     - 90
      - 0.006
-     - 8.6
+     - 8.7
    * - fast_cold
-     - 11.29
-     - 11.18
-     - 0.182
-     - 5.5
-     - 82
-     - 0.029
+     - 11.12
+     - 10.98
+     - 0.135
+     - 5.6
+     - 79
+     - 0.032
      - 5.2
    * - fast_hot
-     - 7.46
-     - 7.33
-     - 0.196
+     - 7.29
+     - 7.14
+     - 0.151
      - 5.6
-     - 106
-     - 0.004
+     - 96
+     - 0.005
      - 6.1
 
-The model's gain agrees with the transistors within 0.2 dB at every corner, against a limit of
-0.5 dB, and it reads high at four corners of five. The image rejection of 80-106 dB is that of
+The model's gain agrees with the transistors within 0.15 dB at every corner, against a limit of
+0.5 dB, and it reads high at 4 corners of five. The image rejection of 70-96 dB is that of
 the circuit without mismatch, whose I/Q imbalance comes from the extracted layout alone. At the
-worst mismatch samples of the iq bench (0.588 dB, 8.85 deg) the same formula gives 21.5 dB,
+worst mismatch samples of the iq bench (0.329 dB, 7.66 deg) the same formula gives 23.2 dB,
 and at the I/Q rows' limits (0.4 dB, 3 deg) it gives 29.2 dB.
 
 Two of the model's side figures read lower than their transistor-level counterparts, and gate
@@ -509,7 +539,7 @@ rail), joined by a Metal2 strap to the pins ECI and ECQ; gm_return's resistors s
 core until the top level is drawn. The substrate ties sit on the axis with their own VSS strap.
 
 The core's sign-off (``signoff/core.toml``, kind analog) gave the following, CI run of
-commit 3f08bc6:
+commit 2f3bd86:
 
 .. list-table::
    :header-rows: 1
@@ -524,7 +554,7 @@ commit 3f08bc6:
    * - LVS (Magic extraction, netgen)
      - match
    * - conversion gain of the extracted core between its own ports, 79 GHz, worst corner
-     - 4.49 dB at slow_hot (at least 3; 11.42 dB at the best corner)
+     - 4.62 dB at slow_hot (at least 3; 11.47 dB at the best corner)
    * - planted layout fault (a Q-half wire on the wrong net)
      - caught by LVS
 
@@ -538,8 +568,7 @@ the mismatch current in a tail coil's segment was not simulated.
 8. Open items
 -------------
 
-Three rows are not met. Each stands in ``signoff/pending`` with its best figure and three
-recorded attempts (``runs/iq_attempts``, ``runs/bleed_share``):
+Three rows stand in ``signoff/pending``:
 
 .. list-table::
    :header-rows: 1
@@ -548,16 +577,24 @@ recorded attempts (``runs/iq_attempts``, ``runs/bleed_share``):
    * - row
      - best figure
      - reason
-   * - I/Q gain mismatch (at most 0.4 dB)
-     - 0.588 dB, tt sample 4
-     - The transconductor units' area draws carry it through their DC current and Gm. A shared
-       10 ohm emitter resistor a transconductor gave 0.47 dB at tt for 0.15 dB of gain, and was
-       not taken. The macro has no trim pins.
    * - I/Q phase error (at most 3 deg)
-     - 8.85 deg, fast_cold sample 4
-     - The units' collector capacitance on the tails, through the tail network's phase slope of
-       1.85-2.3 deg per fF. A lower-impedance tail node would be an architecture change.
+     - 7.66 deg, tt sample 4
+     - Out of reach, by analysis and three recorded attempts (``runs/iq_attempts``, the lock's
+       out_of_reach). The kit scales every junction capacitance of an npn13G2 with one area
+       draw per instance, and the tail network turns the transconductor units' collector
+       capacitance into phase at 1.85-2.3 deg per fF; a flatter tail would need about three
+       times the quad current. Under the size-scaled HBT mismatch of section 4.1 it reads
+       SS_PHASE.
+   * - phase margin of the VBG bias loop (at least 45 deg)
+     - not built
+     - The loop-gain bench comes with the next stage; it must include gm_return and both
+       transconductors' emitter currents, which slow the loop 2.2-2.7 times
+       (``doc/design_review.rst``, G7).
    * - bleed share (stretch, 0.4-0.6)
-     - 0.74-0.76
+     - 0.73-0.75
      - The quad current is the IF drop over the IF load. A share of 0.6 needs a 78 ohm load,
        which left 1.65 dB of conversion gain at slow_hot, under its 3 dB limit.
+
+Findings outside a row are kept in ``doc/design_review.rst``: the resistance of the
+emitter-return rails is not extracted (G6, capacitance-only extraction), and the offset servo
+needs a held state for the power-down mode of the next stages (G3).

@@ -24,9 +24,10 @@ cards are part of the project, and the sign-off never uses them.
 
 ## 2. How the runs were made
 
-Each deck is the sign-off's own iq deck of that sample (the CI run named in section 3: KLU,
-1 Gohm shunt, 4.25 ns, the servo nodes set), its HBTs switched to the cards above. Three decks a
-sample, with the group method of runs/attribution/stage4.md (every device keeps its draw):
+Each deck is the sign-off's own iq deck of that sample from the clean-clone run of commit
+18fe39c (KLU, 1 Gohm shunt, 4.25 ns), with the cm_loop nodes set as the benches of 2f3bd86 set
+them (the circuit is the same), its HBTs switched to the cards above. Three decks a sample,
+with the group method of runs/attribution/stage4.md (every device keeps its draw):
 
 | deck | mismatch on |
 |---|---|
