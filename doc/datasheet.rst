@@ -359,7 +359,38 @@ figures below is signed off.
      - gain mismatch (dB)
      - phase error (deg)
      - source
-SS_TABLE
+   * - tt, kit as installed (sign-off)
+     - 0.329 (sample 4)
+     - 7.66 (sample 4)
+     - CI run of 2f3bd86
+   * - tt, every device, HBTs size-scaled
+     - 0.133 (sample 5)
+     - 0.49 (sample 3)
+     - runs/iq_kit_model
+   * - tt, HBTs alone, size-scaled
+     - 0.132 (sample 13)
+     - 0.38 (sample 3)
+     - runs/iq_kit_model
+   * - tt, every device but the HBTs
+     - 0.050 (sample 20)
+     - 0.31 (sample 11)
+     - runs/iq_kit_model
+   * - fast_cold, kit as installed (sign-off)
+     - 0.196 (sample 15)
+     - 7.45 (sample 4)
+     - CI run of 2f3bd86
+   * - fast_cold, every device, HBTs size-scaled
+     - 0.113 (sample 5)
+     - 0.57 (sample 18)
+     - runs/iq_kit_model
+   * - fast_cold, HBTs alone, size-scaled
+     - 0.103 (sample 13)
+     - 0.31 (sample 3)
+     - runs/iq_kit_model
+   * - fast_cold, every device but the HBTs
+     - 0.046 (sample 15)
+     - 0.38 (sample 18)
+     - runs/iq_kit_model
 
 The gain route that is the design's own, the IF common-mode loops' offset, is trimmed by the
 loops' offset servo (``runs/attribution/stage4.md``); what remains on the kit as installed is
@@ -584,7 +615,7 @@ Three rows stand in ``signoff/pending``:
        draw per instance, and the tail network turns the transconductor units' collector
        capacitance into phase at 1.85-2.3 deg per fF; a flatter tail would need about three
        times the quad current. Under the size-scaled HBT mismatch of section 4.1 it reads
-       SS_PHASE.
+       0.57 deg at worst (``runs/iq_kit_model``).
    * - phase margin of the VBG bias loop (at least 45 deg)
      - not built
      - The loop-gain bench comes with the next stage; it must include gm_return and both

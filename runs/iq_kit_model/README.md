@@ -42,4 +42,30 @@ offsets.
 
 ## 3. Results
 
-RESULTS
+The table gives, for each corner and deck, the worst of the 20 samples and the rms over them
+of both rows (magnitudes); the sign-off's own figures are those of the CI run of commit
+2f3bd86 (kit as installed, same samples' seeds for every device but the HBTs).
+
+| corner, devices with mismatch | samples | gain mismatch worst (dB) | rms (dB) | phase error worst (deg) | rms (deg) |
+|---|---|---|---|---|---|
+| tt, kit as installed (sign-off) | 20 | 0.329 (sample 4) | 0.154 | 7.66 (sample 4) | 3.12 |
+| tt, every device, HBTs size-scaled | 20 | 0.133 (sample 5) | 0.066 | 0.49 (sample 3) | 0.26 |
+| tt, HBTs alone, size-scaled | 20 | 0.132 (sample 13) | 0.060 | 0.38 (sample 3) | 0.20 |
+| tt, every device but the HBTs | 20 | 0.050 (sample 20) | 0.023 | 0.31 (sample 11) | 0.16 |
+| fast_cold, kit as installed (sign-off) | 20 | 0.196 (sample 15) | 0.108 | 7.45 (sample 4) | 3.05 |
+| fast_cold, every device, HBTs size-scaled | 20 | 0.113 (sample 5) | 0.053 | 0.57 (sample 18) | 0.29 |
+| fast_cold, HBTs alone, size-scaled | 20 | 0.103 (sample 13) | 0.048 | 0.31 (sample 3) | 0.15 |
+| fast_cold, every device but the HBTs | 20 | 0.046 (sample 15) | 0.020 | 0.38 (sample 18) | 0.21 |
+
+Under the size-scaled HBT mismatch both rows are met with margin at both corners: the gain
+mismatch reads 0.133 dB worst (0.4 limit) and the phase error 0.57 deg (3 deg limit), against
+0.329 dB and 7.66 deg on the kit as installed. Of the summed mean squares of the signed
+figures, the HBTs take 0.87 (tt) and 0.85 (fast_cold) of the gain mismatch, the other devices
+0.13 and 0.15; of the phase error the HBTs take 0.62 and 0.31, the other devices 0.38 and
+0.69. The other devices' route, the IF common-mode loops with their offset servo, stays within
+0.05 dB and 0.38 deg. The phase row's miss on the kit as installed is thus the kit's area-scaled
+junction capacitance on the tail network, as runs/attribution/stage2.md found; the gain row
+is met under either model.
+
+Not run: the other three corners, and any sample count beyond 20.
+
