@@ -44,7 +44,7 @@ offsets.
 
 The table gives, for each corner and deck, the worst of the 20 samples and the rms over them
 of both rows (magnitudes); the sign-off's own figures are those of the CI run of commit
-2f3bd86 (kit as installed, same samples' seeds for every device but the HBTs).
+2f3bd86 (kit as installed).
 
 | corner, devices with mismatch | samples | gain mismatch worst (dB) | rms (dB) | phase error worst (deg) | rms (deg) |
 |---|---|---|---|---|---|
