@@ -42,7 +42,7 @@ Iac fn fp dc 0 ac 1
 * the whole mixer's quiescent point, LO off, I channel
 op
 let vgb = v(xdut.vgbi)
-let vbg = v(xdut.xtop.vbg)
+let vbg = v(xdut.vbg)
 let vec = v(xdut.xtop.eci)
 let vtail = (v(xdut.xtop.tip) + v(xdut.xtop.tin)) / 2
 

@@ -22,7 +22,7 @@ Kazmix core bench: conversion gain of the drawn core between its own ports
 * supply and bias
 Vdd vdd 0 {vdd}
 Iref vdd iref dc 100u
-Xbias iref vbg vbl vli vref erb vdd 0 bias
+Xbias iref vbg vbg vbl vli vref erb vdd 0 bias
 Xdvbg vbg 0 cap_cmim w=40u l=40u              ; 2.4 pF: the match's MIMs on VBG, absent here
 
 * RF: 50 ohm a side, AC-coupled

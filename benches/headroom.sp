@@ -93,6 +93,12 @@ save rfp rfn ifip ifin ifqp ifqn vdd xdut.vgbi xdut.vgbq xdut.xtop.lip xdut.xtop
 foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
   save xdut.xtop.xcore.xgm_i_ep$k xdut.xtop.xcore.xgm_i_en$k xdut.xtop.xcore.xgm_q_ep$k xdut.xtop.xcore.xgm_q_en$k
 end
+save iref xdut.vbg xdut.xtop.vbl xdut.xtop.vli xdut.xtop.vref
+save xdut.xtop.xbias.xi xdut.xtop.xbias.x1 xdut.xtop.xbias.x2 xdut.xtop.xbias.x2c xdut.xtop.xbias.x3 xdut.xtop.xbias.vbp xdut.xtop.xbias.lb xdut.xtop.xbias.c xdut.xtop.xbias.n xdut.xtop.xbias.a xdut.xtop.xbias.bd
+foreach ch i q
+  save xdut.xtop.xcm_{$ch}.fp xdut.xtop.xcm_{$ch}.fn xdut.xtop.xcm_{$ch}.fr xdut.xtop.xcm_{$ch}.a xdut.xtop.xcm_{$ch}.b xdut.xtop.xcm_{$ch}.t xdut.xtop.xcm_{$ch}.d1 xdut.xtop.xcm_{$ch}.zs xdut.xtop.xcm_{$ch}.zd xdut.xtop.xcm_{$ch}.sg xdut.xtop.xcm_{$ch}.rg xdut.xtop.xcm_{$ch}.ss
+  save xdut.xtop.xcore.xbleed_{$ch}_g1 xdut.xtop.xcore.xbleed_{$ch}_g2 xdut.xtop.xlo_{$ch}.vblf
+end
 tran 0.5p 4.25n 0 0.5p
 
 * quad base-collector voltage
@@ -141,5 +147,96 @@ let lodrop_qn = v(vdd) - v(xdut.xtop.lqn)
 let vgbi = v(xdut.vgbi)
 let vgbq = v(xdut.vgbq)
 wrdata hd_tran.txt vgbi vgbq vbc_i1 vbc_i2 vbc_i3 vbc_i4 vbc_q1 vbc_q2 vbc_q3 vbc_q4 vce_qi1 vce_qi2 vce_qi3 vce_qi4 vce_qq1 vce_qq2 vce_qq3 vce_qq4 vce_loi1 vce_loi2 vce_loq1 vce_loq2 vce_bias vce_gip1 vce_gip2 vce_gip3 vce_gip4 vce_gip5 vce_gip6 vce_gip7 vce_gip8 vce_gip9 vce_gip10 vce_gip11 vce_gip12 vce_gip13 vce_gip14 vce_gip15 vce_gip16 vce_gin1 vce_gin2 vce_gin3 vce_gin4 vce_gin5 vce_gin6 vce_gin7 vce_gin8 vce_gin9 vce_gin10 vce_gin11 vce_gin12 vce_gin13 vce_gin14 vce_gin15 vce_gin16 vce_gqp1 vce_gqp2 vce_gqp3 vce_gqp4 vce_gqp5 vce_gqp6 vce_gqp7 vce_gqp8 vce_gqp9 vce_gqp10 vce_gqp11 vce_gqp12 vce_gqp13 vce_gqp14 vce_gqp15 vce_gqp16 vce_gqn1 vce_gqn2 vce_gqn3 vce_gqn4 vce_gqn5 vce_gqn6 vce_gqn7 vce_gqn8 vce_gqn9 vce_gqn10 vce_gqn11 vce_gqn12 vce_gqn13 vce_gqn14 vce_gqn15 vce_gqn16 drop_ip drop_in drop_qp drop_qn lodrop_ip lodrop_in lodrop_qp lodrop_qn
+
+* lv MOS terminal voltages
+* The kit's sg13_lv cards limit |Vgs|, |Vgd| and |Vds| to 1.6 V. Each device gives its gate
+* (soa_NAME_g) and drain (soa_NAME_d) over its source; kazmix.measure.headroom takes |Vgs|,
+* |Vds| and |Vgd| = |Vg - Vd| over the window. Every lv device of the circuit is here: the bias
+* block's, each cm_loop's, each bleed pair (read by the extracted core's gate nets) and each
+* LO buffer's tail. XMN2C is sg13_hv, whose limits are 3 V. The cards' VDB_MAX and VSB_MAX
+* are not taken: the hv cards carry 1.6 V there too, with drains at 3 V.
+let soa_mnib_g = v(iref)
+let soa_mnib_d = v(xdut.xtop.xbias.xi)
+let soa_mnit_g = v(iref) - v(xdut.xtop.xbias.xi)
+let soa_mnit_d = v(iref) - v(xdut.xtop.xbias.xi)
+let soa_mn1b_g = v(iref)
+let soa_mn1b_d = v(xdut.xtop.xbias.x1)
+let soa_mn1t_g = v(iref) - v(xdut.xtop.xbias.x1)
+let soa_mn1t_d = v(xdut.xtop.xbias.vbp) - v(xdut.xtop.xbias.x1)
+let soa_mn2b_g = v(iref)
+let soa_mn2b_d = v(xdut.xtop.xbias.x2)
+let soa_mn2t_g = v(iref) - v(xdut.xtop.xbias.x2)
+let soa_mn2t_d = v(xdut.xtop.xbias.x2c) - v(xdut.xtop.xbias.x2)
+let soa_mn3b_g = v(iref)
+let soa_mn3b_d = v(xdut.xtop.xbias.x3)
+let soa_mn3t_g = v(iref) - v(xdut.xtop.xbias.x3)
+let soa_mn3t_d = v(xdut.xtop.xbias.lb) - v(xdut.xtop.xbias.x3)
+let soa_mp0_g = v(xdut.xtop.xbias.vbp) - v(vdd)
+let soa_mp0_d = v(xdut.xtop.xbias.vbp) - v(vdd)
+let soa_mp1_g = v(xdut.xtop.xbias.vbp) - v(vdd)
+let soa_mp1_d = v(xdut.xtop.vbl) - v(vdd)
+let soa_mpo_g = v(xdut.xtop.xbias.vbp) - v(vdd)
+let soa_mpo_d = v(xdut.vbg) - v(vdd)
+let soa_mp3_g = v(xdut.xtop.xbias.vbp) - v(vdd)
+let soa_mp3_d = v(xdut.xtop.vli) - v(vdd)
+let soa_mnl_g = v(xdut.xtop.vbl)
+let soa_mnl_d = v(xdut.xtop.vbl)
+let soa_mc1_g = v(xdut.xtop.xbias.c) - v(vdd)
+let soa_mc1_d = v(xdut.xtop.xbias.c) - v(vdd)
+let soa_mc2_g = v(xdut.xtop.xbias.c) - v(vdd)
+let soa_mc2_d = v(xdut.xtop.xbias.n) - v(vdd)
+let soa_mc3_g = v(xdut.xtop.xbias.n)
+let soa_mc3_d = v(xdut.xtop.xbias.n)
+let soa_mc4_g = v(xdut.xtop.xbias.n)
+let soa_mc4_d = v(xdut.vbg)
+let soa_ma_g = v(xdut.xtop.xbias.lb) - v(xdut.xtop.xbias.a)
+let soa_ma_d = v(xdut.xtop.xbias.lb) - v(xdut.xtop.xbias.a)
+let soa_mb_g = v(xdut.xtop.xbias.lb) - v(xdut.xtop.vli)
+let soa_mb_d = v(xdut.xtop.xbias.bd) - v(xdut.xtop.vli)
+let soa_mbd_g = v(xdut.xtop.xbias.bd)
+let soa_mbd_d = v(xdut.xtop.xbias.bd)
+wrdata hd_soa_bias.txt soa_mnib_g soa_mnib_d soa_mnit_g soa_mnit_d soa_mn1b_g soa_mn1b_d soa_mn1t_g soa_mn1t_d soa_mn2b_g soa_mn2b_d soa_mn2t_g soa_mn2t_d soa_mn3b_g soa_mn3b_d soa_mn3t_g soa_mn3t_d soa_mp0_g soa_mp0_d soa_mp1_g soa_mp1_d soa_mpo_g soa_mpo_d soa_mp3_g soa_mp3_d soa_mnl_g soa_mnl_d soa_mc1_g soa_mc1_d soa_mc2_g soa_mc2_d soa_mc3_g soa_mc3_d soa_mc4_g soa_mc4_d soa_ma_g soa_ma_d soa_mb_g soa_mb_d soa_mbd_g soa_mbd_d
+foreach ch i q
+  * cm_loop
+  let soa_msp_g = v(if{$ch}p) - v(xdut.xtop.xcm_{$ch}.fp)
+  let soa_msp_d = v(vdd) - v(xdut.xtop.xcm_{$ch}.fp)
+  let soa_msn_g = v(if{$ch}n) - v(xdut.xtop.xcm_{$ch}.fn)
+  let soa_msn_d = v(vdd) - v(xdut.xtop.xcm_{$ch}.fn)
+  let soa_mr_g = v(xdut.xtop.vref) - v(xdut.xtop.xcm_{$ch}.fr)
+  let soa_mr_d = v(vdd) - v(xdut.xtop.xcm_{$ch}.fr)
+  let soa_m1_g = v(xdut.xtop.xcm_{$ch}.a) - v(xdut.xtop.xcm_{$ch}.t)
+  let soa_m1_d = v(xdut.xtop.xcm_{$ch}.d1) - v(xdut.xtop.xcm_{$ch}.t)
+  let soa_m2_g = v(xdut.xtop.xcm_{$ch}.b) - v(xdut.xtop.xcm_{$ch}.t)
+  let soa_m2_d = v(xdut.vgb{$ch}) - v(xdut.xtop.xcm_{$ch}.t)
+  let soa_mt_g = v(xdut.xtop.vbl)
+  let soa_mt_d = v(xdut.xtop.xcm_{$ch}.t)
+  let soa_m3_g = v(xdut.xtop.xcm_{$ch}.d1) - v(vdd)
+  let soa_m3_d = v(xdut.xtop.xcm_{$ch}.d1) - v(vdd)
+  let soa_m4_g = v(xdut.xtop.xcm_{$ch}.d1) - v(vdd)
+  let soa_m4_d = v(xdut.vgb{$ch}) - v(vdd)
+  let soa_s1_g = v(xdut.xtop.xcm_{$ch}.sg) - v(xdut.xtop.xcm_{$ch}.ss)
+  let soa_s1_d = v(xdut.xtop.xcm_{$ch}.zs) - v(xdut.xtop.xcm_{$ch}.ss)
+  let soa_s2_g = v(xdut.xtop.xcm_{$ch}.rg) - v(xdut.xtop.xcm_{$ch}.ss)
+  let soa_s2_d = v(xdut.xtop.xcm_{$ch}.zd) - v(xdut.xtop.xcm_{$ch}.ss)
+  let soa_st_g = v(xdut.xtop.vbl)
+  let soa_st_d = v(xdut.xtop.xcm_{$ch}.ss)
+  let soa_s3_g = v(xdut.xtop.xcm_{$ch}.zd) - v(vdd)
+  let soa_s3_d = v(xdut.xtop.xcm_{$ch}.zd) - v(vdd)
+  let soa_s4_g = v(xdut.xtop.xcm_{$ch}.zd) - v(vdd)
+  let soa_s4_d = v(xdut.xtop.xcm_{$ch}.zs) - v(vdd)
+  let soa_ia_g = v(xdut.xtop.xcm_{$ch}.zs) - v(vdd)
+  let soa_ia_d = v(xdut.vgb{$ch}) - v(vdd)
+  let soa_ib_g = v(xdut.xtop.xcm_{$ch}.zd) - v(vdd)
+  let soa_ib_d = v(xdut.xtop.xcm_{$ch}.d1) - v(vdd)
+  * bleed pair
+  let soa_bp_g = v(xdut.xtop.xcore.xbleed_{$ch}_g1) - v(vdd)
+  let soa_bp_d = v(xdut.xtop.t{$ch}p) - v(vdd)
+  let soa_bn_g = v(xdut.xtop.xcore.xbleed_{$ch}_g2) - v(vdd)
+  let soa_bn_d = v(xdut.xtop.t{$ch}n) - v(vdd)
+  * LO buffer tail
+  let soa_lt_g = v(xdut.xtop.xlo_{$ch}.vblf)
+  let soa_lt_d = v(xdut.xtop.xlo_{$ch}.tail)
+  wrdata hd_soa_{$ch}.txt soa_msp_g soa_msp_d soa_msn_g soa_msn_d soa_mr_g soa_mr_d soa_m1_g soa_m1_d soa_m2_g soa_m2_d soa_mt_g soa_mt_d soa_m3_g soa_m3_d soa_m4_g soa_m4_d soa_s1_g soa_s1_d soa_s2_g soa_s2_d soa_st_g soa_st_d soa_s3_g soa_s3_d soa_s4_g soa_s4_d soa_ia_g soa_ia_d soa_ib_g soa_ib_d soa_bp_g soa_bp_d soa_bn_g soa_bn_d soa_lt_g soa_lt_d
+end
 .endc
 .end

@@ -3,7 +3,9 @@
 * ==========================================================================
 * Every bias is mirrored from IREF (100 uA into the pin), so nothing here needs a start-up
 * circuit. VBG sources and sinks: above about 1.3 V Vce avalanche reverses the gm base current.
-.subckt bias IREF VBG VBL VLI VREF ERB VDD VSS
+* VBGO is the replica loop's output and VBG its input: the top level joins them (kazmix.sp), and
+* the biasloop bench opens the loop there.
+.subckt bias IREF VBGO VBG VBL VLI VREF ERB VDD VSS
 
 * reference copies
 * Self-cascoded NMOS: narrow bottom, 5.3 x wider top with the gates tied. The copies hold
@@ -13,14 +15,15 @@ XMNIT IREF IREF XI VSS sg13_lv_nmos w=16u l=2u  ; reference top: holds the botto
 XMN1B X1 IREF VSS VSS sg13_lv_nmos w=3u l=2u    ; copy into the PMOS reference diode
 XMN1T VBP IREF X1 VSS sg13_lv_nmos w=16u l=2u
 XMN2B X2 IREF VSS VSS sg13_lv_nmos w=3u l=2u    ; copy through the VREF string
-XMN2T VREF IREF X2 VSS sg13_lv_nmos w=16u l=2u
+XMN2T X2C IREF X2 VSS sg13_lv_nmos w=16u l=2u
+XMN2C VREF VDD X2C VSS sg13_hv_nmos w=40u l=0.5u ng=4  ; thick-oxide cascode, gate at VDD: takes 0.8 V, as XMN2T alone saw 1.65 V at 2.1 V
 XMN3B X3 IREF VSS VSS sg13_lv_nmos w=3u l=2u    ; copy through the VLI level string
 XMN3T LB IREF X3 VSS sg13_lv_nmos w=16u l=2u
 
 * PMOS mirror
 XMP0 VBP VBP VDD VDD sg13_lv_pmos w=10u l=0.5u ng=2   ; 100 uA at Vov 0.15 V, so copies work at 0.5 V Vsd
 XMP1 VBL VBP VDD VDD sg13_lv_pmos w=10u l=0.5u ng=2   ; 100 uA into the VBL diode
-XMPO VBG VBP VDD VDD sg13_lv_pmos w=80u l=0.5u ng=16  ; 0.8 mA sourced into VBG: the loop settles where 3.2 x Ic equals it
+XMPO VBGO VBP VDD VDD sg13_lv_pmos w=80u l=0.5u ng=16  ; 0.8 mA sourced into VBG: the loop settles where 3.2 x Ic equals it
 XMP3 VLI VBP VDD VDD sg13_lv_pmos w=30u l=0.5u ng=6   ; 300 uA pull-up of the VLI follower
 
 * NMOS tail line
@@ -40,14 +43,15 @@ XRX C CR VSS rppd w=2u l=9u                       ; 1.2 kohm: the replica's Vce 
 XMC1 C C VDD VDD sg13_lv_pmos w=12u l=0.3u ng=2   ; collector diode, 0.25 mA; short L puts its pole near 10 GHz
 XMC2 N C VDD VDD sg13_lv_pmos w=6u l=0.3u         ; half copy
 XMC3 N N VSS VSS sg13_lv_nmos w=3u l=0.5u
-XMC4 VBG N VSS VSS sg13_lv_nmos w=18u l=0.5u ng=6 ; 6 x: sinks 3 x Ic from VBG
+XMC4 VBGO N VSS VSS sg13_lv_nmos w=18u l=0.5u ng=6 ; 6 x: sinks 3 x Ic from VBG
 XCVBG VBG VSS cap_cmim w=36.5u l=36.5u            ; 2 pF: alone with 1 pF the output peaked 240 ohm near 1.4 GHz
 
 * VLI at VDD - 0.45 V
 * An rppd drop, then a PMOS level shift down and a matched follower back up.
 XRA VDD A VSS rppd w=2u l=34.5u                   ; 4.5 kohm at 100 uA: the LO pair's peak Vce stays 1.42 V at the cold corners (1.47 at 0.5 V)
 XMA LB LB A VDD sg13_lv_pmos w=10u l=0.5u ng=2    ; level shift down by Vsg at 100 uA
-XMB VSS LB VLI VDD sg13_lv_pmos w=27u l=0.5u ng=4 ; follower, 300 uA less 30 uA of LO base current
+XMB BD LB VLI VDD sg13_lv_pmos w=27u l=0.5u ng=4  ; follower, 300 uA less 30 uA of LO base current
+XMBD BD BD VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2  ; diode under the follower: takes 0.5 V, as XMB alone saw 1.70 V at 2.1 V
 XCVLI VLI VSS cap_cmim w=18.3u l=18.3u            ; 0.5 pF: low impedance for the LO pairs' 2 f_LO base current
 
 * VREF string

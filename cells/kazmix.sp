@@ -2,17 +2,18 @@
 * kazmix.sp    76-81 GHz quadrature down-conversion mixer, top level
 * ==========================================================================
 * kazmix_open is the same circuit with each IF common-mode loop open between the cm_loop's
-* output (VGBI_O, VGBQ_O) and the bleed gates (VGBI, VGBQ); kazmix joins them. Only the cmloop
-* bench uses it, to inject there with no ideal element in the circuit.
+* output (VGBI_O, VGBQ_O) and the bleed gates (VGBI, VGBQ), and the transconductor bias loop
+* open between the bias block's output (VBG_O) and VBG; kazmix joins them. Only the cmloop and
+* biasloop benches use it, to inject there with no ideal element in the circuit.
 
 .subckt kazmix RFP RFN LOIP LOIN LOQP LOQN IFIP IFIN IFQP IFQN IREF VDD VSS
-Xtop RFP RFN LOIP LOIN LOQP LOQN IFIP IFIN IFQP IFQN IREF VGBI VGBI VGBQ VGBQ VDD VSS kazmix_open
+Xtop RFP RFN LOIP LOIN LOQP LOQN IFIP IFIN IFQP IFQN IREF VGBI VGBI VGBQ VGBQ VBG VBG VDD VSS kazmix_open
 .ends kazmix
 
-.subckt kazmix_open RFP RFN LOIP LOIN LOQP LOQN IFIP IFIN IFQP IFQN IREF VGBI_O VGBI VGBQ_O VGBQ VDD VSS
+.subckt kazmix_open RFP RFN LOIP LOIN LOQP LOQN IFIP IFIN IFQP IFQN IREF VGBI_O VGBI VGBQ_O VGBQ VBG_O VBG VDD VSS
 
 * bias and input match
-Xbias  IREF VBG VBL VLI VREF ERB VDD VSS bias
+Xbias  IREF VBG_O VBG VBL VLI VREF ERB VDD VSS bias
 Xmatch RFP RFN BP BN VBG VSS rf_match
 
 * LO buffers
@@ -46,4 +47,5 @@ Xwii_p IFIP VSS cparasitic c=5f   ; core to IF load, about 50 um at 0.1 fF/um
 Xwii_n IFIN VSS cparasitic c=5f   ; as Xwii_p
 Xwiq_p IFQP VSS cparasitic c=5f   ; as Xwii_p
 Xwiq_n IFQN VSS cparasitic c=5f   ; as Xwii_p
+Xwvbg  VBG VSS cparasitic c=15f   ; bias block to the match, about 150 um at 0.1 fF/um
 .ends kazmix_open

@@ -3,7 +3,8 @@ Kazmix design review table
 
 The project's review table. Rows R1-R13 are the findings of the first review of the plan
 ("Design review of the Kazmix plan", the project's design-review record); rows C1-C2 are the
-cases of the second review of the plan. Each row: the failing case, its severity, the fix (or
+cases of the second review of the plan; later rows carry the review they come from in
+brackets (D, K and V: the review of the stage 3 landing, same record). Each row: the failing case, its severity, the fix (or
 the reason for none) and the test or run that covers it. "Run" names a bench of
 ``signoff/kazmix.toml``; its figures are schematic figures from ngspice unless said otherwise.
 Where a figure is quoted, it names the run that made it.
@@ -370,6 +371,94 @@ Where a figure is quoted, it names the run that made it.
        change comes back at its emitter: the VBG loop is 2.2-2.7 times slower (170 ohm at DC,
        -3 dB at 140-200 MHz) than the stage 5 estimate assumes.
      - minor
-     - The bias block's comment says so; stage 5's loop bench must include gm_return and both
-       transconductors' emitter currents.
-     - stage 5's ``biasloop`` bench (not built)
+     - The bias block's comment says so; the loop bench includes gm_return and both
+       transconductors' emitter currents. Measured: crossover 100-178 MHz (slower than the plan's
+       0.4-0.55 GHz, as this row said), phase margin 82.6-89.6 deg.
+     - row ``bias_loop_pm`` (biasloop bench, every corner)
+   * - D1
+     - (stage 3 review) The model reads its 76 and 80.5 GHz points with the LO fixed at 78.5 GHz,
+       while the band bench and a chirp move the LO with the RF: at fast_cold its band curve sits
+       1.25 dB under the band bench at 76 GHz and 0.9 dB over it at 81 GHz.
+     - serious
+     - Stage 6: the core run with the LO 0.5 GHz below each RF point; the LO amplitude sweep at
+       78.5 GHz only. Not built yet.
+     - open (stage 6): the model bench at every corner; the band plot
+   * - D2
+     - (stage 3 review) The fixed-LO 76 GHz point is a lower sideband read with upper-sideband
+       phase, so the chirp's range error moves with the base node's absolute phase.
+     - serious
+     - Stage 6: upper sideband only; the datasheet says what chirp_range can catch. Not built yet.
+     - open (stage 6): row ``chirp_range``; a model test
+   * - D3
+     - (stage 3 review) The datasheet's image-rejection row gives the circuit without mismatch
+       (98 dB) where the worst mismatch sample gives 21.5 dB.
+     - serious
+     - Stage 6: the least figure, said to be without mismatch, and beside it the figure at the
+       worst iq sample of the same run. Not built yet.
+     - open (stage 6): datasheet section 4; ``make plots``
+   * - D4
+     - (stage 3 review) No known-answer test covers the model bench's block readers or the
+       noise estimate: a factor-2 slip there passes every test.
+     - serious
+     - Stage 6: known-answer tests tight enough to catch a factor of 2 and a swapped sideband.
+       Not built yet.
+     - open (stage 6): ``tests/test_model.py``
+   * - D5
+     - (stage 3 review) The datasheet says every model parameter comes from block runs (the I/Q
+       relation comes from the whole circuit); its noise estimate leaves out the bleed pair and
+       the tail coil's loss without saying so; README's bleed share is not the measured one.
+     - minor
+     - Stage 6: say so plainly. Not built yet.
+     - open (stage 6): datasheet, README
+   * - V1
+     - (stage 3 review, for stage 7) In power-down the quads follow their bases, the bleed PMOS
+       leak lifts the tails, and a transconductor unit would see 1.8-2.05 V.
+     - serious for stage 7
+     - Stage 7: a designed keep-alive current or a header on the LO loads' supply. Not built yet.
+     - open (stage 7): rows ``pd_vce``, ``pd_current``
+   * - V2
+     - (stage 3 review, for stage 7) A power-down figure decided by the solver's 1 Gohm shunts.
+     - serious for stage 7
+     - Stage 7: a designed path of at least 1 uA on every node that sets an HBT terminal; the
+       operating point solved twice. Not built yet.
+     - open (stage 7): row ``pd_vce``
+   * - V3
+     - (stage 3 review) CPU: LO-on wake-up transients and the moving LO would take CI past
+       11,000 CPU-s.
+     - serious
+     - Wake-up from an LO-off transient, pd_vce from the operating point and 2 ns runs, the
+       amplitude sweep at 78.5 GHz only, a drawn block timed before it enters.
+     - the CPU sum in each closing note
+   * - V4
+     - (stage 3 review) The kit's sg13_lv cards set VGS_MAX, VGD_MAX and VDS_MAX to 1.6 V;
+       running at 2.1 V, XMN2T (the VREF copy) had Vds 1.65 V and XMB (the VLI follower) 1.70 V
+       at fast_cold with the LO on (``doc/failures.md``, 53-54).
+     - serious
+     - Running: a sg13_hv cascode XMN2C (gate at VDD) over XMN2T, and a diode XMBD under XMB
+       (``cells/bias.sp``). The highest lv voltage is now 1.52 V (XMC2 and XMP1 Vds, fast_cold).
+       Power-down (switches, off copies) comes with stage 7.
+     - row ``mos_soa`` (headroom bench, LO-on transient, every lv device, every corner);
+       power-down: open (stage 7)
+   * - V5
+     - (stage 3 review, for stage 7) The planned power-down fault (VBG's pull-down left out) is
+       caught by no static figure.
+     - minor
+     - Stage 7: the fault leaves out XMPO's power-down switch. Not built yet.
+     - open (stage 7): the fault, aimed at ``pd_current``
+   * - V6
+     - (stage 3 review, for stage 7) The plan applies the Vce rule in power-down but says
+       nothing of quad Vbc, forward by millivolts at zero current.
+     - minor
+     - Stage 7: the datasheet says which rules apply in power-down and why. Not built yet.
+     - open (stage 7): datasheet
+   * - L1
+     - (stage 5) The VBG replica loop (replica unit, PMOS and NMOS mirrors sinking 3 x Ic from
+       VBG against the 0.8 mA source) is a feedback amplifier whose stability had no row.
+     - serious
+     - ``bias_loop_pm``: an .ac loop gain by double injection at a break between the bias
+       block's output and VBG (``kazmix_open``, no ideal element), with every load of VBG in
+       place. Dominant pole at VBG (2 pF, the match's 4.1 pF, the bases), mirror poles at GHz:
+       loop gain 8-27, crossover 100-178 MHz, 82.6-89.6 deg. Fault ``vbg_cap_on_mirror`` (VBG's
+       2 pF on the sink mirror's gate line) reads 34-44 deg.
+     - row ``bias_loop_pm`` (biasloop bench, every corner); the fault; tests of
+       ``kazmix.measure.biasloop``

@@ -514,10 +514,28 @@ def s11(run):
     return out
 
 
+def lv_voltage_max(d, t0, t1):
+    """The highest of |Vgs|, |Vds| and |Vgd| over the window, from each device's pair of
+    vectors soa_NAME_g (gate over source) and soa_NAME_d (drain over source)."""
+    t = d["time"]
+    resample(t, t, t0, t1)          # fails unless the run covers the window
+    inside = (t >= t0) & (t <= t1)
+    gates = sorted(k[:-2] for k in d if k.startswith("soa_") and k.endswith("_g"))
+    drains = sorted(k[:-2] for k in d if k.startswith("soa_") and k.endswith("_d"))
+    if not gates or gates != drains:
+        raise MeasureError(f"soa vectors not in gate and drain pairs: {sorted(set(gates) ^ set(drains)) or 'none'}")
+    worst = 0.0
+    for name in gates:
+        vg, vd = d[name + "_g"][inside], d[name + "_d"][inside]
+        worst = max(worst, np.abs(vg).max(), np.abs(vd).max(), np.abs(vg - vd).max())
+    return float(worst)
+
+
 def headroom(run):
     """Bias and headroom from the LO-off operating point (hd_op.txt) and an LO-on transient
     (hd_tran.txt). Vectors: vbc_*, vce_*, gmvce_*, drop_*, share_*, vsdvbe_*, lodrop_* (one per
-    device or side); the transient's are taken as maxima (vce) or window means (the rest)."""
+    device or side); the transient's are taken as maxima (vce) or window means (the rest). The
+    lv MOS voltages come from the same transient (hd_soa_bias.txt, hd_soa_i.txt, hd_soa_q.txt)."""
     op = read_wrdata(os.path.join(run, "hd_op.txt"))
     tr = read_wrdata(os.path.join(run, "hd_tran.txt"), ("time",))
     t = tr["time"]
@@ -538,7 +556,10 @@ def headroom(run):
     settled_bias(tr, t0, t1, F_LO, F_RF)
 
     vce_tr = [resample(t, x, t0, t1)[1].max() for x in pick(tr, "vce_").values()]
+    soa = [lv_voltage_max(read_wrdata(os.path.join(run, f"hd_soa_{part}.txt"), ("time",)), t0, t1)
+           for part in ("bias", "i", "q")]
     return {
+        "mos_soa_max_v": max(soa),
         "quad_vbc_max_v": max(op_of("vbc_") + mean_of("vbc_")),
         "vce_max_v": max(vce_tr + op_of("vce_")),
         "gm_vce_min_v": min(op_of("gmvce_")),
@@ -579,19 +600,27 @@ def bleed(run):
     return {"min_conductance_ms": float(g.min() * 1e3)}
 
 
+def injected_margin(run, stem):
+    """Phase margin from a double injection's two files, STEM_v.txt (va on the driving side,
+    vb on the load side) and STEM_i.txt (iy, from the driving side into the load)."""
+    v = read_wrdata(os.path.join(run, f"{stem}_v.txt"), ("frequency", "va", "vb"))
+    c = read_wrdata(os.path.join(run, f"{stem}_i.txt"), ("frequency", "iy"))
+    f = np.real(v["frequency"])
+    if len(f) != len(c["frequency"]) or np.any(np.abs(f - np.real(c["frequency"])) > 1e-3 * f):
+        raise MeasureError("the two injections were swept over different frequencies")
+    tv = -v["va"] / v["vb"]
+    ti = -(c["iy"] - 1.0) / c["iy"]
+    return phase_margin(f, loop_gain(tv, ti))
+
+
 def cmloop(run):
-    out = {}
-    for ch in ("i", "q"):
-        v = read_wrdata(os.path.join(run, f"cm_{ch}_v.txt"), ("frequency", "va", "vb"))
-        c = read_wrdata(os.path.join(run, f"cm_{ch}_i.txt"), ("frequency", "iy"))
-        f = np.real(v["frequency"])
-        if len(f) != len(c["frequency"]) or np.any(np.abs(f - np.real(c["frequency"])) > 1e-3 * f):
-            raise MeasureError("the two injections were swept over different frequencies")
-        tv = -v["va"] / v["vb"]
-        ti = -(c["iy"] - 1.0) / c["iy"]
-        out[f"phase_margin_{ch}_deg"] = phase_margin(f, loop_gain(tv, ti))
+    out = {f"phase_margin_{ch}_deg": injected_margin(run, f"cm_{ch}") for ch in ("i", "q")}
     out["phase_margin_deg"] = min(out.values())
     return out
+
+
+def biasloop(run):
+    return {"phase_margin_deg": injected_margin(run, "bl")}
 
 
 # Noise (an estimate: ngspice has no periodic noise analysis). Instances of the IF side, whose
@@ -659,7 +688,7 @@ def noise(run):
 def main(argv=None):
     benches = {"conversion": conversion, "band": band, "iq": iq, "compression": compression,
                "s11": s11, "headroom": headroom, "kick": kick, "bleed": bleed, "cmloop": cmloop,
-               "noise": noise}
+               "biasloop": biasloop, "noise": noise}
     ap = argparse.ArgumentParser(description="Figures of a Kazmix bench from its run folder.")
     ap.add_argument("bench", choices=sorted(benches))
     ap.add_argument("--run", default=os.environ.get("SIGNOFF_DIR", "."),

@@ -388,19 +388,20 @@ def test_phase_margin_refuses_bad_loops():
         m.phase_margin(f, np.full(f.size, np.nan + 0j))
 
 
-def cm_files(path, loop):
-    """The cmloop bench's double-injection files for a loop gain T(s), both channels: with
-    Tv = T + 1/2, T = (Tv Ti - 1) / (Tv + Ti + 2) gives Ti = (2 T + 1)(T + 2)."""
-    f = np.logspace(5, np.log10(300e9), 141)
+def cm_files(path, loop, stems=("cm_i", "cm_q"), fmin=1e5, fmax=300e9):
+    """A loop bench's double-injection files for a loop gain T(s), one pair a stem (the cmloop
+    bench's two channels by default): with Tv = T + 1/2, T = (Tv Ti - 1) / (Tv + Ti + 2) gives
+    Ti = (2 T + 1)(T + 2)."""
+    f = np.logspace(np.log10(fmin), np.log10(fmax), 141)
     t = loop(2j * np.pi * f)
     tv = t + 0.5
     ti = (2 * t + 1) * (t + 2)
-    for ch in ("i", "q"):
-        with open(path / f"cm_{ch}_v.txt", "w") as fh:
+    for stem in stems:
+        with open(path / f"{stem}_v.txt", "w") as fh:
             fh.write("frequency va va vb vb\n")
             for fk, x in zip(f, tv):
                 fh.write(f"{fk:.10e} {-x.real:.12e} {-x.imag:.12e} 1 0\n")
-        with open(path / f"cm_{ch}_i.txt", "w") as fh:
+        with open(path / f"{stem}_i.txt", "w") as fh:
             fh.write("frequency iy iy\n")
             for fk, x in zip(f, ti):
                 iy = 1.0 / (x + 1.0)
@@ -428,6 +429,41 @@ def test_cmloop_cli_garbled(tmp_path, capsys):
     cm_files(tmp_path, two_pole)
     (tmp_path / "cm_q_i.txt").write_text("frequency iy iy\n1e5 x 0\n")
     assert m.main(["cmloop", "--run", str(tmp_path)]) == 1
+    assert capsys.readouterr().out == ""
+
+
+def bias_pole(s):
+    # like the bias loop as simulated: 17 at DC, a pole at 7.5 MHz, mirror poles at 2 and 10 GHz
+    return 17.0 / (1 + s / (2 * np.pi * 7.5e6)) / (1 + s / (2 * np.pi * 2e9)) / (1 + s / (2 * np.pi * 10e9))
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_biasloop_cli_both_signs(tmp_path, capsys, sign):
+    # crossover near 127 MHz: PM = 180 - atan(16.9) - atan(0.064) - atan(0.013)
+    # = 180 - 86.6 - 3.6 - 0.7 = 89.0 deg; the loop with its sense inverted reads 89.0 - 180 deg
+    cm_files(tmp_path, lambda s: sign * bias_pole(s), stems=("bl",), fmin=1e4, fmax=100e9)
+    assert m.main(["biasloop", "--run", str(tmp_path)]) == 0
+    out = dict(ln.split(" = ") for ln in capsys.readouterr().out.split("\n") if ln)
+    want = 89.0 if sign > 0 else 89.0 - 180.0
+    assert float(out["phase_margin_deg"]) == pytest.approx(want, abs=0.5)
+
+
+def test_biasloop_second_pole_costs_margin(tmp_path, capsys):
+    # the planted fault's kind: a pole at 50 MHz in the loop takes the margin to 38 deg
+    cm_files(tmp_path, lambda s: bias_pole(s) / (1 + s / (2 * np.pi * 50e6)), stems=("bl",),
+             fmin=1e4, fmax=100e9)
+    assert m.main(["biasloop", "--run", str(tmp_path)]) == 0
+    out = dict(ln.split(" = ") for ln in capsys.readouterr().out.split("\n") if ln)
+    assert float(out["phase_margin_deg"]) == pytest.approx(38.1, abs=0.5)
+
+
+def test_biasloop_cli_missing_and_garbled(tmp_path, capsys):
+    cm_files(tmp_path, bias_pole, stems=("bl",), fmin=1e4, fmax=100e9)
+    (tmp_path / "bl_i.txt").unlink()
+    assert m.main(["biasloop", "--run", str(tmp_path)]) == 1
+    cm_files(tmp_path, bias_pole, stems=("bl",), fmin=1e4, fmax=100e9)
+    (tmp_path / "bl_v.txt").write_text("frequency va va vb vb\n1e4 1 0 x 0\n")
+    assert m.main(["biasloop", "--run", str(tmp_path)]) == 1
     assert capsys.readouterr().out == ""
 
 
@@ -515,6 +551,9 @@ def test_headroom_picks_worst_both_orders(tmp_path, capsys):
           "vce_a": 0.9 + 0.4 * np.sin(2 * np.pi * 157e9 * t), "drop_a": np.full_like(t, 0.12),
           "lodrop_a": np.full_like(t, 0.21), "vgbi": np.full_like(t, 0.95), "vgbq": np.full_like(t, 0.95)}
     write(tmp_path / "hd_tran.txt", tr)
+    for part, vg in (("bias", 0.7), ("i", 0.5), ("q", 0.6)):
+        write(tmp_path / f"hd_soa_{part}.txt", {"time": t, "soa_x_g": np.full_like(t, vg),
+                                                "soa_x_d": np.full_like(t, 1.2)})
     assert m.main(["headroom", "--run", str(tmp_path)]) == 0
     lines = [ln.split(" = ") for ln in capsys.readouterr().out.split("\n") if ln]
     got = {}
@@ -526,6 +565,51 @@ def test_headroom_picks_worst_both_orders(tmp_path, capsys):
     assert got["if_drop_max_v"] == [pytest.approx(0.14)]
     assert sorted(got["bleed_share"]) == [pytest.approx(0.45), pytest.approx(0.55)]
     assert len(got["lo_drop_v"]) == 2
+    assert got["mos_soa_max_v"] == [pytest.approx(1.2)]
+    (tmp_path / "hd_soa_q.txt").unlink()                 # a part missing: no figure
+    assert m.main(["headroom", "--run", str(tmp_path)]) == 1
+
+
+def soa_run(t, **dev):
+    d = {"time": t}
+    for name, (g, dr) in dev.items():
+        d[f"soa_{name}_g"] = np.broadcast_to(g, t.shape).astype(float)
+        d[f"soa_{name}_d"] = np.broadcast_to(dr, t.shape).astype(float)
+    return d
+
+
+def test_lv_voltage_max_each_pair_and_both_orders():
+    t = grid()
+    t0, t1 = m.windows(t)[-1]
+    # an NMOS with Vgs 0.6 and Vds 1.2: |Vds|
+    assert m.lv_voltage_max(soa_run(t, a=(0.6, 1.2)), t0, t1) == pytest.approx(1.2)
+    # a PMOS with Vgs -0.7 and Vds -1.5 (signs as the deck writes them): |Vds| 1.5
+    assert m.lv_voltage_max(soa_run(t, a=(-0.7, -1.5)), t0, t1) == pytest.approx(1.5)
+    # gate high, drain low: |Vgd| = 0.9 + 0.8 = 1.7 is the worst, above |Vgs| and |Vds|
+    assert m.lv_voltage_max(soa_run(t, a=(0.9, -0.8)), t0, t1) == pytest.approx(1.7)
+    # a swing of 0.3 V at 157 GHz on the drain, peak read from the run's points
+    sw = 1.2 + 0.3 * np.sin(2 * np.pi * 157e9 * t)
+    assert m.lv_voltage_max(soa_run(t, a=(0.6, sw)), t0, t1) == pytest.approx(1.5, abs=2e-3)
+    # the worst of two, in both orders
+    for first, second in (((0.5, 1.0), (0.5, 1.55)), ((0.5, 1.55), (0.5, 1.0))):
+        assert m.lv_voltage_max(soa_run(t, a=first, b=second), t0, t1) == pytest.approx(1.55)
+    # a spike before the window is not read
+    spike = np.where(t < t0 - 0.1e-9, 2.5, 1.0)
+    assert m.lv_voltage_max(soa_run(t, a=(0.5, spike)), t0, t1) == pytest.approx(1.0)
+
+
+def test_lv_voltage_max_refuses_unpaired_and_short():
+    t = grid()
+    t0, t1 = m.windows(t)[-1]
+    d = soa_run(t, a=(0.6, 1.2))
+    del d["soa_a_d"]
+    with pytest.raises(m.MeasureError, match="pairs"):
+        m.lv_voltage_max(d, t0, t1)
+    with pytest.raises(m.MeasureError, match="pairs"):
+        m.lv_voltage_max({"time": t}, t0, t1)
+    short = soa_run(t[t < t1 - 0.5e-9], a=(0.6, 1.2))
+    with pytest.raises(m.MeasureError, match="outside"):
+        m.lv_voltage_max(short, t0, t1)
 
 
 def test_kick_bench_worst_of_four(tmp_path, capsys):

@@ -9,7 +9,7 @@ Kazmix model bench: the drawn core between its own ports at one LO amplitude
 * supply and bias
 Vdd vdd 0 {vdd}
 Iref vdd iref dc 100u
-Xbias iref vbg vbl vli vref erb vdd 0 bias
+Xbias iref vbg vbg vbl vli vref erb vdd 0 bias
 Xdvbg vbg 0 cap_cmim w=52u l=52u          ; the match's VBG return, 4.1 pF
 
 * RF: 79 GHz (IF 0.5 GHz), 76 GHz (IF 2.5 GHz, below the LO) and 80.5 GHz (IF 2 GHz)

@@ -8,7 +8,7 @@ Kazmix model bench: the transconductors' large-signal DC transfer
 * supply and bias
 Vdd vdd 0 {vdd}
 Iref vdd iref dc 100u
-Xbias iref vbg vbl vli vref erb vdd 0 bias
+Xbias iref vbg vbg vbl vli vref erb vdd 0 bias
 Xdvbg vbg 0 cap_cmim w=52u l=52u
 
 * differential base drive around VBG, the base current from the bias block

@@ -7,7 +7,7 @@ Kazmix model bench: one LO buffer into the core's LO input
 * supply and bias
 Vdd vdd 0 {vdd}
 Iref vdd iref dc 100u
-Xbias iref vbg vbl vli vref erb vdd 0 bias
+Xbias iref vbg vbg vbl vli vref erb vdd 0 bias
 Rerb erb 0 25                            ; the replica's return as gm_return gives it, without the cells
 
 * LO: 0 dBm a side from 50 ohm, as the benches' fixture

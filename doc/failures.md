@@ -314,3 +314,18 @@ No block stops working: the bleed pairs stay lossy, the kick decays, the loop ke
 52. **The core bench's Q tone failed its drift fit at slow_cold** (0.10 dB over the last window,
     limit 0.05) while plain DFTs of 2 ns windows 0.5 ns apart agreed within 0.005 dB. Fix: RF at
     -30 dBm in benches/core.sp, as the iq bench; the fit then reads 0.004 dB.
+
+## Stage 5: device limits and the bias loop
+
+### lv device limits
+Old voltages from a scratch copy of the headroom deck that wrote every lv device's terminals
+(LO on, window from 2.25 ns); new ones from `signoff sim ... headroom` (row mos_soa).
+53. **XMN2T, the VREF copy's self-cascode top, had |Vds| 1.65 V at fast_cold** (1.46 V at
+    fast_hot), over the kit's 1.6 V: the VREF string drops 0.126 V, so the copy held the rest
+    of a 2.1 V supply. Fix: a sg13_hv cascode XMN2C over it, gate at VDD: XMN2T 0.84 V at
+    fast_cold, 0.69 V at fast_hot. A 10u/1u cascode first took 1.27 V of Vgs at slow_cold and
+    left XMN2T's drain at 0.63 V, at the edge of the copy's flat range (0.6 V); 40u/0.5u leaves
+    0.87 V (operating points, slow_cold and slow_hot).
+54. **XMB, the VLI follower, had |Vds| 1.70 V at fast_cold** (1.67 V at fast_hot), its drain at
+    VSS. Fix: a diode XMBD (10u/0.5u) under it takes 0.51 V: XMB 1.19 V at fast_cold, 1.17 V at
+    fast_hot. Its Vsg, matched to XMA's, moved under 1 mV.
