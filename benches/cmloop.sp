@@ -16,9 +16,6 @@ Kazmix cmloop bench: phase margin of each IF common-mode loop, LO off
 .include ../cells/kazmix.sp
 .include ../models/coil.sp
 Xdut rfp rfn loip loin loqp loqn ifip ifin ifqp ifqn iref vgbi_o vgbi vgbq_o vgbq vbg vbg vdd 0 kazmix_open
-* cm_loop nodes start near their operating point: KLU lost it from 0 V at some samples
-.nodeset v(xdut.xcm_i.zs)=1.4 v(xdut.xcm_i.zd)=1.4 v(xdut.xcm_i.sg)=1.23 v(xdut.xcm_i.rg)=1.23 v(xdut.xcm_i.ss)=0.9 v(xdut.xcm_i.fp)=1.23 v(xdut.xcm_i.fn)=1.23 v(xdut.xcm_i.fr)=1.23 v(xdut.xcm_i.a)=1.23 v(xdut.xcm_i.b)=1.23 v(xdut.xcm_i.t)=0.6 v(xdut.xcm_i.d1)=0.95
-.nodeset v(xdut.xcm_q.zs)=1.4 v(xdut.xcm_q.zd)=1.4 v(xdut.xcm_q.sg)=1.23 v(xdut.xcm_q.rg)=1.23 v(xdut.xcm_q.ss)=0.9 v(xdut.xcm_q.fp)=1.23 v(xdut.xcm_q.fn)=1.23 v(xdut.xcm_q.fr)=1.23 v(xdut.xcm_q.a)=1.23 v(xdut.xcm_q.b)=1.23 v(xdut.xcm_q.t)=0.6 v(xdut.xcm_q.d1)=0.95
 
 * injection at each loop's break
 Vii vgbi vgbi_o dc 0 ac {vi_i}

@@ -10,9 +10,6 @@ Kazmix s11 bench: input reflection, 100 ohm differential, LO off and LO on
 .include ../cells/kazmix.sp
 .include ../models/coil.sp
 Xdut rfp rfn loip loin loqp loqn ifip ifin ifqp ifqn iref vdd 0 kazmix
-* cm_loop nodes start near their operating point: KLU lost it from 0 V at some samples
-.nodeset v(xdut.xtop.xcm_i.zs)=1.4 v(xdut.xtop.xcm_i.zd)=1.4 v(xdut.xtop.xcm_i.sg)=1.23 v(xdut.xtop.xcm_i.rg)=1.23 v(xdut.xtop.xcm_i.ss)=0.9 v(xdut.xtop.xcm_i.fp)=1.23 v(xdut.xtop.xcm_i.fn)=1.23 v(xdut.xtop.xcm_i.fr)=1.23 v(xdut.xtop.xcm_i.a)=1.23 v(xdut.xtop.xcm_i.b)=1.23 v(xdut.xtop.xcm_i.t)=0.6 v(xdut.xtop.xcm_i.d1)=0.95
-.nodeset v(xdut.xtop.xcm_q.zs)=1.4 v(xdut.xtop.xcm_q.zd)=1.4 v(xdut.xtop.xcm_q.sg)=1.23 v(xdut.xtop.xcm_q.rg)=1.23 v(xdut.xtop.xcm_q.ss)=0.9 v(xdut.xtop.xcm_q.fp)=1.23 v(xdut.xtop.xcm_q.fn)=1.23 v(xdut.xtop.xcm_q.fr)=1.23 v(xdut.xtop.xcm_q.a)=1.23 v(xdut.xtop.xcm_q.b)=1.23 v(xdut.xtop.xcm_q.t)=0.6 v(xdut.xtop.xcm_q.d1)=0.95
 
 .control
 set wr_singlescale

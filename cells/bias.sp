@@ -68,5 +68,10 @@ XR08 R07 R08 VSS rppd w=20u l=9.3u
 XR09 R08 R09 VSS rppd w=20u l=9.3u
 XR10 R09 VREF VSS rppd w=20u l=9.3u
 XCREF VREF VDD cap_cmim w=18.3u l=18.3u           ; 0.5 pF to VDD: VREF follows supply steps as the IF outputs do
+
+* solver start
+* The cascode's and the diode's nodes start near their levels: from 0 V KLU lost the operating
+* point of the cmloop deck at tt (doc/failures.md, 55).
+.nodeset v(x2c)=1.0 v(bd)=0.55
 .ends bias
 

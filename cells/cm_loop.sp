@@ -49,4 +49,9 @@ XS4 ZS ZD VDD VDD sg13_lv_pmos w=10u l=4u ng=2   ; matched to XS3
 XCI ZS VSS cap_cmim w=26u l=26u                  ; 1 pF: with the servo's 0.1 mS, slow against the 2 ns window
 XIA VGB ZS VDD VDD sg13_lv_pmos w=6u l=0.5u      ; into VGB, more as the IF rises; small, as VGB's capacitance costs phase
 XIB D1 ZD VDD VDD sg13_lv_pmos w=6u l=0.5u       ; matched to XIA: into the mirror's diode, the balancing side
+
+* solver start
+* KLU lost the operating point from 0 V at some samples (doc/failures.md, 51); every node of
+* the loop starts near its own level.
+.nodeset v(zs)=1.4 v(zd)=1.4 v(sg)=1.23 v(rg)=1.23 v(ss)=0.9 v(fp)=1.23 v(fn)=1.23 v(fr)=1.23 v(a)=1.23 v(b)=1.23 v(t)=0.6 v(d1)=0.95
 .ends cm_loop

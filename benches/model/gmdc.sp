@@ -33,9 +33,6 @@ Xifl_i ifip ifin vdd if_load
 Xifl_q ifqp ifqn vdd if_load
 Xcm_i ifip ifin vref vgbi vbl vdd 0 cm_loop
 Xcm_q ifqp ifqn vref vgbq vbl vdd 0 cm_loop
-* cm_loop nodes start near their operating point: KLU lost it from 0 V at some samples
-.nodeset v(xcm_i.zs)=1.4 v(xcm_i.zd)=1.4 v(xcm_i.sg)=1.23 v(xcm_i.rg)=1.23 v(xcm_i.ss)=0.9 v(xcm_i.fp)=1.23 v(xcm_i.fn)=1.23 v(xcm_i.fr)=1.23 v(xcm_i.a)=1.23 v(xcm_i.b)=1.23 v(xcm_i.t)=0.6 v(xcm_i.d1)=0.95
-.nodeset v(xcm_q.zs)=1.4 v(xcm_q.zd)=1.4 v(xcm_q.sg)=1.23 v(xcm_q.rg)=1.23 v(xcm_q.ss)=0.9 v(xcm_q.fp)=1.23 v(xcm_q.fn)=1.23 v(xcm_q.fr)=1.23 v(xcm_q.a)=1.23 v(xcm_q.b)=1.23 v(xcm_q.t)=0.6 v(xcm_q.d1)=0.95
 Rlif ifip ifin 1k noisy=0
 Rlqf ifqp ifqn 1k noisy=0
 

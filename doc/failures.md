@@ -329,3 +329,10 @@ Old voltages from a scratch copy of the headroom deck that wrote every lv device
 54. **XMB, the VLI follower, had |Vds| 1.70 V at fast_cold** (1.67 V at fast_hot), its drain at
     VSS. Fix: a diode XMBD (10u/0.5u) under it takes 0.51 V: XMB 1.19 V at fast_cold, 1.17 V at
     fast_hot. Its Vsg, matched to XMA's, moved under 1 mV.
+
+### Solver
+55. **KLU lost the cmloop deck's operating point at tt** once XMN2C and XMBD were in: the HBTs'
+    temperature went NaN in gmin stepping, with the cascode's source and the diode's node
+    starting from 0 V; the sparse solver, or a .nodeset on those two nodes, found it. Fix: the
+    bias cell sets them (.nodeset inside the subcircuit), and the cm_loop cell its own nodes,
+    which 14 decks had each set by their instance paths (failure 51).
