@@ -151,23 +151,29 @@ wrdata hd_tran.txt vgbi vgbq vbc_i1 vbc_i2 vbc_i3 vbc_i4 vbc_q1 vbc_q2 vbc_q3 vb
 * |Vds| and |Vgd| = |Vg - Vd| over the window. Every lv device of the circuit is here: the bias
 * block's, each cm_loop's, each bleed pair (read by the extracted core's gate nets) and each
 * LO buffer's tail. XMN2C is sg13_hv, whose limits are 3 V. The cards' VDB_MAX and VSB_MAX
-* are not taken: the hv cards carry 1.6 V there too, with drains at 3 V.
+* are not taken: the hv cards carry 1.6 V there too, with drains at 3 V. A device whose source
+* is off its bulk also gives its gate over its bulk (soa_NAME_b), for the cards' VGB_MAX, which
+* is printed and not judged (signoff/kazmix.toml, beside row mos_soa); for the others it is Vgs.
 let soa_mnib_g = v(iref)
 let soa_mnib_d = v(xdut.xtop.xbias.xi)
 let soa_mnit_g = v(iref) - v(xdut.xtop.xbias.xi)
 let soa_mnit_d = v(iref) - v(xdut.xtop.xbias.xi)
+let soa_mnit_b = v(iref)
 let soa_mn1b_g = v(iref)
 let soa_mn1b_d = v(xdut.xtop.xbias.x1)
 let soa_mn1t_g = v(iref) - v(xdut.xtop.xbias.x1)
 let soa_mn1t_d = v(xdut.xtop.xbias.vbp) - v(xdut.xtop.xbias.x1)
+let soa_mn1t_b = v(iref)
 let soa_mn2b_g = v(iref)
 let soa_mn2b_d = v(xdut.xtop.xbias.x2)
 let soa_mn2t_g = v(iref) - v(xdut.xtop.xbias.x2)
 let soa_mn2t_d = v(xdut.xtop.xbias.x2c) - v(xdut.xtop.xbias.x2)
+let soa_mn2t_b = v(iref)
 let soa_mn3b_g = v(iref)
 let soa_mn3b_d = v(xdut.xtop.xbias.x3)
 let soa_mn3t_g = v(iref) - v(xdut.xtop.xbias.x3)
 let soa_mn3t_d = v(xdut.xtop.xbias.lb) - v(xdut.xtop.xbias.x3)
+let soa_mn3t_b = v(iref)
 let soa_mp0_g = v(xdut.xtop.xbias.vbp) - v(vdd)
 let soa_mp0_d = v(xdut.xtop.xbias.vbp) - v(vdd)
 let soa_mp1_g = v(xdut.xtop.xbias.vbp) - v(vdd)
@@ -188,23 +194,30 @@ let soa_mc4_g = v(xdut.xtop.xbias.n)
 let soa_mc4_d = v(xdut.vbg)
 let soa_ma_g = v(xdut.xtop.xbias.lb) - v(xdut.xtop.xbias.a)
 let soa_ma_d = v(xdut.xtop.xbias.lb) - v(xdut.xtop.xbias.a)
+let soa_ma_b = v(xdut.xtop.xbias.lb) - v(vdd)
 let soa_mb_g = v(xdut.xtop.xbias.lb) - v(xdut.xtop.vli)
 let soa_mb_d = v(xdut.xtop.xbias.bd) - v(xdut.xtop.vli)
+let soa_mb_b = v(xdut.xtop.xbias.lb) - v(vdd)
 let soa_mbd_g = v(xdut.xtop.xbias.bd)
 let soa_mbd_d = v(xdut.xtop.xbias.bd)
-wrdata hd_soa_bias.txt soa_mnib_g soa_mnib_d soa_mnit_g soa_mnit_d soa_mn1b_g soa_mn1b_d soa_mn1t_g soa_mn1t_d soa_mn2b_g soa_mn2b_d soa_mn2t_g soa_mn2t_d soa_mn3b_g soa_mn3b_d soa_mn3t_g soa_mn3t_d soa_mp0_g soa_mp0_d soa_mp1_g soa_mp1_d soa_mpo_g soa_mpo_d soa_mp3_g soa_mp3_d soa_mnl_g soa_mnl_d soa_mc1_g soa_mc1_d soa_mc2_g soa_mc2_d soa_mc3_g soa_mc3_d soa_mc4_g soa_mc4_d soa_ma_g soa_ma_d soa_mb_g soa_mb_d soa_mbd_g soa_mbd_d
+wrdata hd_soa_bias.txt soa_mnib_g soa_mnib_d soa_mnit_g soa_mnit_d soa_mnit_b soa_mn1b_g soa_mn1b_d soa_mn1t_g soa_mn1t_d soa_mn1t_b soa_mn2b_g soa_mn2b_d soa_mn2t_g soa_mn2t_d soa_mn2t_b soa_mn3b_g soa_mn3b_d soa_mn3t_g soa_mn3t_d soa_mn3t_b soa_mp0_g soa_mp0_d soa_mp1_g soa_mp1_d soa_mpo_g soa_mpo_d soa_mp3_g soa_mp3_d soa_mnl_g soa_mnl_d soa_mc1_g soa_mc1_d soa_mc2_g soa_mc2_d soa_mc3_g soa_mc3_d soa_mc4_g soa_mc4_d soa_ma_g soa_ma_d soa_ma_b soa_mb_g soa_mb_d soa_mb_b soa_mbd_g soa_mbd_d
 foreach ch i q
   * cm_loop
   let soa_msp_g = v(if{$ch}p) - v(xdut.xtop.xcm_{$ch}.fp)
   let soa_msp_d = v(vdd) - v(xdut.xtop.xcm_{$ch}.fp)
+  let soa_msp_b = v(if{$ch}p)
   let soa_msn_g = v(if{$ch}n) - v(xdut.xtop.xcm_{$ch}.fn)
   let soa_msn_d = v(vdd) - v(xdut.xtop.xcm_{$ch}.fn)
+  let soa_msn_b = v(if{$ch}n)
   let soa_mr_g = v(xdut.xtop.vref) - v(xdut.xtop.xcm_{$ch}.fr)
   let soa_mr_d = v(vdd) - v(xdut.xtop.xcm_{$ch}.fr)
+  let soa_mr_b = v(xdut.xtop.vref)
   let soa_m1_g = v(xdut.xtop.xcm_{$ch}.a) - v(xdut.xtop.xcm_{$ch}.t)
   let soa_m1_d = v(xdut.xtop.xcm_{$ch}.d1) - v(xdut.xtop.xcm_{$ch}.t)
+  let soa_m1_b = v(xdut.xtop.xcm_{$ch}.a)
   let soa_m2_g = v(xdut.xtop.xcm_{$ch}.b) - v(xdut.xtop.xcm_{$ch}.t)
   let soa_m2_d = v(xdut.vgb{$ch}) - v(xdut.xtop.xcm_{$ch}.t)
+  let soa_m2_b = v(xdut.xtop.xcm_{$ch}.b)
   let soa_mt_g = v(xdut.xtop.vbl)
   let soa_mt_d = v(xdut.xtop.xcm_{$ch}.t)
   let soa_m3_g = v(xdut.xtop.xcm_{$ch}.d1) - v(vdd)
@@ -213,8 +226,10 @@ foreach ch i q
   let soa_m4_d = v(xdut.vgb{$ch}) - v(vdd)
   let soa_s1_g = v(xdut.xtop.xcm_{$ch}.sg) - v(xdut.xtop.xcm_{$ch}.ss)
   let soa_s1_d = v(xdut.xtop.xcm_{$ch}.zs) - v(xdut.xtop.xcm_{$ch}.ss)
+  let soa_s1_b = v(xdut.xtop.xcm_{$ch}.sg)
   let soa_s2_g = v(xdut.xtop.xcm_{$ch}.rg) - v(xdut.xtop.xcm_{$ch}.ss)
   let soa_s2_d = v(xdut.xtop.xcm_{$ch}.zd) - v(xdut.xtop.xcm_{$ch}.ss)
+  let soa_s2_b = v(xdut.xtop.xcm_{$ch}.rg)
   let soa_st_g = v(xdut.xtop.vbl)
   let soa_st_d = v(xdut.xtop.xcm_{$ch}.ss)
   let soa_s3_g = v(xdut.xtop.xcm_{$ch}.zd) - v(vdd)
@@ -233,7 +248,7 @@ foreach ch i q
   * LO buffer tail
   let soa_lt_g = v(xdut.xtop.xlo_{$ch}.vblf)
   let soa_lt_d = v(xdut.xtop.xlo_{$ch}.tail)
-  wrdata hd_soa_{$ch}.txt soa_msp_g soa_msp_d soa_msn_g soa_msn_d soa_mr_g soa_mr_d soa_m1_g soa_m1_d soa_m2_g soa_m2_d soa_mt_g soa_mt_d soa_m3_g soa_m3_d soa_m4_g soa_m4_d soa_s1_g soa_s1_d soa_s2_g soa_s2_d soa_st_g soa_st_d soa_s3_g soa_s3_d soa_s4_g soa_s4_d soa_ia_g soa_ia_d soa_ib_g soa_ib_d soa_bp_g soa_bp_d soa_bn_g soa_bn_d soa_lt_g soa_lt_d
+  wrdata hd_soa_{$ch}.txt soa_msp_g soa_msp_d soa_msp_b soa_msn_g soa_msn_d soa_msn_b soa_mr_g soa_mr_d soa_mr_b soa_m1_g soa_m1_d soa_m1_b soa_m2_g soa_m2_d soa_m2_b soa_mt_g soa_mt_d soa_m3_g soa_m3_d soa_m4_g soa_m4_d soa_s1_g soa_s1_d soa_s1_b soa_s2_g soa_s2_d soa_s2_b soa_st_g soa_st_d soa_s3_g soa_s3_d soa_s4_g soa_s4_d soa_ia_g soa_ia_d soa_ib_g soa_ib_d soa_bp_g soa_bp_d soa_bn_g soa_bn_d soa_lt_g soa_lt_d
 end
 .endc
 .end

@@ -70,8 +70,9 @@ XR10 R09 VREF VSS rppd w=20u l=9.3u
 XCREF VREF VDD cap_cmim w=18.3u l=18.3u           ; 0.5 pF to VDD: VREF follows supply steps as the IF outputs do
 
 * solver start
-* The cascode's and the diode's nodes start near their levels: from 0 V KLU lost the operating
-* point of the cmloop deck at tt (doc/failures.md, 55).
-.nodeset v(x2c)=1.0 v(bd)=0.55
+* The cascode's and the diode's nodes, and the replica loop's, start near their levels: from
+* 0 V KLU lost the operating point of the cmloop deck at tt, and of the fault deck with VBG's
+* MIM on N (doc/failures.md, 55).
+.nodeset v(x2c)=1.0 v(bd)=0.55 v(vbg)=0.9 v(n)=0.64 v(c)=1.2
 .ends bias
 

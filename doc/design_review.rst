@@ -462,3 +462,30 @@ Where a figure is quoted, it names the run that made it.
        2 pF on the sink mirror's gate line) reads 34-44 deg.
      - row ``bias_loop_pm`` (biasloop bench, every corner); the fault; tests of
        ``kazmix.measure.biasloop``
+   * - S5-1
+     - (stage 5 review) The lv cards set VGB_MAX to 1.6 V too, and the kit's own check flags
+       the cm_loop's six followers (XMSP, XMSN, XMR of each channel): gate at the IF level over
+       a grounded bulk, Vgb 1.99 V at fast_cold and fast_hot, 1.77 V at slow_cold (operating
+       points); row ``mos_soa`` did not read it.
+     - serious
+     - Read and printed, not judged while running (``headroom.mos_vgb_max_v``, with the reason
+       beside row ``mos_soa`` in ``signoff/kazmix.toml``): the followers conduct in strong
+       inversion, so their oxide sees Vgs and Vgd (0.66 and 0.13 V). sg13_hv followers would
+       lower the loop amplifier's inputs by their higher threshold, where its tail has 0.39 V at
+       1.9 V and 125 C. The power-down mode, where a device may be off, is to judge it.
+     - figure ``mos_vgb_max_v`` (headroom bench); power-down: open (stage 7,
+       ``signoff/pending``)
+   * - S5-2
+     - (stage 5 review) The fault deck at tt lost its operating point under KLU, though its DC
+       circuit is the healthy one (only a MIM moved): a void run, not a catch.
+     - minor
+     - The bias cell starts VBG, N and C near their levels (.nodeset inside the subcircuit):
+       the fault then reads 37.1 deg at tt (``doc/failures.md``, 55).
+     - the fault ``vbg_cap_on_mirror`` at every corner
+   * - S5-3
+     - (stage 5 review) The loop readers' tests used files in the readers' own convention, so a
+       slip in a deck (a 2 A current injection read 60 deg in place of 86) passed them.
+     - minor
+     - ``tests/test_loop_decks.py`` runs each loop deck's own injection and control lines on
+       circuits of known loop gain (``tests/cases/loop_*.sp``); a doubled injection fails it.
+     - ``tests/test_loop_decks.py``

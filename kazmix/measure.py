@@ -531,6 +531,21 @@ def lv_voltage_max(d, t0, t1):
     return float(worst)
 
 
+def lv_gate_bulk_max(d, t0, t1):
+    """The highest |Vgb| over the window: soa_NAME_b (gate over bulk) where a device gives it,
+    its gate over source (soa_NAME_g) where its source is its bulk."""
+    t = d["time"]
+    resample(t, t, t0, t1)
+    inside = (t >= t0) & (t <= t1)
+    gates = [k[:-2] for k in d if k.startswith("soa_") and k.endswith("_g")]
+    if not gates:
+        raise MeasureError("no soa_*_g vector")
+    stray = [k for k in d if k.startswith("soa_") and k.endswith("_b") and k[:-2] not in gates]
+    if stray:
+        raise MeasureError(f"gate-bulk vectors of no device: {', '.join(sorted(stray))}")
+    return float(max(np.abs(d.get(n + "_b", d[n + "_g"])[inside]).max() for n in gates))
+
+
 def headroom(run):
     """Bias and headroom from the LO-off operating point (hd_op.txt) and an LO-on transient
     (hd_tran.txt). Vectors: vbc_*, vce_*, gmvce_*, drop_*, share_*, vsdvbe_*, lodrop_* (one per
@@ -556,10 +571,10 @@ def headroom(run):
     settled_bias(tr, t0, t1, F_LO, F_RF)
 
     vce_tr = [resample(t, x, t0, t1)[1].max() for x in pick(tr, "vce_").values()]
-    soa = [lv_voltage_max(read_wrdata(os.path.join(run, f"hd_soa_{part}.txt"), ("time",)), t0, t1)
-           for part in ("bias", "i", "q")]
+    parts = [read_wrdata(os.path.join(run, f"hd_soa_{part}.txt"), ("time",)) for part in ("bias", "i", "q")]
     return {
-        "mos_soa_max_v": max(soa),
+        "mos_soa_max_v": max(lv_voltage_max(d, t0, t1) for d in parts),
+        "mos_vgb_max_v": max(lv_gate_bulk_max(d, t0, t1) for d in parts),
         "quad_vbc_max_v": max(op_of("vbc_") + mean_of("vbc_")),
         "vce_max_v": max(vce_tr + op_of("vce_")),
         "gm_vce_min_v": min(op_of("gmvce_")),

@@ -566,6 +566,7 @@ def test_headroom_picks_worst_both_orders(tmp_path, capsys):
     assert sorted(got["bleed_share"]) == [pytest.approx(0.45), pytest.approx(0.55)]
     assert len(got["lo_drop_v"]) == 2
     assert got["mos_soa_max_v"] == [pytest.approx(1.2)]
+    assert got["mos_vgb_max_v"] == [pytest.approx(0.7)]
     (tmp_path / "hd_soa_q.txt").unlink()                 # a part missing: no figure
     assert m.main(["headroom", "--run", str(tmp_path)]) == 1
 
@@ -596,6 +597,25 @@ def test_lv_voltage_max_each_pair_and_both_orders():
     # a spike before the window is not read
     spike = np.where(t < t0 - 0.1e-9, 2.5, 1.0)
     assert m.lv_voltage_max(soa_run(t, a=(0.5, spike)), t0, t1) == pytest.approx(1.0)
+
+
+def test_lv_gate_bulk_max():
+    t = grid()
+    t0, t1 = m.windows(t)[-1]
+    # a follower: gate 2.0 V over its grounded bulk, 0.66 V over its source
+    d = soa_run(t, f=(0.66, 0.85), x=(0.5, 1.2))
+    d["soa_f_b"] = np.full_like(t, 2.0)
+    assert m.lv_gate_bulk_max(d, t0, t1) == pytest.approx(2.0)
+    # the pair judged is unchanged by the gate-bulk vector
+    assert m.lv_voltage_max(d, t0, t1) == pytest.approx(1.2)
+    # without a gate-bulk vector the source is the bulk: Vgb is Vgs, the worst of two in both orders
+    for a, b in (((0.5, 1.0), (-0.9, -1.5)), ((-0.9, -1.5), (0.5, 1.0))):
+        assert m.lv_gate_bulk_max(soa_run(t, a=a, b=b), t0, t1) == pytest.approx(0.9)
+    # a gate-bulk vector with no device is refused
+    d = soa_run(t, a=(0.5, 1.0))
+    d["soa_z_b"] = np.full_like(t, 1.0)
+    with pytest.raises(m.MeasureError, match="no device"):
+        m.lv_gate_bulk_max(d, t0, t1)
 
 
 def test_lv_voltage_max_refuses_unpaired_and_short():

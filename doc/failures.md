@@ -335,4 +335,6 @@ Old voltages from a scratch copy of the headroom deck that wrote every lv device
     temperature went NaN in gmin stepping, with the cascode's source and the diode's node
     starting from 0 V; the sparse solver, or a .nodeset on those two nodes, found it. Fix: the
     bias cell sets them (.nodeset inside the subcircuit), and the cm_loop cell its own nodes,
-    which 14 decks had each set by their instance paths (failure 51).
+    which 14 decks had each set by their instance paths (failure 51). The planted fault's deck
+    (VBG's MIM on N) then still lost it at tt, with the same DC circuit; VBG, N and C start
+    near their levels too, and it reads 37.1 deg there.
