@@ -338,3 +338,25 @@ Old voltages from a scratch copy of the headroom deck that wrote every lv device
     which 14 decks had each set by their instance paths (failure 51). The planted fault's deck
     (VBG's MIM on N) then still lost it at tt, with the same DC circuit; VBG, N and C start
     near their levels too, and it reads 37.1 deg there.
+56. **The CI run of 28e6a6c lost the operating point of iq fast_hot sample 3** under KLU (the
+    HBTs' temperature NaN in the first iteration, then XRG's inner node singular), and two more
+    iq runs found theirs only by the transient fallback. The sparse solver found it, as did a
+    300 Mohm shunt; moving the cell nodesets about only moved the failures to other samples.
+    Fix: a 300 Mohm shunt (7 nA at VDD), screened on all 185 decks of that run (spec and
+    faults, operating point alone): every one converged without the fallback, 31 uV or less
+    from the 1 Gohm points on the IF nodes.
+
+### CPU time
+57. **All of CI took about 12,400 CPU-s** (the CI run of 28e6a6c: 10,926 in the spec runs, 841
+    of them the core's own configuration, and 1,479 in the fault reruns, which scratch runs
+    shared the machine with for their last minutes), against 11,000. An iq run alone takes 45-50 s,
+    54 s in CI with eight at a time, and the iq bench is 100 of them. What each lever gives,
+    measured on iq tt sample 4: device evaluation is
+    35 of the 45 s, and the PSP MOS take most of it: the extracted bleed pairs' 44 finger
+    instances alone cost 23 % (merged into four, a timing test only). A 0.75 ps step saves 14 %
+    but moves the Q offset 0.4 mV and the phase 0.1 deg; a 1 ps step saves nothing (the local
+    error then sets the step) and fails the drift check; reltol 2e-3 and vntol 1e-5 save 2 %
+    of the iterations; the window cannot start earlier (from 2.0 ns the bleed gate bias drifts
+    2.0-2.1 mV at six fast_hot samples, limit 2 mV); the sparse solver is twice as slow. Wider
+    bleed fingers would cut the instance count but add gate resistance at 79 GHz that a
+    capacitance-only extraction does not show. Open: ci_cpu_budget in signoff/pending.
