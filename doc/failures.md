@@ -360,3 +360,9 @@ Old voltages from a scratch copy of the headroom deck that wrote every lv device
     2.0-2.1 mV at six fast_hot samples, limit 2 mV); the sparse solver is twice as slow. Wider
     bleed fingers would cut the instance count but add gate resistance at 79 GHz that a
     capacitance-only extraction does not show. Open: ci_cpu_budget in signoff/pending.
+58. **The model bench took 1,021 s at slow_hot in the CI run of 23cd1c4** (329 s in that of
+    28e6a6c), and as long again in the fault's rerun: its core deck, on the sparse solver, took
+    611 s at one LO amplitude with 8,508 time points and none rejected; the same deck took 73 s
+    in the run before, with its LO DC level 47 uV apart. Rerun alone it took 226 s on the sparse
+    solver and 55 s under KLU. Fix: the model's core decks run under KLU, whose operating point
+    the cell nodesets and the 300 Mohm shunt now find at every corner (ten decks, spec and fault).
