@@ -2,7 +2,7 @@ Kazmix: 76-81 GHz quadrature down-conversion mixer
 ==================================================
 
 IHP SG13G2 hard macro. Figures in this datasheet come from the clean-clone CI run of commit
-2f3bd86 (``make test``; ``build/signoff/kazmix/spec/`` and ``build/signoff/core/spec/``)
+23cd1c4 (``make test``; ``build/signoff/kazmix/spec/`` and ``build/signoff/core/spec/``)
 unless a section names another run.
 
 1. Description
@@ -23,7 +23,9 @@ loop's input offset sets that channel's quad current and with it the channel's g
 small, fast amplifier is trimmed at DC by a slow offset servo of large devices. Each
 transconductor's emitter resistors return to ground through a 10 ohm resistor of their own,
 which degenerates the cell's DC current where the two sides' RF currents cancel; the bias
-replica returns to the same nodes, so VBG follows them.
+replica returns to the same nodes, so VBG follows them. VBG itself comes from a replica loop
+in the bias block (section 4.3), and every sg13_lv MOS stays within the kit's 1.6 V limits at a
+2.1 V supply (section 4.2).
 
 The core (both transconductors, quads and bleed pairs) is drawn as mirror-image I and Q halves
 and extracted; the input match, LO buffers, IF loads, loops and bias are schematics. Every coil
@@ -174,172 +176,7 @@ figure over the corners and samples, "where" the corner (and sample) that gave i
 marked stretch are goals, not limits. Whole-circuit rows come from ngspice with the core
 extracted from its layout (capacitance only) and the other blocks as schematics.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 40 13 10 7 16 14
 
-   * - parameter
-     - limit
-     - worst
-     - unit
-     - where
-     - status
-   * - Whole circuit down-converts 79 GHz to 0.5 GHz: lower of I and Q conversion gain, typical corner
-     - at least 3
-     - 8.1152
-     - dB
-     - tt
-     - met, whole circuit, core extracted
-   * - Conversion gain at 79 GHz, lower of I and Q, extracted core, every corner
-     - at least 3
-     - 4.1964
-     - dB
-     - slow_hot
-     - met, whole circuit, core extracted
-   * - Gain spread over RF at 76, 79 and 81 GHz, both channels
-     - at most 2
-     - 1.3488
-     - dB
-     - fast_cold
-     - met, whole circuit, core extracted
-   * - I/Q gain mismatch at 79 GHz, worst mismatch sample
-     - at most 0.4
-     - 0.32898
-     - dB
-     - tt sample 4
-     - met, whole circuit, core extracted
-   * - I/Q phase error from 90 degrees at 79 GHz, worst mismatch sample (an inverted Q reads 180)
-     - at most 3
-     - 7.6596
-     - deg
-     - tt sample 4
-     - missed, whole circuit, core extracted
-   * - Untrimmed IF DC offset of the I channel with the LO on, sigma over mismatch
-     - at most 12
-     - 4.7298
-     - mV
-     - slow_hot, sigma of 20 samples
-     - met, whole circuit, core extracted
-   * - Untrimmed IF DC offset of the Q channel with the LO on, sigma over mismatch
-     - at most 12
-     - 5.1746
-     - mV
-     - slow_hot, sigma of 20 samples
-     - met, whole circuit, core extracted
-   * - Gain drop at -22 dBm RF input against small signal, 79 GHz, worse channel
-     - at most 1
-     - 0.12428
-     - dB
-     - fast_cold
-     - met, whole circuit, core extracted
-   * - Input S11, highest from 76 to 81 GHz, 100 ohm differential: quiescent sweep and LO-on transients, extracted core
-     - at most -7
-     - -8.2381
-     - dB
-     - slow_hot
-     - met, whole circuit, core extracted
-   * - Supply power with the LO on, typical corner
-     - at most 75
-     - 71.987
-     - mW
-     - tt
-     - met, whole circuit, core extracted
-   * - Double-sideband noise figure at 79 GHz, estimated from .noise with a switching factor
-     - at most 18
-     - 12.531
-     - dB
-     - slow_hot
-     - met (stretch), whole circuit, core extracted
-   * - Highest DC base-collector voltage of any quad HBT, LO off and LO on (reverse bias is below 0)
-     - at most 0
-     - -0.069157
-     - V
-     - slow_cold
-     - met, whole circuit, core extracted
-   * - Highest collector-emitter voltage of any HBT, over a transient with the LO on
-     - at most 1.5
-     - 1.4457
-     - V
-     - slow_cold
-     - met, whole circuit, core extracted
-   * - Lowest transconductor collector-emitter voltage at DC, at 1.9 V and -40 C
-     - at least 0.6
-     - 0.68165
-     - V
-     - slow_cold temp=-40 vdd=1.9
-     - met, whole circuit, core extracted
-   * - Largest DC drop across an IF load resistor, LO off and LO on
-     - at most 0.15
-     - 0.1416
-     - V
-     - slow_hot
-     - met, whole circuit, core extracted
-   * - Quality factor of every lumped coil at 79 GHz
-     - at least 9.8, at most 10.2
-     - 10
-     - 
-     - tt
-     - met, coil model
-   * - Share of the transconductor current that the bleed PMOS pair supplies (about half)
-     - at least 0.4, at most 0.6
-     - 0.74877
-     - 
-     - fast_hot
-     - missed (stretch), whole circuit, core extracted
-   * - Bleed PMOS source-drain voltage less the quad Vbe (about 0.2 V)
-     - at least 0.1, at most 0.3
-     - 0.20982
-     - V
-     - slow_hot
-     - met (stretch), whole circuit, core extracted
-   * - LO buffer output DC level below VDD (about 0.2 V)
-     - at least 0.1, at most 0.3
-     - 0.21102
-     - V
-     - slow_hot
-     - met (stretch), whole circuit, core extracted
-   * - Tail ringing 1.0 to 1.5 ns after a kick over the first 0.5 ns, LO and RF off; worse of differential and common-mode kicks
-     - at most 0.1
-     - 0.00082171
-     - 
-     - slow_cold
-     - met, whole circuit, core extracted
-   * - Lowest real part of the differential admittance of a bleed pair with its tail coil and no quad, 10 to 300 GHz
-     - at least 0
-     - 1.6996
-     - mS
-     - fast_cold
-     - met, whole circuit, core extracted
-   * - Phase margin of the IF common-mode loop
-     - at least 45
-     - 51.648
-     - deg
-     - slow_cold
-     - met, whole circuit, core extracted
-   * - Phase margin of the transconductor bias loop that drives VBG
-     - at least 45
-     - 
-     - deg
-     - 
-     - not built (stage 5)
-   * - Model conversion gain at 79 GHz against the transistors, same corner, absolute error
-     - at most 0.5
-     - 0.15095
-     - dB
-     - fast_hot
-     - met, model
-   * - Range error of a point target found by the model from a 4 GHz chirp, R = T c f_b / (2B)
-     - at most 0.0375
-     - 0.0076711
-     - m
-     - slow_cold
-     - met, model
-   * - Image rejection that the model derives from the I/Q gain and phase imbalance
-     - no limit
-     - 91.747
-     - dB
-     - tt
-     - measured (stretch), model
 
 4.1 I/Q matching
 ~~~~~~~~~~~~~~~~
@@ -360,9 +197,9 @@ figures below is signed off.
      - phase error (deg)
      - source
    * - tt, kit as installed (sign-off)
-     - 0.329 (sample 4)
-     - 7.66 (sample 4)
-     - CI run of 2f3bd86
+     - 0.252 (sample 20)
+     - 4.72 (sample 10)
+     - CI run of 23cd1c4
    * - tt, every device, HBTs size-scaled
      - 0.133 (sample 5)
      - 0.49 (sample 3)
@@ -376,9 +213,9 @@ figures below is signed off.
      - 0.31 (sample 11)
      - runs/iq_kit_model
    * - fast_cold, kit as installed (sign-off)
-     - 0.196 (sample 15)
-     - 7.45 (sample 4)
-     - CI run of 2f3bd86
+     - 0.214 (sample 20)
+     - 4.91 (sample 10)
+     - CI run of 23cd1c4
    * - fast_cold, every device, HBTs size-scaled
      - 0.113 (sample 5)
      - 0.57 (sample 18)
@@ -395,6 +232,115 @@ figures below is signed off.
 The gain route that is the design's own, the IF common-mode loops' offset, is trimmed by the
 loops' offset servo (``runs/attribution/stage4.md``); what remains on the kit as installed is
 the transconductor units' area draw, which the size-scaled sigmas cut as well.
+
+4.2 Device voltage limits
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The kit's sg13_lv cards set VGS_MAX, VGD_MAX and VDS_MAX to 1.6 V, under a supply of up to
+2.1 V. The headroom bench reads every lv device's gate and drain over its source through the
+LO-on window (2.25-4.25 ns) at every corner, and row mos_soa (the project's own, in
+``signoff/kazmix.toml``) takes the highest of |Vgs|, |Vgd| and |Vds|. The bleed pairs are read
+by the extracted core's nets (tails and gate lines), which each pair's fingers share. Worst
+figures, CI run of 23cd1c4 (extracted core):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 38 14 26
+
+   * - device
+     - role, and how it stays under 1.6 V
+     - worst (V)
+     - where
+   * - XMC2 (bias)
+     - the replica's half copy into the NMOS diode N: its drain sits a diode's Vgs above VSS
+     - 1.52 (Vds)
+     - fast_cold
+   * - XMP1 (bias)
+     - the PMOS copy into the VBL diode: the same
+     - 1.52 (Vds)
+     - fast_cold
+   * - XMPO (bias)
+     - VBG's 0.8 mA source: its drain at VBG, 0.8-1.0 V
+     - 1.29 (Vds)
+     - fast_hot
+   * - XMB (bias)
+     - the VLI follower, over the diode XMBD
+     - 1.19 (Vds)
+     - fast_cold
+   * - bleed pairs (core)
+     - Vsg of a conducting PMOS, source at VDD, drain at the tail
+     - 1.15 (Vgs)
+     - slow_hot
+   * - XM4, XIA (cm_loop)
+     - PMOS into VGB, the bleed gates, about 1 V below VDD
+     - 1.13 (Vds)
+     - slow_hot
+   * - XMN2T (bias)
+     - the VREF copy, under the hv cascode XMN2C (gate at VDD)
+     - 0.84 (Vds)
+     - fast_cold
+   * - every other lv device
+     - the highest of the rest: XMN1T (bias)
+     - 1.11 (Vds)
+     - fast_cold
+
+Two devices were over the limit before this stage (``doc/failures.md``, 53-54): the VREF copy
+XMN2T (1.65 V) now sits under a sg13_hv cascode XMN2C whose gate is at VDD, and the VLI follower
+XMB (1.70 V) over a diode XMBD. XMN2C is the only hv device; its own limits are 3 V.
+
+Limits not taken, and why:
+
+- VDB_MAX and VSB_MAX (1.6 V): the hv cards carry 1.6 V there too, with drains at 3 V.
+- VGB_MAX (1.6 V) is read and printed (``headroom.mos_vgb_max_v``, 2.00 V worst) but not
+  judged while the macro runs. The devices over it are the IF common-mode loops' six source
+  followers, whose gates sit at the IF level over a grounded bulk; they conduct in strong
+  inversion, so their oxide sees Vgs and Vgd (0.70 and 0.15 V at most over the corners, same
+  run), which mos_soa bounds. The power-down mode, in which a device may be off, is to judge it (``signoff/pending``).
+
+4.3 Bias loop
+~~~~~~~~~~~~~
+
+VBG, the transconductors' base bias, is held by a replica loop in the bias block: one replica
+unit, its collector current halved into an NMOS diode and sunk 6 times from VBG against a
+0.8 mA PMOS source. The biasloop bench opens the loop between the bias block's output and VBG
+(``kazmix_open``, no ideal element in the circuit), with every load of VBG in place (the
+replica's 2 pF, the match's 4.1 pF and its bias resistors, both transconductors' 32 bases a
+side, the wiring), the IF common-mode loops closed and the units' emitter current returning
+through ``gm_return`` as in use, and reads the loop gain by double injection. CI run of 23cd1c4,
+LO off:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - corner
+     - loop gain at DC
+     - crossover (MHz)
+     - phase margin (deg)
+   * - tt
+     - 17.1
+     - 123
+     - 85.7
+   * - slow_cold
+     - 16.8
+     - 109
+     - 87.5
+   * - slow_hot
+     - 8.2
+     - 93
+     - 89.6
+   * - fast_cold
+     - 27.4
+     - 159
+     - 83.8
+   * - fast_hot
+     - 17.9
+     - 135
+     - 82.6
+
+VBG's own capacitance sets the dominant pole; the mirrors' poles lie at GHz. The loop is about
+as slow as its replica returning through the units' emitter nodes makes it, where a change of
+VBG comes back at the replica's emitter (``doc/design_review.rst``, G7 and L1).
 
 5. Typical curves
 -----------------
@@ -488,7 +434,7 @@ is R = T c f_b / (2B). With Q inverted, the line lies at -f_b and the range read
 6.3 Agreement
 ~~~~~~~~~~~~~
 
-The model bench printed the following at each corner, CI run of commit 2f3bd86. The gain error
+The model bench printed the following at each corner, CI run of commit 23cd1c4. The gain error
 is the larger of the I and Q channels' errors against the whole circuit's conversion run; the
 I/Q relation of that run gives the image rejection.
 
@@ -505,40 +451,40 @@ I/Q relation of that run gives the image rejection.
      - drop at -22 dBm (dB)
      - NF est. (dB)
    * - tt
-     - 8.21
-     - 8.12
-     - 0.093
+     - 8.19
+     - 8.09
+     - 0.094
      - 6.6
      - 92
      - 0.014
      - 6.6
    * - slow_cold
-     - 8.64
      - 8.62
-     - 0.026
+     - 8.60
+     - 0.025
      - 7.7
-     - 70
+     - 75
      - 0.017
      - 7.3
    * - slow_hot
-     - 4.10
-     - 4.20
-     - 0.118
+     - 4.08
+     - 4.17
+     - 0.117
      - 7.6
      - 90
      - 0.006
-     - 8.7
+     - 8.8
    * - fast_cold
-     - 11.12
-     - 10.98
-     - 0.135
+     - 11.10
+     - 10.97
+     - 0.136
      - 5.6
-     - 79
+     - 81
      - 0.032
      - 5.2
    * - fast_hot
-     - 7.29
-     - 7.14
+     - 7.27
+     - 7.12
      - 0.151
      - 5.6
      - 96
@@ -546,10 +492,11 @@ I/Q relation of that run gives the image rejection.
      - 6.1
 
 The model's gain agrees with the transistors within 0.15 dB at every corner, against a limit of
-0.5 dB, and it reads high at 4 corners of five. The image rejection of 70-96 dB is that of
+0.5 dB, and it reads high at 4 corners of five. The image rejection of 75-96 dB is that of
 the circuit without mismatch, whose I/Q imbalance comes from the extracted layout alone. At the
-worst mismatch samples of the iq bench (0.329 dB, 7.66 deg) the same formula gives 23.2 dB,
-and at the I/Q rows' limits (0.4 dB, 3 deg) it gives 29.2 dB.
+iq bench's worst samples of the same run the same formula gives 27.3 dB (fast_cold sample 10:
+0.03 dB, 4.91 deg) and 33.4 dB (slow_cold sample 20: 0.35 dB, 0.82 deg), and at the I/Q rows'
+limits (0.4 dB, 3 deg) it gives 29.2 dB.
 
 Two of the model's side figures read lower than their transistor-level counterparts, and gate
 nothing. Its gain drop at -22 dBm, 0.004-0.029 dB, lies under the compression bench's
@@ -570,7 +517,7 @@ rail), joined by a Metal2 strap to the pins ECI and ECQ; gm_return's resistors s
 core until the top level is drawn. The substrate ties sit on the axis with their own VSS strap.
 
 The core's sign-off (``signoff/core.toml``, kind analog) gave the following, CI run of
-commit 2f3bd86:
+commit 23cd1c4:
 
 .. list-table::
    :header-rows: 1
@@ -585,7 +532,7 @@ commit 2f3bd86:
    * - LVS (Magic extraction, netgen)
      - match
    * - conversion gain of the extracted core between its own ports, 79 GHz, worst corner
-     - 4.62 dB at slow_hot (at least 3; 11.47 dB at the best corner)
+     - 4.60 dB at slow_hot (at least 3; 11.46 dB at the best corner)
    * - planted layout fault (a Q-half wire on the wrong net)
      - caught by LVS
 
@@ -599,7 +546,7 @@ the mismatch current in a tail coil's segment was not simulated.
 8. Open items
 -------------
 
-Three rows stand in ``signoff/pending``:
+These rows and parts stand in ``signoff/pending``:
 
 .. list-table::
    :header-rows: 1
@@ -609,23 +556,34 @@ Three rows stand in ``signoff/pending``:
      - best figure
      - reason
    * - I/Q phase error (at most 3 deg)
-     - 7.66 deg, tt sample 4
+     - 4.91 deg, fast_cold sample 10
      - Out of reach, by analysis and three recorded attempts (``runs/iq_attempts``, the lock's
        out_of_reach). The kit scales every junction capacitance of an npn13G2 with one area
        draw per instance, and the tail network turns the transconductor units' collector
        capacitance into phase at 1.85-2.3 deg per fF; a flatter tail would need about three
        times the quad current. Under the size-scaled HBT mismatch of section 4.1 it reads
-       0.57 deg at worst (``runs/iq_kit_model``).
-   * - phase margin of the VBG bias loop (at least 45 deg)
-     - not built
-     - The loop-gain bench comes with the next stage; it must include gm_return and both
-       transconductors' emitter currents, which slow the loop 2.2-2.7 times
-       (``doc/design_review.rst``, G7).
+       0.57 deg at worst (``runs/iq_kit_model``, stage 4 circuit).
    * - bleed share (stretch, 0.4-0.6)
-     - 0.73-0.75
+     - 0.74-0.75
      - The quad current is the IF drop over the IF load. A share of 0.6 needs a 78 ohm load,
        which left 1.65 dB of conversion gain at slow_hot, under its 3 dB limit.
+   * - CPU time of CI (at most 11,000 CPU-s in sum)
+     - 15,307 CPU-s, CI run of 23cd1c4
+     - The iq bench is 100 whole-circuit runs of 45-50 s each, and the PSP finger instances of
+       the extracted bleed pairs take 23 % of every such run; no lever was found that keeps
+       every row, corner, sample and the step's accuracy (``doc/failures.md``, 57).
+   * - model band with a moving LO, readers' tests
+     - not built
+     - Stage 6 (``doc/design_review.rst``, D1-D5).
+   * - power-down mode
+     - not built
+     - Stage 7: pin PD, rows pd_current, pd_vce and wake_time, the lv limits (and Vgb) in
+       power-down, and its fault (V1, V2, V5, V6).
+   * - drawn blocks beyond the core
+     - not built
+     - The LO buffers, IF loads, loops and bias are schematics; the crossed corner that misses
+       (section 3) has no row yet.
 
 Findings outside a row are kept in ``doc/design_review.rst``: the resistance of the
 emitter-return rails is not extracted (G6, capacitance-only extraction), and the offset servo
-needs a held state for the power-down mode of the next stages (G3).
+needs a held state for the power-down mode (G3).

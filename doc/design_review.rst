@@ -372,8 +372,8 @@ Where a figure is quoted, it names the run that made it.
        -3 dB at 140-200 MHz) than the stage 5 estimate assumes.
      - minor
      - The bias block's comment says so; the loop bench includes gm_return and both
-       transconductors' emitter currents. Measured: crossover 100-178 MHz (slower than the plan's
-       0.4-0.55 GHz, as this row said), phase margin 82.6-89.6 deg.
+       transconductors' emitter currents. Measured (CI run of 23cd1c4): crossover 93-159 MHz
+       (slower than the plan's 0.4-0.55 GHz, as this row said), phase margin 82.6-89.6 deg.
      - row ``bias_loop_pm`` (biasloop bench, every corner)
    * - D1
      - (stage 3 review) The model reads its 76 and 80.5 GHz points with the LO fixed at 78.5 GHz,
@@ -408,8 +408,9 @@ Where a figure is quoted, it names the run that made it.
        relation comes from the whole circuit); its noise estimate leaves out the bleed pair and
        the tail coil's loss without saying so; README's bleed share is not the measured one.
      - minor
-     - Stage 6: say so plainly. Not built yet.
-     - open (stage 6): datasheet, README
+     - Stage 6: say so plainly. README's bleed share was corrected in stage 5 (about three
+       quarters, 0.74-0.75 measured); the datasheet's statements are not done yet.
+     - open (stage 6): datasheet
    * - V1
      - (stage 3 review, for stage 7) In power-down the quads follow their bases, the bleed PMOS
        leak lifts the tails, and a transconductor unit would see 1.8-2.05 V.
@@ -435,8 +436,8 @@ Where a figure is quoted, it names the run that made it.
        at fast_cold with the LO on (``doc/failures.md``, 53-54).
      - serious
      - Running: a sg13_hv cascode XMN2C (gate at VDD) over XMN2T, and a diode XMBD under XMB
-       (``cells/bias.sp``). The highest lv voltage is now 1.52 V (XMC2 and XMP1 Vds, fast_cold).
-       Power-down (switches, off copies) comes with stage 7.
+       (``cells/bias.sp``). The highest lv voltage is now 1.52 V (XMC2 and XMP1 Vds, fast_cold,
+       CI run of 23cd1c4). Power-down (switches, off copies) comes with stage 7.
      - row ``mos_soa`` (headroom bench, LO-on transient, every lv device, every corner);
        power-down: open (stage 7)
    * - V5
@@ -458,8 +459,9 @@ Where a figure is quoted, it names the run that made it.
      - ``bias_loop_pm``: an .ac loop gain by double injection at a break between the bias
        block's output and VBG (``kazmix_open``, no ideal element), with every load of VBG in
        place. Dominant pole at VBG (2 pF, the match's 4.1 pF, the bases), mirror poles at GHz:
-       loop gain 8-27, crossover 100-178 MHz, 82.6-89.6 deg. Fault ``vbg_cap_on_mirror`` (VBG's
-       2 pF on the sink mirror's gate line) reads 34-44 deg.
+       loop gain 8-27, crossover 93-159 MHz, 82.6-89.6 deg (CI run of 23cd1c4). Fault
+       ``vbg_cap_on_mirror`` (VBG's 2 pF on the sink mirror's gate line) reads 34.2-43.7 deg
+       in that run's fault reruns.
      - row ``bias_loop_pm`` (biasloop bench, every corner); the fault; tests of
        ``kazmix.measure.biasloop``
    * - S5-1
@@ -470,7 +472,7 @@ Where a figure is quoted, it names the run that made it.
      - serious
      - Read and printed, not judged while running (``headroom.mos_vgb_max_v``, with the reason
        beside row ``mos_soa`` in ``signoff/kazmix.toml``): the followers conduct in strong
-       inversion, so their oxide sees Vgs and Vgd (0.66 and 0.13 V). sg13_hv followers would
+       inversion, so their oxide sees Vgs and Vgd (0.70 and 0.15 V at most). sg13_hv followers would
        lower the loop amplifier's inputs by their higher threshold, where its tail has 0.39 V at
        1.9 V and 125 C. The power-down mode, where a device may be off, is to judge it.
      - figure ``mos_vgb_max_v`` (headroom bench); power-down: open (stage 7,

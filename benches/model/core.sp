@@ -75,6 +75,9 @@ Rlqf ifqp ifqn 1k noisy=0
 Cifqp ifqp 0 100f
 Cifqn ifqn 0 100f
 
+* the core's operating point fails under KLU at slow_hot: the sparse solver
+.option sparse
+
 .control
 save bp bn lip lin lqp lqn ifip ifin ifqp ifqn tip tin vgbi vgbq vsbp#branch vsbn#branch
 + vslip#branch vslin#branch vslqp#branch vslqn#branch vsip#branch vsin#branch vsqp#branch

@@ -4,9 +4,9 @@ Kazmix is a 76-81 GHz quadrature down-conversion mixer for automotive FMCW radar
 hard macro in IHP SG13G2 (npn13G2 HBTs, sg13_lv MOS, rppd and rsil resistors, MIM capacitors).
 One 100 ohm differential RF input drives two Gilbert mixers, I and Q, from a quadrature LO 0.5
 GHz below the RF. It uses dynamic current bleeding: at the tail nodes of each quad a
-cross-coupled PMOS pair with a centre-tapped tail coil supplies about half of the
-transconductor current and cancels part of the coil's loss, so the quad carries a quarter of it
-(1.0 of 4 mA a side) and the IF load can be 124 ohm for a 0.126 V drop, while the tail
+cross-coupled PMOS pair with a centre-tapped tail coil supplies about three quarters of the
+transconductor current (0.74-0.75 measured; the stretch row asks 0.4-0.6) and cancels part of
+the coil's loss, so the quad carries a quarter of it (1.0 of 4 mA a side) and the IF load can be 124 ohm for a 0.126 V drop, while the tail
 capacitance is tuned out. Because the IF common-mode loop's offset sets each channel's quad
 current and with it its gain, the loop's fast amplifier is trimmed by a slow offset servo, and
 each transconductor's emitter resistors return to ground through a resistor of their own, which
@@ -31,59 +31,59 @@ pairs) is drawn in KLayout as mirror-image I and Q halves and signed off extract
 
 ## Results
 
-From the clean-clone CI run of commit 2f3bd86 (`make test`: `signoff run signoff/core.toml`,
-then `signoff run signoff/kazmix.toml`; build/signoff/*/spec/table.md). CI took 2,261 s on 8
-cores; CI exited 0. Its run folders' spans sum to 11,505 CPU-seconds of simulation and 1,095
-more for the faults' reruns, but they are not a clean measure: the sign-off process of an
-earlier clone (commit 18fe39c, stopped at a failed operating point) kept running beside it for
-its first 19 minutes, and scratch runs for runs/iq_kit_model beside its last four. That earlier
-clone's own runs, alone on the machine, took 46 CPU-s an iq sample, 124 a band corner and 61 a
-conversion corner, which puts the whole of CI near 9,700 CPU-seconds (an estimate, not a
-measurement; CI of 3f08bc6 summed 9,340). Every whole-circuit figure comes from ngspice with the core extracted
+From the clean-clone CI run of commit 23cd1c4 (`make test`: `signoff run signoff/core.toml`,
+then `signoff run signoff/kazmix.toml`; build/signoff/*/spec/table.md), alone on the machine.
+CI took 3,883 s on 8 cores and exited 0. Its run folders' spans (each folder's first to last
+file write) sum to 15,307 CPU-seconds of simulation, over the 11,000 of the budget
+(signoff/pending, ci_cpu_budget): the spec runs 12,953 (kazmix 12,113: iq 6,329, model 2,212, band 874, headroom 790, compression 554, conversion 428, noise 391, s11 285, kick 138, cmloop 56, bleed 32, biasloop 23, coil 0; core 840) and the faults' reruns 2,354 (q_lo_crossed 2,296, cm_sense_swapped 39, vbg_cap_on_mirror 19). The model bench's core decks, on the
+sparse solver, took 1,021 s at slow_hot and 1,080 s in the fault's rerun there, three times the
+run before (doc/failures.md, 58). Every whole-circuit figure comes from ngspice with the core extracted
 from its layout (Magic, capacitance only) and the other blocks (rf_match, lo_buffer, bias,
 gm_return, cm_loop, if_load) as schematics; signoff's status column calls that "on the
 schematic" because those blocks are not drawn. The model rows compare kazmix/model.py, built
 from block simulations at each corner, with the whole circuit's conversion run. Corners: tt 2.0
 V 27 C; slow_cold and slow_hot ss/wcs 1.9 V at -40 and 125 C; fast_cold and fast_hot ff/bcs
 2.1 V. The I/Q rows take the worst of 20 mismatch samples at each corner. Rows missed here are
-in signoff/pending with their reasons. Both planted faults of kazmix.toml were caught
-(cm_sense_swapped by cm_loop_pm, q_lo_crossed by chirp_range). The core: 179.8 x 56.8 um,
-zero DRC errors, LVS match, its own row met and its layout fault caught (SIGNOFF PASS):
+in signoff/pending with their reasons; the last row, mos_soa, is the project's own. The three
+planted faults of kazmix.toml were caught (cm_sense_swapped by cm_loop_pm, q_lo_crossed by
+chirp_range, vbg_cap_on_mirror by bias_loop_pm). The core: 179.8 x 56.8 um, zero DRC errors,
+LVS match, its own row met and its layout fault caught (SIGNOFF PASS):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Conversion gain of the extracted core at 79 GHz, IF over v(BP) - v(BN), lower of I and Q | at least 3 | 4.623 | dB | slow_hot | 4.623 | 11.475 | met |
+| Conversion gain of the extracted core at 79 GHz, IF over v(BP) - v(BN), lower of I and Q | at least 3 | 4.5959 | dB | slow_hot | 4.5959 | 11.462 | met |
 
 The whole circuit (SIGNOFF OPEN: every failure is on the pending list):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Whole circuit down-converts 79 GHz to 0.5 GHz: lower of I and Q conversion gain, typical corner | at least 3 | 8.1152 | dB | tt | 8.1152 | 8.1152 | met on the schematic |
-| Conversion gain at 79 GHz, lower of I and Q, extracted core, every corner | at least 3 | 4.1964 | dB | slow_hot | 4.1964 | 10.981 | met on the schematic |
-| Gain spread over RF at 76, 79 and 81 GHz, both channels | at most 2 | 1.3488 | dB | fast_cold | 0.5924 | 1.3488 | met on the schematic |
-| I/Q gain mismatch at 79 GHz, worst mismatch sample | at most 0.4 | 0.32898 | dB | tt sample 4 | 0.0034942 | 0.32898 | met on the schematic |
-| I/Q phase error from 90 degrees at 79 GHz, worst mismatch sample (an inverted Q reads 180) | at most 3 | 7.6596 | deg | tt sample 4 | 0.082308 | 7.6596 | missed on the schematic |
-| Untrimmed IF DC offset of the I channel with the LO on, sigma over mismatch | at most 12 | 4.7298 | mV | slow_hot, sigma of 20 samples | 2.8081 | 4.7298 | met on the schematic |
-| Untrimmed IF DC offset of the Q channel with the LO on, sigma over mismatch | at most 12 | 5.1746 | mV | slow_hot, sigma of 20 samples | 3.228 | 5.1746 | met on the schematic |
-| Gain drop at -22 dBm RF input against small signal, 79 GHz, worse channel | at most 1 | 0.12428 | dB | fast_cold | 0.043046 | 0.12428 | met on the schematic |
-| Input S11, highest from 76 to 81 GHz, 100 ohm differential: quiescent sweep and LO-on transients, extracted core | at most -7 | -8.2381 | dB | slow_hot | -11.337 | -8.2381 | met on the schematic |
-| Supply power with the LO on, typical corner | at most 75 | 71.987 | mW | tt | 71.987 | 71.987 | met on the schematic |
-| Double-sideband noise figure at 79 GHz, estimated from .noise with a switching factor | at most 18 | 12.531 | dB | slow_hot | 8.3367 | 12.531 | met on the schematic (stretch) |
-| Highest DC base-collector voltage of any quad HBT, LO off and LO on (reverse bias is below 0) | at most 0 | -0.069157 | V | slow_cold | -0.092673 | -0.069157 | met on the schematic |
-| Highest collector-emitter voltage of any HBT, over a transient with the LO on | at most 1.5 | 1.4457 | V | slow_cold | 1.299 | 1.4457 | met on the schematic |
-| Lowest transconductor collector-emitter voltage at DC, at 1.9 V and -40 C | at least 0.6 | 0.68165 | V | slow_cold temp=-40 vdd=1.9 | 0.68165 | 0.72984 | met on the schematic |
-| Largest DC drop across an IF load resistor, LO off and LO on | at most 0.15 | 0.1416 | V | slow_hot | 0.11436 | 0.1416 | met on the schematic |
+| Whole circuit down-converts 79 GHz to 0.5 GHz: lower of I and Q conversion gain, typical corner | at least 3 | 8.0931 | dB | tt | 8.0931 | 8.0931 | met on the schematic |
+| Conversion gain at 79 GHz, lower of I and Q, extracted core, every corner | at least 3 | 4.1722 | dB | slow_hot | 4.1722 | 10.964 | met on the schematic |
+| Gain spread over RF at 76, 79 and 81 GHz, both channels | at most 2 | 1.3494 | dB | fast_cold | 0.5886 | 1.3494 | met on the schematic |
+| I/Q gain mismatch at 79 GHz, worst mismatch sample | at most 0.4 | 0.34803 | dB | slow_cold sample 20 | 0.00017432 | 0.34803 | met on the schematic |
+| I/Q phase error from 90 degrees at 79 GHz, worst mismatch sample (an inverted Q reads 180) | at most 3 | 4.9147 | deg | fast_cold sample 10 | 0.033744 | 4.9147 | missed on the schematic |
+| Untrimmed IF DC offset of the I channel with the LO on, sigma over mismatch | at most 12 | 5.0956 | mV | slow_hot, sigma of 20 samples | 3.017 | 5.0956 | met on the schematic |
+| Untrimmed IF DC offset of the Q channel with the LO on, sigma over mismatch | at most 12 | 5.4529 | mV | slow_hot, sigma of 20 samples | 3.5455 | 5.4529 | met on the schematic |
+| Gain drop at -22 dBm RF input against small signal, 79 GHz, worse channel | at most 1 | 0.12704 | dB | fast_cold | 0.043774 | 0.12704 | met on the schematic |
+| Input S11, highest from 76 to 81 GHz, 100 ohm differential: quiescent sweep and LO-on transients, extracted core | at most -7 | -8.2425 | dB | slow_hot | -11.343 | -8.2425 | met on the schematic |
+| Supply power with the LO on, typical corner | at most 75 | 71.99 | mW | tt | 71.99 | 71.99 | met on the schematic |
+| Double-sideband noise figure at 79 GHz, estimated from .noise with a switching factor | at most 18 | 12.522 | dB | slow_hot | 8.3321 | 12.522 | met on the schematic (stretch) |
+| Highest DC base-collector voltage of any quad HBT, LO off and LO on (reverse bias is below 0) | at most 0 | -0.071216 | V | slow_cold | -0.094009 | -0.071216 | met on the schematic |
+| Highest collector-emitter voltage of any HBT, over a transient with the LO on | at most 1.5 | 1.4412 | V | slow_cold | 1.2963 | 1.4412 | met on the schematic |
+| Lowest transconductor collector-emitter voltage at DC, at 1.9 V and -40 C | at least 0.6 | 0.68201 | V | slow_cold temp=-40 vdd=1.9 | 0.68201 | 0.73015 | met on the schematic |
+| Largest DC drop across an IF load resistor, LO off and LO on | at most 0.15 | 0.13955 | V | slow_hot | 0.11312 | 0.13955 | met on the schematic |
 | Quality factor of every lumped coil at 79 GHz | at least 9.8, at most 10.2 | 10 |  | tt | 10 | 10 | met |
-| Share of the transconductor current that the bleed PMOS pair supplies (about half) | at least 0.4, at most 0.6 | 0.74877 |  | fast_hot | 0.73476 | 0.74877 | missed on the schematic (stretch) |
-| Bleed PMOS source-drain voltage less the quad Vbe (about 0.2 V) | at least 0.1, at most 0.3 | 0.20982 | V | slow_hot | 0.20352 | 0.20982 | met on the schematic (stretch) |
-| LO buffer output DC level below VDD (about 0.2 V) | at least 0.1, at most 0.3 | 0.21102 | V | slow_hot | 0.20352 | 0.21102 | met on the schematic (stretch) |
-| Tail ringing 1.0 to 1.5 ns after a kick over the first 0.5 ns, LO and RF off; worse of differential and common-mode kicks | at most 0.1 | 0.00082171 |  | slow_cold | 0.00020612 | 0.00082171 | met on the schematic |
-| Lowest real part of the differential admittance of a bleed pair with its tail coil and no quad, 10 to 300 GHz | at least 0 | 1.6996 | mS | fast_cold | 1.6996 | 4.4163 | met on the schematic |
-| Phase margin of the IF common-mode loop | at least 45 | 51.648 | deg | slow_cold | 51.648 | 75.627 | met on the schematic |
-| Phase margin of the transconductor bias loop that drives VBG | at least 45 |  | deg |  |  |  | not measured |
-| Model conversion gain at 79 GHz against the transistors, same corner, absolute error | at most 0.5 | 0.15095 | dB | fast_hot | 0.02628 | 0.15095 | met on the schematic |
-| Range error of a point target found by the model from a 4 GHz chirp, R = T c f_b / (2B) | at most 0.0375 | 0.0076711 | m | slow_cold | 0.0055996 | 0.0076711 | met on the schematic |
-| Image rejection that the model derives from the I/Q gain and phase imbalance | no limit | 91.747 | dB | tt | 70.479 | 96.478 | measured on the schematic (stretch) |
+| Share of the transconductor current that the bleed PMOS pair supplies (about half) | at least 0.4, at most 0.6 | 0.75145 |  | fast_hot | 0.73758 | 0.75145 | missed on the schematic (stretch) |
+| Bleed PMOS source-drain voltage less the quad Vbe (about 0.2 V) | at least 0.1, at most 0.3 | 0.20996 | V | slow_hot | 0.20356 | 0.20996 | met on the schematic (stretch) |
+| LO buffer output DC level below VDD (about 0.2 V) | at least 0.1, at most 0.3 | 0.21112 | V | slow_hot | 0.20356 | 0.21112 | met on the schematic (stretch) |
+| Tail ringing 1.0 to 1.5 ns after a kick over the first 0.5 ns, LO and RF off; worse of differential and common-mode kicks | at most 0.1 | 0.00082392 |  | slow_cold | 0.00020592 | 0.00082392 | met on the schematic |
+| Lowest real part of the differential admittance of a bleed pair with its tail coil and no quad, 10 to 300 GHz | at least 0 | 1.698 | mS | fast_cold | 1.698 | 4.4163 | met on the schematic |
+| Phase margin of the IF common-mode loop | at least 45 | 51.645 | deg | slow_cold | 51.645 | 75.796 | met on the schematic |
+| Phase margin of the transconductor bias loop that drives VBG | at least 45 | 82.608 | deg | fast_hot | 82.608 | 89.6 | met on the schematic |
+| Model conversion gain at 79 GHz against the transistors, same corner, absolute error | at most 0.5 | 0.15094 | dB | fast_hot | 0.024784 | 0.15094 | met on the schematic |
+| Range error of a point target found by the model from a 4 GHz chirp, R = T c f_b / (2B) | at most 0.0375 | 0.0076707 | m | slow_cold | 0.0055895 | 0.0076707 | met on the schematic |
+| Image rejection that the model derives from the I/Q gain and phase imbalance | no limit | 92.198 | dB | tt | 75.493 | 96.205 | measured on the schematic (stretch) |
+| Highest \|Vgs\|, \|Vgd\| or \|Vds\| of any lv MOS, over the headroom bench's LO-on transient | at most 1.6 | 1.5191 | V | fast_cold | 1.1806 | 1.5191 | met on the schematic |
 
 ## Use
 

@@ -349,7 +349,9 @@ Old voltages from a scratch copy of the headroom deck that wrote every lv device
 ### CPU time
 57. **All of CI took about 12,400 CPU-s** (the CI run of 28e6a6c: 10,926 in the spec runs, 841
     of them the core's own configuration, and 1,479 in the fault reruns, which scratch runs
-    shared the machine with for their last minutes), against 11,000. An iq run alone takes 45-50 s,
+    shared the machine with for their last minutes), against 11,000; the CI run of 23cd1c4,
+    alone on the machine, summed 15,307 (its iq runs 63 s each, and the model's slow_hot corner
+    three times as long as before: 58). An iq run alone takes 45-50 s,
     54 s in CI with eight at a time, and the iq bench is 100 of them. What each lever gives,
     measured on iq tt sample 4: device evaluation is
     35 of the 45 s, and the PSP MOS take most of it: the extracted bleed pairs' 44 finger
@@ -364,5 +366,7 @@ Old voltages from a scratch copy of the headroom deck that wrote every lv device
     28e6a6c), and as long again in the fault's rerun: its core deck, on the sparse solver, took
     611 s at one LO amplitude with 8,508 time points and none rejected; the same deck took 73 s
     in the run before, with its LO DC level 47 uV apart. Rerun alone it took 226 s on the sparse
-    solver and 55 s under KLU. Fix: the model's core decks run under KLU, whose operating point
-    the cell nodesets and the 300 Mohm shunt now find at every corner (ten decks, spec and fault).
+    solver and 55 s under KLU. Under KLU the operating points of all ten core decks (spec and
+    fault, five corners) were found alone, but the CI run of c156611 lost the one at fast_hot
+    within its transient. Not fixed: the model's core decks stay on the sparse solver, whose
+    time varies, and the CPU sum with them (ci_cpu_budget).
