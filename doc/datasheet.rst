@@ -174,9 +174,181 @@ Each row was checked at the five corners of section 3 unless its "where" column 
 corner, and the I/Q and offset rows at 20 mismatch samples of each corner. "Worst" is the worst
 figure over the corners and samples, "where" the corner (and sample) that gave it. Rows
 marked stretch are goals, not limits. Whole-circuit rows come from ngspice with the core
-extracted from its layout (capacitance only) and the other blocks as schematics.
+extracted from its layout (capacitance only) and the other blocks as schematics. Figures of
+the CI run of 23cd1c4; the last row is the project's own (section 4.2).
 
+.. list-table::
+   :header-rows: 1
+   :widths: 40 13 10 7 16 14
 
+   * - parameter
+     - limit
+     - worst
+     - unit
+     - where
+     - status
+   * - Whole circuit down-converts 79 GHz to 0.5 GHz: lower of I and Q conversion gain, typical corner
+     - at least 3
+     - 8.0931
+     - dB
+     - tt
+     - met, whole circuit, core extracted
+   * - Conversion gain at 79 GHz, lower of I and Q, extracted core, every corner
+     - at least 3
+     - 4.1722
+     - dB
+     - slow_hot
+     - met, whole circuit, core extracted
+   * - Gain spread over RF at 76, 79 and 81 GHz, both channels
+     - at most 2
+     - 1.3494
+     - dB
+     - fast_cold
+     - met, whole circuit, core extracted
+   * - I/Q gain mismatch at 79 GHz, worst mismatch sample
+     - at most 0.4
+     - 0.34803
+     - dB
+     - slow_cold sample 20
+     - met, whole circuit, core extracted
+   * - I/Q phase error from 90 degrees at 79 GHz, worst mismatch sample (an inverted Q reads 180)
+     - at most 3
+     - 4.9147
+     - deg
+     - fast_cold sample 10
+     - missed, whole circuit, core extracted
+   * - Untrimmed IF DC offset of the I channel with the LO on, sigma over mismatch
+     - at most 12
+     - 5.0956
+     - mV
+     - slow_hot, sigma of 20 samples
+     - met, whole circuit, core extracted
+   * - Untrimmed IF DC offset of the Q channel with the LO on, sigma over mismatch
+     - at most 12
+     - 5.4529
+     - mV
+     - slow_hot, sigma of 20 samples
+     - met, whole circuit, core extracted
+   * - Gain drop at -22 dBm RF input against small signal, 79 GHz, worse channel
+     - at most 1
+     - 0.12704
+     - dB
+     - fast_cold
+     - met, whole circuit, core extracted
+   * - Input S11, highest from 76 to 81 GHz, 100 ohm differential: quiescent sweep and LO-on transients, extracted core
+     - at most -7
+     - -8.2425
+     - dB
+     - slow_hot
+     - met, whole circuit, core extracted
+   * - Supply power with the LO on, typical corner
+     - at most 75
+     - 71.99
+     - mW
+     - tt
+     - met, whole circuit, core extracted
+   * - Double-sideband noise figure at 79 GHz, estimated from .noise with a switching factor
+     - at most 18
+     - 12.522
+     - dB
+     - slow_hot
+     - met (stretch), whole circuit, core extracted
+   * - Highest DC base-collector voltage of any quad HBT, LO off and LO on (reverse bias is below 0)
+     - at most 0
+     - -0.071216
+     - V
+     - slow_cold
+     - met, whole circuit, core extracted
+   * - Highest collector-emitter voltage of any HBT, over a transient with the LO on
+     - at most 1.5
+     - 1.4412
+     - V
+     - slow_cold
+     - met, whole circuit, core extracted
+   * - Lowest transconductor collector-emitter voltage at DC, at 1.9 V and -40 C
+     - at least 0.6
+     - 0.68201
+     - V
+     - slow_cold temp=-40 vdd=1.9
+     - met, whole circuit, core extracted
+   * - Largest DC drop across an IF load resistor, LO off and LO on
+     - at most 0.15
+     - 0.13955
+     - V
+     - slow_hot
+     - met, whole circuit, core extracted
+   * - Quality factor of every lumped coil at 79 GHz
+     - at least 9.8, at most 10.2
+     - 10
+     - 
+     - tt
+     - met, coil model
+   * - Share of the transconductor current that the bleed PMOS pair supplies (about half)
+     - at least 0.4, at most 0.6
+     - 0.75145
+     - 
+     - fast_hot
+     - missed (stretch), whole circuit, core extracted
+   * - Bleed PMOS source-drain voltage less the quad Vbe (about 0.2 V)
+     - at least 0.1, at most 0.3
+     - 0.20996
+     - V
+     - slow_hot
+     - met (stretch), whole circuit, core extracted
+   * - LO buffer output DC level below VDD (about 0.2 V)
+     - at least 0.1, at most 0.3
+     - 0.21112
+     - V
+     - slow_hot
+     - met (stretch), whole circuit, core extracted
+   * - Tail ringing 1.0 to 1.5 ns after a kick over the first 0.5 ns, LO and RF off; worse of differential and common-mode kicks
+     - at most 0.1
+     - 0.00082392
+     - 
+     - slow_cold
+     - met, whole circuit, core extracted
+   * - Lowest real part of the differential admittance of a bleed pair with its tail coil and no quad, 10 to 300 GHz
+     - at least 0
+     - 1.698
+     - mS
+     - fast_cold
+     - met, whole circuit, core extracted
+   * - Phase margin of the IF common-mode loop
+     - at least 45
+     - 51.645
+     - deg
+     - slow_cold
+     - met, whole circuit, core extracted
+   * - Phase margin of the transconductor bias loop that drives VBG
+     - at least 45
+     - 82.608
+     - deg
+     - fast_hot
+     - met, whole circuit, core extracted
+   * - Model conversion gain at 79 GHz against the transistors, same corner, absolute error
+     - at most 0.5
+     - 0.15094
+     - dB
+     - fast_hot
+     - met, model
+   * - Range error of a point target found by the model from a 4 GHz chirp, R = T c f_b / (2B)
+     - at most 0.0375
+     - 0.0076707
+     - m
+     - slow_cold
+     - met, model
+   * - Image rejection that the model derives from the I/Q gain and phase imbalance
+     - no limit
+     - 92.198
+     - dB
+     - tt
+     - measured (stretch), model
+   * - Highest \|Vgs\|, \|Vgd\| or \|Vds\| of any lv MOS, over the headroom bench's LO-on transient
+     - at most 1.6
+     - 1.5191
+     - V
+     - fast_cold
+     - met, whole circuit, core extracted (project row)
 
 4.1 I/Q matching
 ~~~~~~~~~~~~~~~~
@@ -239,7 +411,7 @@ the transconductor units' area draw, which the size-scaled sigmas cut as well.
 The kit's sg13_lv cards set VGS_MAX, VGD_MAX and VDS_MAX to 1.6 V, under a supply of up to
 2.1 V. The headroom bench reads every lv device's gate and drain over its source through the
 LO-on window (2.25-4.25 ns) at every corner, and row mos_soa (the project's own, in
-``signoff/kazmix.toml``) takes the highest of |Vgs|, |Vgd| and |Vds|. The bleed pairs are read
+``signoff/kazmix.toml``) takes the highest of \|Vgs\|, \|Vgd\| and \|Vds\|. The bleed pairs are read
 by the extracted core's nets (tails and gate lines), which each pair's fingers share. Worst
 figures, CI run of 23cd1c4 (extracted core):
 
