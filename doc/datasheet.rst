@@ -548,9 +548,11 @@ Beat spectrum of the model's chirp at tt, the target's beat frequency dotted:
 The Python model (``kazmix/model.py``) gives the conversion gain against RF frequency,
 compression, I/Q imbalance, IF offset and a noise estimate, and runs an FMCW chirp through
 them. The model bench (``kazmix/model_bench.py``, bench ``model`` of
-``signoff/kazmix.toml``) takes every parameter from block simulations at the same corner
-(``benches/model/``) and runs the whole circuit's conversion deck beside them, which it
-compares but never feeds into the gain chain.
+``signoff/kazmix.toml``) takes the parameters of the gain chain, compression and noise from
+block simulations at the same corner (``benches/model/``). The I/Q relation is taken from the
+whole circuit's conversion run instead, because the I/Q imbalance arises between the two LO
+buffers, the quads and the layout of both halves, which no single block run holds. That run's
+gain is compared with the model's but never fed into the gain chain.
 
 6.1 Equations
 ~~~~~~~~~~~~~
@@ -563,12 +565,15 @@ The conversion gain of each channel from the RF port is the product of three blo
 
 ``Z11 ... Z22`` are the input match's differential Z-parameters (``.ac`` of ``rf_match``),
 and ``Y_in`` is the core's differential input admittance, read from the core run's base
-currents at 76, 79 and 80.5 GHz. ``G_core`` is the core's IF current over its base voltage,
-from the extracted core between its own ports with its tail coils, IF loads, loops and the
-bench's IF load around it. It is simulated at three LO amplitudes and taken at the swing
-``A_LO`` that the LO buffer delivers into the core's measured LO input. ``Z_IF`` is the IF
-network's differential impedance (``if_load`` with ``cm_loop``, the wiring and 1 kohm ||
-100 fF). Between the three RF tones the figures follow a parabola in frequency.
+currents. ``G_core`` is the core's IF current over its base voltage, from the extracted core
+between its own ports with its tail coils, IF loads, loops and the bench's IF load around it.
+Both are read at 76, 79 and 81 GHz as the band bench and a chirp see them: the LO 0.5 GHz
+below the RF (75.5, 78.5 and 80.5 GHz), upper sideband only. At 79 GHz the core is simulated
+at three LO amplitudes and taken at the swing ``A_LO`` that the LO buffer delivers into the
+core's measured LO input. At 76 and 81 GHz it is simulated once, near the buffer's swing at
+that LO frequency, and moved to that swing by the 79 GHz sweep's LO dependence. ``Z_IF`` is
+the IF network's differential impedance (``if_load`` with ``cm_loop``, the wiring and 1 kohm
+|| 100 fF). Between the three band points the figures follow a parabola in frequency.
 
 Compression comes from the transconductors' DC transfer ``i_gm(v)`` with the tails held (a
 ``.dc`` sweep of the core) and the quad current ``I_q`` of the core run. Each quad pair carries
@@ -587,8 +592,9 @@ The noise figure is an estimate, double-sideband, referred to the port::
 
 with ``N_src = 4 k T 100 ohm``, the match's own noise from ``.noise``, the transconductors'
 collector shot noise ``q I_gm / Gm_dc^2`` and the IF network's noise from ``.noise``. It leaves
-out the quads' switching noise, the HBTs' base resistance and the noise folded from the LO's
-harmonics, so it reads lower than the noise bench's transistor-level estimate.
+out the quads' switching noise, the HBTs' base resistance, the bleed PMOS pair's channel noise,
+the tail coil's loss and the noise folded from the LO's harmonics, so it reads lower than the
+noise bench's transistor-level estimate.
 
 6.2 Chirp
 ~~~~~~~~~
@@ -602,6 +608,13 @@ estimated noise figure (fixed seed) are added, and 4000 samples at 100 MHz are t
 receiver removes each channel's mean, forms I - jQ, applies a Hann window, finds the
 strongest line away from DC and refines it by a parabola through the log magnitudes. The range
 is R = T c f_b / (2B). With Q inverted, the line lies at -f_b and the range reads about -30 m.
+
+Row ``chirp_range`` can therefore catch the sign of the I/Q relation (an inverted Q or a
+swapped sideband) and the chain's group delay ``tau``, the slope of its phase across the chirp,
+which moves the range by ``c tau / 2`` (0.25 ps for the 37.5 mm limit). It cannot catch a gain
+slope or a gain level, because the line's position does not depend on them, nor a phase error
+short of 90 deg, which only leaves an image line at -f_b. With the sideband right, the range
+error is that group delay plus the peak interpolation's own error.
 
 6.3 Agreement
 ~~~~~~~~~~~~~

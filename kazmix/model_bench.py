@@ -5,7 +5,8 @@
 
 Runs the block decks of benches/model/ and the whole circuit's conversion deck in $SIGNOFF_DIR
 through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, builds kazmix.model from the blocks, and prints
-model.* figures as name = number lines. Any failed run or unreadable figure exits 1.
+model.* figures as name = number lines. Any failed run or unreadable figure exits 1; the plot
+curves come after the figures, and one that can't be drawn is named in model.json.
 """
 import json
 import math
@@ -21,9 +22,8 @@ from kazmix import model as md
 
 ROOT = os.getcwd()
 DECKS = os.path.join("benches", "model")
-F_LO, F_IF = 78.5e9, 0.5e9
-BAND = (76e9, 79e9, 80.5e9)                 # the core run's RF tones
-BAND_IF = {76e9: 2.5e9, 79e9: 0.5e9, 80.5e9: 2.0e9}
+F_LO, F_IF = 78.5e9, 0.5e9                  # the band's centre: the LO amplitude sweep
+BAND = (76e9, 79e9, 81e9)                   # RF points, each with the LO F_IF below it
 A_LO_SWEEP = (0.15, 0.26, 0.37)             # LO EMF a side: 0.26-0.64 V differential at the quads
 P_SMALL, P_LARGE = -40.0, -22.0             # dBm: the compression row's levels
 WINDOW = (2.25e-9, 4.25e-9)
@@ -50,8 +50,9 @@ def wire_caps(path=os.path.join("cells", "kazmix.sp")):
     return caps
 
 
-def run_deck(name, params, run_dir, body=None):
-    """Write run folder deck NAME.sp (title, header, cells, coils, params, body) and run it."""
+def run_deck(name, params, run_dir, body=None, fallback=None):
+    """Write run folder deck NAME.sp (title, header, cells, coils, params, body) and run it.
+    A fallback line (an .option) is added to a second run when the first fails."""
     src = body or os.path.join(ROOT, DECKS, name + ".sp")
     with open(src) as fh:
         lines = fh.read().splitlines()
@@ -61,9 +62,19 @@ def run_deck(name, params, run_dir, body=None):
             f".include {os.path.join(ROOT, 'models', 'coil.sp')}"]
     if params:
         head.append(".param " + " ".join(f"{k}={v:.9g}" for k, v in params.items()))
+    try:
+        run_ngspice(name, head + lines[1:], run_dir)
+    except BenchError as e:
+        if not fallback:
+            raise
+        print(f"kazmix.model_bench: {e}; run again with {fallback}", file=sys.stderr)
+        run_ngspice(name, head + [fallback] + lines[1:], run_dir)
+
+
+def run_ngspice(name, lines, run_dir):
     deck = os.path.join(run_dir, name + ".sp")
     with open(deck, "w") as fh:
-        fh.write("\n".join(head + lines[1:]) + "\n")
+        fh.write("\n".join(lines) + "\n")
     log = os.path.join(run_dir, name + ".log")
     try:
         with open(log, "w") as fh:
@@ -99,29 +110,40 @@ def tone(d, name, f):
     return ms.tone(d["time"], d[name], f, *WINDOW)
 
 
-def core_figures(run_dir):
-    """The core at one LO amplitude: G_core = i_IF / v_bases and Y_in at each RF tone, the LO
-    input admittance, the quad and transconductor currents, tail level and IF offset."""
+def lo_of(f_rf):
+    """The LO of a band point: F_IF below it, so the RF is the upper sideband."""
+    return f_rf - F_IF
+
+
+def side_load(y_d, f):
+    """A differential admittance y_d = i_d / v_d (i_d = (i_p - i_n) / 2, v_d = v_p - v_n) as the
+    capacitance and conductance on each pin: a side sees i_p / v_p = 2 y_d."""
+    return 2 * y_d.imag / (2 * math.pi * f), 2 * y_d.real
+
+
+def core_figures(run_dir, f_rf, f_lo):
+    """The core at one LO amplitude and frequency: G_core = i_IF / v_bases and Y_in at the RF,
+    the LO input admittance, the quad and transconductor currents a side, tail level and IF
+    offset. Upper sideband only: the IF is f_rf - f_lo, and a lower one fails."""
+    f_if = f_rf - f_lo
+    if not f_if > 0:
+        raise BenchError(f"RF {f_rf / 1e9:g} GHz lies below its LO {f_lo / 1e9:g} GHz: "
+                         "the model reads the upper sideband only")
     d = ms.read_wrdata(os.path.join(run_dir, "m_core.txt"),
                        ("time", "rf", "irf", "lo", "ilo", "ifi", "ifq", "iifi", "iifq", "iq",
                         "ivss", "tail", "vgbi", "vgbq"))
     # settled: the IF tones and bleed gate biases of the window and of the one 1 ns earlier agree
-    # (plain transforms: the IF currents carry the 76 and 80.5 GHz tones, which the measure
-    # module's drift fit does not null)
     early = (WINDOW[0] - 1e-9, WINDOW[1] - 1e-9)
     for ch in ("iifi", "iifq"):
-        ms.periodic(ms.tone(d["time"], d[ch], F_IF, *early), tone(d, ch, F_IF), f"core run {ch}")
+        ms.periodic(ms.tone(d["time"], d[ch], f_if, *early), tone(d, ch, f_if), f"core run {ch}")
     for node in ("vgbi", "vgbq"):
         ms.periodic(ms.tone(d["time"], d[node], 0, *early).real, tone(d, node, 0).real,
                     f"core run {node}", volts=True, limit_v=ms.PERIODIC_BIAS_V)
-    out = {"g_i": {}, "g_q": {}, "y_in": {}}
-    for f in BAND:
-        rf = tone(d, "rf", f)
-        out["g_i"][f] = tone(d, "iifi", BAND_IF[f]) / rf
-        out["g_q"][f] = tone(d, "iifq", BAND_IF[f]) / rf
-        out["y_in"][f] = tone(d, "irf", f) / rf
-    lo = tone(d, "lo", F_LO)
-    out.update(lo_amp=abs(lo), y_lo=tone(d, "ilo", F_LO) / lo,
+    rf = tone(d, "rf", f_rf)
+    lo = tone(d, "lo", f_lo)
+    out = {"g_i": tone(d, "iifi", f_if) / rf, "g_q": tone(d, "iifq", f_if) / rf,
+           "y_in": tone(d, "irf", f_rf) / rf}
+    out.update(lo_amp=abs(lo), y_lo=tone(d, "ilo", f_lo) / lo,
                i_quad=-tone(d, "iq", 0).real, i_gm=tone(d, "ivss", 0).real / 4,
                v_tail=tone(d, "tail", 0).real,
                offset_i=tone(d, "ifi", 0).real, offset_q=tone(d, "ifq", 0).real)
@@ -130,10 +152,11 @@ def core_figures(run_dir):
     return out
 
 
-def lobuf_figures(run_dir):
+def lobuf_figures(run_dir, f_lo):
+    """The LO buffer's differential swing at f_lo and its output DC level."""
     d = ms.read_wrdata(os.path.join(run_dir, "m_lobuf.txt"), ("time", "lo", "lodc"))
     t, w = d["time"], (1e-9, 3e-9)
-    return abs(ms.tone(t, d["lo"], F_LO, *w)), ms.tone(t, d["lodc"], 0, *w).real
+    return abs(ms.tone(t, d["lo"], f_lo, *w)), ms.tone(t, d["lodc"], 0, *w).real
 
 
 def match_figures(run_dir):
@@ -175,32 +198,57 @@ def main():
     temp = float(os.environ["SIGNOFF_TEMP"])
     caps = wire_caps()
 
-    # LO buffer, first pass: its DC level, loaded by the wiring alone
-    run_deck("lobuf", {"c_lo": 0.0, "g_lo": 0.0, "c_wire": caps["LIP"]}, run_dir)
-    _, lo_level = lobuf_figures(run_dir)
-    lo_dc = vdd - lo_level
+    def lo_swing(f_lo, y_lo):
+        """The LO buffer's swing at f_lo into the wiring and the core's LO input y_lo."""
+        c_lo, g_lo = side_load(y_lo, f_lo) if y_lo is not None else (0.0, 0.0)
+        run_deck("lobuf", {"f_lo": f_lo, "c_lo": c_lo, "g_lo": max(g_lo, 1e-9),
+                           "c_wire": caps["LIP"]}, run_dir)
+        return lobuf_figures(run_dir, f_lo)
 
-    # core, LO amplitude swept
+    # LO buffer, first pass: its DC level, loaded by the wiring alone
+    lo_dc = vdd - lo_swing(F_LO, None)[1]
+
+    # core at one band point and LO EMF; KLU first, the sparse solver if KLU loses the run
     a_rf = md.source_emf(P_SMALL) / 2       # a side, as the fixture's -40 dBm source
-    sweep = []
-    for k, a_lo in enumerate(A_LO_SWEEP):
-        run_deck("core", {"a_lo": a_lo, "lo_dc": lo_dc, "a_rf": a_rf, "c_if": caps["IFIP"]}, run_dir)
-        sweep.append(core_figures(run_dir))
-        os.replace(os.path.join(run_dir, "m_core.txt"), os.path.join(run_dir, f"m_core{k}.txt"))
+
+    def core_run(f_rf, a_lo, tag):
+        run_deck("core", {"f_lo": lo_of(f_rf), "f_rf": f_rf, "a_lo": a_lo, "lo_dc": lo_dc,
+                          "a_rf": a_rf, "c_if": caps["IFIP"]}, run_dir, fallback=".option sparse")
+        fig = core_figures(run_dir, f_rf, lo_of(f_rf))
+        os.replace(os.path.join(run_dir, "m_core.txt"), os.path.join(run_dir, f"m_core_{tag}.txt"))
+        return fig
+
+    # the band's centre, LO amplitude swept
+    sweep = [core_run(79e9, a_lo, f"79g_{k}") for k, a_lo in enumerate(A_LO_SWEEP)]
     amps = np.array([c["lo_amp"] for c in sweep])
+
+    def at_centre(key, a):
+        return md.at_lo(amps, np.array([c[key] for c in sweep]), a)
 
     # LO buffer into the core's LO input: two passes, the load taken at the swing found
     a_buf = float(np.mean(amps))
     for _ in range(2):
-        y_lo = md.at_lo(amps, np.array([c["y_lo"] for c in sweep]), a_buf)
-        # y_lo is differential (i_d / v_d); a side it is twice that
-        run_deck("lobuf", {"c_lo": 2 * y_lo.imag / (2 * math.pi * F_LO), "g_lo": max(2 * y_lo.real, 1e-9),
-                           "c_wire": caps["LIP"]}, run_dir)
-        a_buf, _ = lobuf_figures(run_dir)
+        y_lo = at_centre("y_lo", a_buf)
+        a_buf = lo_swing(F_LO, y_lo)[0]
+    swing = {79e9: a_buf}
 
-    def core_at(key, f=None):
-        vals = [c[key][f] if f else c[key] for c in sweep]
-        return md.at_lo(amps, np.array(vals), a_buf)
+    # the band's edges, each with its own LO: the core driven to the buffer's swing there (the
+    # load and the EMF taken from the centre), then the buffer into the load read at that LO
+    edge = {}
+    for f in BAND:
+        if f == 79e9:
+            continue
+        a_guess = lo_swing(lo_of(f), y_lo)[0]
+        edge[f] = core_run(f, md.at_lo(amps, np.array(A_LO_SWEEP), a_guess), f"{f / 1e9:.0f}g")
+        swing[f] = lo_swing(lo_of(f), edge[f]["y_lo"])[0]
+
+    def core_at(key, f=79e9):
+        """A core figure of band point f at the LO buffer's swing there. At an edge, the run's
+        figure moved from its own LO amplitude to the swing by the centre's LO dependence."""
+        if f == 79e9:
+            return at_centre(key, swing[f])
+        run = edge[f]
+        return run[key] * at_centre(key, swing[f]) / at_centre(key, run["lo_amp"])
 
     g_i = {f: core_at("g_i", f) for f in BAND}
     g_q = {f: core_at("g_q", f) for f in BAND}
@@ -215,7 +263,8 @@ def main():
 
     # match, loaded by the core's input at 79 GHz for its noise
     y79 = y_in[79e9]
-    run_deck("match", {"c_in": 2 * y79.imag / (2 * math.pi * 79e9), "g_in": 2 * y79.real}, run_dir)
+    c_in, g_in = side_load(y79, 79e9)
+    run_deck("match", {"c_in": c_in, "g_in": g_in}, run_dir)
     mt = match_figures(run_dir)
     n_match = noise_at(os.path.join(run_dir, "m_match_noise.txt"), 79e9, "inoise_spectrum")
 
@@ -291,26 +340,42 @@ def main():
         "nf_dsb_db": nf,
         "range_m": r_found, "range_error_m": abs(r_found - md.CHIRP["range"]),
     }
-
-    # curves for the datasheet's plots
-    f_band = np.linspace(76e9, 81e9, 21)
-    p_axis = np.arange(-40.0, -9.0, 1.0)
-    curves = {
-        "band_ghz": list(f_band / 1e9),
-        "gain_i_db": [md.db20(gain(f, "i")) for f in f_band],
-        "gain_q_db": [md.db20(gain(f, "q")) for f in f_band],
-        "s11_ghz": list(mt["f"] / 1e9),
-        "s11_db": list(md.s11_db(np.array([md.input_impedance(*z_match(f), y_core(f)) for f in mt["f"]]))),
-        "pin_dbm": list(p_axis), "gain_pin_db": [md.db20(cg_i) - drop(p) for p in p_axis],
-        "beat_mhz": list(f_ax / 1e6), "beat_db": list(20 * np.log10(spec / spec.max() + 1e-12)),
-        "beat_true_mhz": f_b / 1e6, "figures": figs,
-    }
-    with open(os.path.join(run_dir, "model.json"), "w") as fh:
-        json.dump(curves, fh)
+    for f in BAND:
+        tag = f"{f / 1e9:.0f}g"
+        figs[f"lo_amp_{tag}_v"] = swing[f]
+        for ch in ("i", "q"):
+            figs[f"gain_{ch}_{tag}_db"] = md.db20(gain(f, ch))
     for k, v in figs.items():
         if not math.isfinite(v):
             raise BenchError(f"{k} is not finite")
-        print(f"{k} = {v:.6g}")
+        print(f"{k} = {v:.6g}", flush=True)
+
+    # curves for the datasheet's plots, after the figures: one that can't be drawn is named in
+    # model.json with its reason, and make plots fails on it
+    f_band = np.linspace(76e9, 81e9, 21)
+    p_axis = np.arange(-40.0, -9.0, 1.0)
+    curves = {
+        "band_ghz": lambda: list(f_band / 1e9),
+        "gain_i_db": lambda: [md.db20(gain(f, "i")) for f in f_band],
+        "gain_q_db": lambda: [md.db20(gain(f, "q")) for f in f_band],
+        "s11_ghz": lambda: list(mt["f"] / 1e9),
+        "s11_db": lambda: list(md.s11_db(np.array([md.input_impedance(*z_match(f), y_core(f))
+                                                   for f in mt["f"]]))),
+        "pin_dbm": lambda: list(p_axis),
+        "gain_pin_db": lambda: [md.db20(cg_i) - drop(p) for p in p_axis],
+        "beat_mhz": lambda: list(f_ax / 1e6),
+        "beat_db": lambda: list(20 * np.log10(spec / spec.max() + 1e-12)),
+        "beat_true_mhz": lambda: f_b / 1e6,
+    }
+    out = {"figures": figs, "not_drawn": {}}
+    for key, make in curves.items():
+        try:
+            out[key] = make()
+        except (md.ModelError, ValueError, FloatingPointError) as e:
+            out["not_drawn"][key] = str(e)
+            print(f"kazmix.model_bench: curve {key} not drawn: {e}", file=sys.stderr)
+    with open(os.path.join(run_dir, "model.json"), "w") as fh:
+        json.dump(out, fh)
 
 
 if __name__ == "__main__":

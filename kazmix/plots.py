@@ -4,6 +4,7 @@
 """Run as `python3 -m kazmix.plots [--run DIR] [--out DIR] [--touchstone DIR]` (make plots)."""
 import argparse
 import json
+import math
 import os
 import re
 import sys
@@ -17,6 +18,7 @@ from matplotlib.lines import Line2D
 from matplotlib.ticker import MaxNLocator
 
 from kazmix import measure
+from kazmix.model import image_rejection_db
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CORNERS = ("tt", "slow_cold", "slow_hot", "fast_cold", "fast_hot")
@@ -35,6 +37,7 @@ PIN_LARGE_DBM = -22.0
 S11_LIMIT_DB = -7.0
 MISMATCH_LIMIT_DB = 0.4
 PHASE_LIMIT_DEG = 3.0
+BAND_TARGET_DB = 0.5        # model against the band bench: the datasheet's figure, printed, not judged
 
 
 class PlotError(Exception):
@@ -43,8 +46,8 @@ class PlotError(Exception):
 
 # ---- inputs -----------------------------------------------------------------------------------
 
-def read_model(run, corner, curves=(), scalars=()):
-    """Curves (equal-length arrays) and scalars of the model bench's model.json at a corner."""
+def model_json(run, corner):
+    """The model bench's model.json at a corner: its path and its object."""
     path = os.path.join(run, "spec", "model", corner, "model.json")
     if not os.path.exists(path):
         raise PlotError(f"{path}: missing")
@@ -55,9 +58,20 @@ def read_model(run, corner, curves=(), scalars=()):
         raise PlotError(f"{path}: unreadable ({e})") from None
     if not isinstance(data, dict):
         raise PlotError(f"{path}: not a JSON object")
+    return path, data
+
+
+def read_model(run, corner, curves=(), scalars=()):
+    """Curves (equal-length arrays) and scalars of the model bench's model.json at a corner."""
+    path, data = model_json(run, corner)
+    not_drawn = data.get("not_drawn", {})
+    if not isinstance(not_drawn, dict):
+        raise PlotError(f"{path}: not_drawn is not a JSON object")
 
     out = {}
     for key in curves + scalars:
+        if key in not_drawn:
+            raise PlotError(f"{path}: the model bench did not draw {key}: {not_drawn[key]}")
         if key not in data:
             raise PlotError(f"{path}: no key {key!r}")
         try:
@@ -73,6 +87,23 @@ def read_model(run, corner, curves=(), scalars=()):
     lengths = {len(out[key]) for key in curves}
     if len(lengths) > 1 or min(lengths, default=2) < 2:
         raise PlotError(f"{path}: {', '.join(curves)} are not curves of one length")
+    return out
+
+
+def model_figures(run, corner, names):
+    """Figures of the model bench's model.json at a corner: {name: number}."""
+    path, data = model_json(run, corner)
+    figures = data.get("figures")
+    if not isinstance(figures, dict):
+        raise PlotError(f"{path}: no figures")
+    out = {}
+    for name in names:
+        if name not in figures:
+            raise PlotError(f"{path}: no figure {name!r}")
+        value = figures[name]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise PlotError(f"{path}: figure {name} is not a finite number")
+        out[name] = float(value)
     return out
 
 
@@ -104,6 +135,28 @@ def iq_samples(run, corner):
     return found
 
 
+def iq_figures(run, corner):
+    """kazmix.measure.iq of each mismatch sample of the iq bench at a corner: [(n, figures)], by n."""
+    return [(n, measured(measure.iq, folder, ("iq.txt",))) for n, folder in iq_samples(run, corner)]
+
+
+def band_gains(run, corner):
+    """The lower of I and Q at each band point, {f_ghz: (model dB, band bench dB)}."""
+    names = {f_rf / 1e9: [f"gain_{channel}_{f_rf / 1e9:.0f}g_db" for channel in ("i", "q")]
+             for f_rf, _ in measure.BAND}
+    model = model_figures(run, corner, [key for keys in names.values() for key in keys])
+    folder = os.path.join(run, "spec", "band", corner)
+    if not os.path.isdir(folder):
+        raise PlotError(f"{folder}: missing")
+    bench = measured(measure.band, folder, [name for _, name in measure.BAND])
+    gains = {}
+    for f_ghz, keys in names.items():
+        if not all(key in bench for key in keys):
+            raise PlotError(f"kazmix.measure.band() gives no {' or '.join(keys)}")
+        gains[f_ghz] = (min(model[key] for key in keys), min(bench[key] for key in keys))
+    return gains
+
+
 def s11_network(run, corner):
     """S11 of the s11 bench's quiescent sweep at a corner as a one-port against Z0."""
     path = os.path.join(run, "spec", "s11", corner, "s11_ac.txt")
@@ -119,6 +172,44 @@ def s11_network(run, corner):
     return network
 
 
+# ---- model against the benches ---------------------------------------------------------------
+
+def band_difference(run, corners=CORNERS):
+    """The model's gain less the band bench's at each band point, both the lower of I and Q:
+    {corner: {f_ghz: dB}}."""
+    return {corner: {f_ghz: model - bench for f_ghz, (model, bench) in band_gains(run, corner).items()}
+            for corner in corners}
+
+
+def largest_difference(differences):
+    """The difference of largest magnitude in {corner: {f_ghz: dB}}: (corner, f_ghz, dB)."""
+    return max(((corner, f_ghz, difference) for corner, row in differences.items()
+                for f_ghz, difference in row.items()), key=lambda entry: abs(entry[2]))
+
+
+def image_rejection_at(mismatch_db, phase_error_deg):
+    """The model's image rejection from a gain mismatch in dB; the formula is symmetric in rho
+    and 1 / rho, so the mismatch's sign does not matter."""
+    return image_rejection_db(10 ** (mismatch_db / 20), phase_error_deg)
+
+
+def image_rejection(run):
+    """The model's image rejection: the least of the circuit without mismatch over the corners,
+    the least over every iq sample of every corner, and at the I/Q rows' limits."""
+    circuit = [{"irr_db": model_figures(run, corner, ("irr_db",))["irr_db"], "corner": corner}
+               for corner in CORNERS]
+    samples = []
+    for corner in CORNERS:
+        for n, figures in iq_figures(run, corner):
+            mismatch, phase = figures["gain_mismatch_db"], figures["phase_error_deg"]
+            samples.append({"irr_db": image_rejection_at(mismatch, phase), "corner": corner,
+                            "sample": n, "mismatch_db": mismatch, "phase_error_deg": phase})
+    return {"circuit": min(circuit, key=lambda entry: entry["irr_db"]),
+            "sample": min(samples, key=lambda entry: entry["irr_db"]),
+            "limits": {"irr_db": image_rejection_at(MISMATCH_LIMIT_DB, PHASE_LIMIT_DEG),
+                       "mismatch_db": MISMATCH_LIMIT_DB, "phase_error_deg": PHASE_LIMIT_DEG}}
+
+
 # ---- figures ----------------------------------------------------------------------------------
 
 def save(fig, out, name):
@@ -132,14 +223,7 @@ def plot_gain_band(run, out):
     curves = {}
     for corner in BAND_CORNERS:
         model = read_model(run, corner, ("band_ghz", "gain_i_db", "gain_q_db"))
-        figures = measured(measure.band, os.path.join(run, "spec", "band", corner),
-                           [name for _, name in measure.BAND])
-        points = []
-        for f in f_ghz:
-            keys = [f"gain_{channel}_{f:.0f}g_db" for channel in ("i", "q")]
-            if not all(key in figures for key in keys):
-                raise PlotError(f"kazmix.measure.band() gives no {' or '.join(keys)}")
-            points.append(min(figures[key] for key in keys))
+        points = [bench for _, bench in band_gains(run, corner).values()]
         curves[corner] = (model["band_ghz"], np.minimum(model["gain_i_db"], model["gain_q_db"]), points)
 
     fig, ax = plt.subplots(figsize=SIZE, dpi=DPI)
@@ -195,7 +279,7 @@ def plot_s11(run, out, touchstone):
 def plot_iq_samples(run, out):
     results = {}
     for corner in CORNERS:
-        rows = [(n, measured(measure.iq, folder, ("iq.txt",))) for n, folder in iq_samples(run, corner)]
+        rows = iq_figures(run, corner)
         results[corner] = ([n for n, _ in rows], [r["gain_mismatch_db"] for _, r in rows],
                            [r["phase_error_deg"] for _, r in rows])
 
@@ -252,10 +336,27 @@ def main(argv=None):
         plot_s11(args.run, args.out, args.touchstone)
         plot_iq_samples(args.run, args.out)
         plot_beat(args.run, args.out)
+        differences = band_difference(args.run)
+        rejection = image_rejection(args.run)
     except PlotError as e:
         plt.close("all")
         print(f"kazmix.plots: error: {e}", file=sys.stderr)
         return 1
+
+    for corner, row in differences.items():
+        print(f"kazmix.plots: model - band bench, {corner}: "
+              + ", ".join(f"{f_ghz:.0f} GHz {difference:+.2f} dB" for f_ghz, difference in row.items()))
+    corner, f_ghz, difference = largest_difference(differences)
+    print(f"kazmix.plots: model - band bench, largest: {difference:+.2f} dB at {corner}, {f_ghz:.0f} GHz "
+          f"(datasheet target within {BAND_TARGET_DB:g} dB)")
+    circuit, sample, limits = rejection["circuit"], rejection["sample"], rejection["limits"]
+    print(f"kazmix.plots: image rejection of the circuit without mismatch, least: "
+          f"{circuit['irr_db']:.1f} dB at {circuit['corner']}")
+    print(f"kazmix.plots: image rejection at the iq samples, least: {sample['irr_db']:.1f} dB at "
+          f"{sample['corner']} sample {sample['sample']} ({sample['mismatch_db']:.2f} dB, "
+          f"{sample['phase_error_deg']:.2f} deg)")
+    print(f"kazmix.plots: image rejection at the I/Q rows' limits ({limits['mismatch_db']:g} dB, "
+          f"{limits['phase_error_deg']:g} deg): {limits['irr_db']:.1f} dB")
     print(f"kazmix.plots: wrote gain_band.png, gain_pin.png, s11.png, iq_samples.png, beat.png "
           f"in {args.out} and kazmix_s11_<corner>.s1p in {args.touchstone}")
     return 0

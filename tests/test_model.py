@@ -47,6 +47,119 @@ def test_band_interpolation_magnitude_and_phase():
     assert md.over_band(f, v, 79e9) == pytest.approx(v[1], rel=1e-9)
 
 
+def test_band_interpolation_between_points():
+    # magnitude and phase each a parabola in f: exact between the points; the phase passes
+    # 180 deg between 79 and 81 GHz, so it must be unwrapped before the fit
+    band = np.array(mb.BAND)
+
+    def magnitude(f):
+        x = (f - 79e9) / 1e9
+        return 1.5 + 0.05 * x - 0.02 * x ** 2
+
+    def phase(f):
+        x = (f - 79e9) / 1e9
+        return np.radians(175.0 + 8.0 * x - 1.5 * x ** 2)
+
+    def real(f):
+        x = (f - 79e9) / 1e9
+        return 3.0 - 0.2 * x + 0.05 * x ** 2
+
+    values = magnitude(band) * np.exp(1j * phase(band))
+    for f in (77.5e9, 80e9):
+        expect = magnitude(f) * np.exp(1j * phase(f))
+        assert md.over_band(band, values, f) == pytest.approx(expect, rel=1e-9)
+        assert md.over_band(band, real(band), f) == pytest.approx(real(f), rel=1e-9)
+
+
+def test_side_load_of_a_per_pin_load():
+    # 20 fF and 1 mS on each pin, driven +v/2 and -v/2
+    f = 78.5e9
+    pin = 1e-3 + 2j * math.pi * f * 20e-15
+    v_p, v_n = 0.15, -0.15
+    i_d = (pin * v_p - pin * v_n) / 2
+    capacitance, conductance = mb.side_load(i_d / (v_p - v_n), f)
+    assert capacitance == pytest.approx(20e-15, rel=1e-9, abs=0)
+    assert conductance == pytest.approx(1e-3, rel=1e-9)
+
+
+# ---- core run readers -------------------------------------------------------------------------
+
+STEP = 0.25e-12
+CORE_COLUMNS = ("time", "rf", "irf", "lo", "ilo", "ifi", "ifq", "iifi", "iifq", "iq", "ivss",
+                "tail", "vgbi", "vgbq")
+# the figures of a synthetic core run; phases away from 0 and 180 deg, so a conjugate shows
+CORE = {"rf": 4e-3, "rf_phase": math.radians(50.0),
+        "g_i": 12e-3 * np.exp(1j * math.radians(35.0)),
+        "g_q": 11e-3 * np.exp(1j * math.radians(-55.0)),
+        "y_in": 16e-3 * np.exp(1j * math.radians(60.0)),
+        "lo_amp": 0.45, "y_lo": 9e-3 * np.exp(1j * math.radians(35.0)),
+        "i_quad": 1.8e-3, "i_gm": 2.5e-3, "v_tail": 0.62,
+        "offset_i": 4e-3, "offset_q": -3e-3, "vgb": 0.95}
+
+
+def cosine(t, f, phasor):
+    """Re(phasor exp(j 2 pi f t)): the waveform of a tone's complex amplitude."""
+    return np.abs(phasor) * np.cos(2 * np.pi * f * t + np.angle(phasor))
+
+
+def core_file(path, f_rf, f_lo, sideband=1, drift_per_ns=0.0, omit=()):
+    """A core run, steady from t = 0, with the figures of CORE. The IF carries phase
+    sideband * rf_phase (the LO's is zero); the I current can grow by drift_per_ns."""
+    t = STEP * np.arange(int(round(4.25e-9 / STEP)) + 1)
+    f_if = abs(f_rf - f_lo)
+    rf = CORE["rf"] * np.exp(1j * CORE["rf_phase"])
+    if_drive = CORE["rf"] * np.exp(1j * sideband * CORE["rf_phase"])
+    # feedthrough on other grid tones (DC, LO, RF, the IF's second), which the reader skips
+    leak = (20e-6 + cosine(t, f_lo, 30e-6j) + cosine(t, f_rf, 10e-6) + cosine(t, 2 * f_if, 5e-6))
+    columns = {
+        "time": t,
+        "rf": cosine(t, f_rf, rf),
+        "irf": cosine(t, f_rf, CORE["y_in"] * rf),
+        "lo": cosine(t, f_lo, CORE["lo_amp"]),
+        "ilo": cosine(t, f_lo, CORE["y_lo"] * CORE["lo_amp"]),
+        "ifi": np.full_like(t, CORE["offset_i"]) + cosine(t, f_if, 0.1),
+        "ifq": np.full_like(t, CORE["offset_q"]) + cosine(t, f_if, -0.1j),
+        "iifi": (cosine(t, f_if, CORE["g_i"] * if_drive) + leak) * (1 + drift_per_ns * t / 1e-9),
+        "iifq": cosine(t, f_if, CORE["g_q"] * if_drive) + leak,
+        "iq": np.full_like(t, -CORE["i_quad"]) + cosine(t, 2 * f_lo, 50e-6),
+        "ivss": np.full_like(t, 4 * CORE["i_gm"]) + cosine(t, 2 * f_rf, 20e-6),
+        "tail": np.full_like(t, CORE["v_tail"]) + cosine(t, 2 * f_lo, 0.02),
+        "vgbi": np.full_like(t, CORE["vgb"]),
+        "vgbq": np.full_like(t, CORE["vgb"] + 0.02),
+    }
+    names = [n for n in CORE_COLUMNS if n not in omit]
+    np.savetxt(path / "m_core.txt", np.column_stack([columns[n] for n in names]), fmt="%.10e",
+               header=" ".join(names), comments="")
+
+
+@pytest.mark.parametrize("f_rf, f_lo", [(79e9, 78.5e9), (81e9, 80.5e9), (80.5e9, 78.5e9)])
+def test_core_figures_known_answers(tmp_path, f_rf, f_lo):
+    core_file(tmp_path, f_rf, f_lo)
+    fig = mb.core_figures(str(tmp_path), f_rf, f_lo)
+    for key in ("g_i", "g_q", "y_in", "y_lo"):
+        assert fig[key] == pytest.approx(CORE[key], rel=1e-3), key
+        assert fig[key] != pytest.approx(np.conj(CORE[key]), rel=0.1), key
+    # ivss carries four transconductor sides, iq the quads' current into the core as negative
+    for key in ("lo_amp", "i_quad", "i_gm", "v_tail", "offset_i", "offset_q"):
+        assert fig[key] == pytest.approx(CORE[key], rel=1e-3), key
+
+
+def test_core_reads_the_upper_sideband(tmp_path):
+    for f_rf, f_lo in ((78.5e9, 79e9), (79e9, 79e9)):
+        with pytest.raises(mb.BenchError):
+            mb.core_figures(str(tmp_path), f_rf, f_lo)
+    for f in mb.BAND:
+        assert mb.lo_of(f) == pytest.approx(f - 0.5e9, abs=1.0)
+    core_file(tmp_path, 79e9, 78.5e9)
+    upper = mb.core_figures(str(tmp_path), 79e9, 78.5e9)["g_i"]
+    assert upper == pytest.approx(CORE["g_i"], rel=1e-3)
+    # the lower sideband's IF phase is theta - rf_phase: G exp(-2 j rf_phase), 100 deg away
+    core_file(tmp_path, 79e9, 78.5e9, sideband=-1)
+    lower = mb.core_figures(str(tmp_path), 79e9, 78.5e9)["g_i"]
+    assert lower == pytest.approx(CORE["g_i"] * np.exp(-2j * CORE["rf_phase"]), rel=1e-3)
+    assert lower != pytest.approx(upper, rel=0.1)
+
+
 # ---- compression ------------------------------------------------------------------------------
 
 def test_compression_of_a_clipping_quad():
@@ -123,6 +236,14 @@ def test_chirp_with_q_inverted_finds_the_image():
     assert r == pytest.approx(-md.CHIRP["range"], abs=0.01)
 
 
+def test_chirp_sideband_sets_the_sign_of_the_range():
+    r, _, _ = mb.chirp_with_relation(flat, 1.0, 90.0, (0.0, 0.0), 0.0)
+    assert abs(r - md.CHIRP["range"]) < 0.01
+    # Q inverted, or the sideband swapped: the image, at minus the range
+    r, _, _ = mb.chirp_with_relation(flat, 1.0, -90.0, (0.0, 0.0), 0.0)
+    assert r < 0 and abs(abs(r) - md.CHIRP["range"]) < 0.05
+
+
 def test_chirp_with_offset_noise_and_imbalance():
     r, _, _ = mb.chirp_with_relation(flat, 10 ** (0.4 / 20), 93.0, (5e-3, -3e-3), 1e-17)
     assert abs(r - md.CHIRP["range"]) < 0.0375
@@ -178,13 +299,26 @@ def test_missing_or_garbled_block_figures_fail(tmp_path):
         md.db20(0.0)
     # a core run that wrote nothing, and one that is garbled
     with pytest.raises(ms.MeasureError):
-        mb.core_figures(str(tmp_path))
+        mb.core_figures(str(tmp_path), 79e9, 78.5e9)
     (tmp_path / "m_core.txt").write_text("time rf irf\n0 1 x\n")
     with pytest.raises(ms.MeasureError):
-        mb.core_figures(str(tmp_path))
+        mb.core_figures(str(tmp_path), 79e9, 78.5e9)
     (tmp_path / "conv.txt").write_text("time rf ifi ifq p\n")
     with pytest.raises(ms.MeasureError):
         mb.circuit_iq(str(tmp_path))
+
+
+def test_garbled_core_runs_fail(tmp_path):
+    core_file(tmp_path, 79e9, 78.5e9, omit=("ivss",))
+    with pytest.raises(ms.MeasureError):
+        mb.core_figures(str(tmp_path), 79e9, 78.5e9)
+    (tmp_path / "m_core.txt").write_text("")
+    with pytest.raises(ms.MeasureError):
+        mb.core_figures(str(tmp_path), 79e9, 78.5e9)
+    # 5 % a nanosecond: 0.4 dB between the window and the one before it, over the 0.05 dB
+    core_file(tmp_path, 79e9, 78.5e9, drift_per_ns=0.05)
+    with pytest.raises(ms.MeasureError, match="not settled"):
+        mb.core_figures(str(tmp_path), 79e9, 78.5e9)
 
 
 def test_wiring_estimates_read_and_missing(tmp_path):
@@ -192,7 +326,8 @@ def test_wiring_estimates_read_and_missing(tmp_path):
     top.write_text("Xa LIP VSS cparasitic c=6f\nXb LIN VSS cparasitic c=6f\n"
                    "Xc IFIP VSS cparasitic c=5f   ; note\nXd IFIN VSS cparasitic c=5f\n")
     caps = mb.wire_caps(str(top))
-    assert caps["LIP"] == pytest.approx(6e-15) and caps["IFIP"] == pytest.approx(5e-15)
+    assert caps["LIP"] == pytest.approx(6e-15, rel=1e-9, abs=0)
+    assert caps["IFIP"] == pytest.approx(5e-15, rel=1e-9, abs=0)
     top.write_text("Xa LIP VSS cparasitic c=6f\n")
     with pytest.raises(mb.BenchError):
         mb.wire_caps(str(top))
@@ -204,8 +339,39 @@ def test_bench_refuses_to_run_outside_signoff(monkeypatch):
         mb.main()
 
 
+# ---- noise estimate ---------------------------------------------------------------------------
+
+BOLTZMANN = 1.380649e-23
+ELEMENTARY_CHARGE = 1.602176634e-19
+SOURCE_NOISE = 4 * BOLTZMANN * 300.0 * 100.0        # 4 k T R_s at 26.85 C, V^2/Hz
+
+
+def test_noise_figure_known_answers():
+    gm_dc, h_emf, cg_emf = 40e-3, 0.62 * np.exp(0.4j), 2.2 * np.exp(-1.1j)
+
+    def nf(n_match, i_gm, n_if):
+        return md.nf_dsb_estimate(26.85, n_match, i_gm, gm_dc, h_emf, n_if, cg_emf)
+
+    # shot noise q I_gm / (Gm |H|)^2 equal to the source's: F = 2, 3.01 dB; doubled 4.77 dB
+    i_gm = SOURCE_NOISE * gm_dc ** 2 * abs(h_emf) ** 2 / ELEMENTARY_CHARGE
+    assert nf(0.0, i_gm, 0.0) == pytest.approx(10 * math.log10(2), abs=1e-6)
+    assert nf(0.0, 2 * i_gm, 0.0) == pytest.approx(10 * math.log10(3), abs=1e-6)
+    # the IF side's noise equal to the source's from both sidebands, 2 N_src |CG|^2: F = 2
+    n_if = 2 * SOURCE_NOISE * abs(cg_emf) ** 2
+    assert nf(0.0, 0.0, n_if) == pytest.approx(10 * math.log10(2), abs=1e-6)
+    assert nf(SOURCE_NOISE, 0.0, 0.0) == pytest.approx(10 * math.log10(2), abs=1e-6)
+    assert nf(SOURCE_NOISE, i_gm, n_if) == pytest.approx(10 * math.log10(4), abs=1e-6)
+
+
+def test_output_noise_at_a_known_figure():
+    cg_emf = 2.2 * np.exp(-1.1j)
+    expect = 2.5 * 2 * SOURCE_NOISE * abs(cg_emf) ** 2
+    noise = md.output_noise(10 * math.log10(2.5), 26.85, cg_emf)
+    assert noise == pytest.approx(expect, rel=1e-9, abs=0)
+
+
 def test_output_noise_of_a_noiseless_mixer():
     # F = 1 (0 dB): the source's 4 k T R from both sidebands through |CG| = 2
     n = md.output_noise(0.0, 26.85, 2.0)
-    assert n == pytest.approx(2 * 4 * md.K_B * 300.0 * 100.0 * 4.0, rel=1e-9)
-    assert md.output_noise(3.0103, 26.85, 2.0) == pytest.approx(2 * n, rel=1e-4)
+    assert n == pytest.approx(2 * 4 * md.K_B * 300.0 * 100.0 * 4.0, rel=1e-9, abs=0)
+    assert md.output_noise(3.0103, 26.85, 2.0) == pytest.approx(2 * n, rel=1e-4, abs=0)

@@ -2,9 +2,9 @@ Kazmix model bench: the drawn core between its own ports at one LO amplitude
 * ==========================================================================
 * core.sp    model block run: core with tails, IF loads, loops
 * ==========================================================================
-* The model bench writes the includes and the parameters a_lo, lo_dc, a_rf and c_if. Sense
-* sources at the signal pins read the core's own currents, so the IF current and the input and
-* LO admittances are the core's alone.
+* The model bench writes the includes and the parameters f_lo, f_rf, a_lo, lo_dc, a_rf and
+* c_if. Sense sources at the signal pins read the core's own currents, so the IF current and the
+* input and LO admittances are the core's alone.
 
 * supply and bias
 Vdd vdd 0 {vdd}
@@ -12,34 +12,30 @@ Iref vdd iref dc 100u
 Xbias iref vbg vbg vbl vli vref erb vdd 0 bias
 Xdvbg vbg 0 cap_cmim w=52u l=52u          ; the match's VBG return, 4.1 pF
 
-* RF: 79 GHz (IF 0.5 GHz), 76 GHz (IF 2.5 GHz, below the LO) and 80.5 GHz (IF 2 GHz)
+* RF: one tone 0.5 GHz above the LO (upper sideband, as the band bench and a chirp see it)
 * 50 ohm a side, AC-coupled; a bias tee from VBG, so the bias block carries the base current
-Vrfp rsp rsp2 dc 0 sin(0 {a_rf} 79g 0 0 0)
-Vrfp2 rsp2 rsp3 dc 0 sin(0 {a_rf} 76g 0 0 0)
-Vrfp3 rsp3 0 dc 0 sin(0 {a_rf} 80.5g 0 0 0)
+Vrfp rsp 0 dc 0 sin(0 {a_rf} {f_rf} 0 0 0)
 Rsp rsp rfp 50
 Ccp rfp bpx 2p
 Lbp vbg bpx 2n                            ; 1 kohm at 79 GHz; overdamped with the source
 Vsbp bpx bp 0
-Vrfn rsn rsn2 dc 0 sin(0 {a_rf} 79g 0 0 180)
-Vrfn2 rsn2 rsn3 dc 0 sin(0 {a_rf} 76g 0 0 180)
-Vrfn3 rsn3 0 dc 0 sin(0 {a_rf} 80.5g 0 0 180)
+Vrfn rsn 0 dc 0 sin(0 {a_rf} {f_rf} 0 0 180)
 Rsn rsn rfn 50
 Ccn rfn bnx 2p
 Lbn vbg bnx 2n
 Vsbn bnx bn 0
 
-* LO: 78.5 GHz behind 50 ohm a side at VDD - lo_dc; Q leads I by 90 deg
-Vlip lsip vdd dc {-lo_dc} sin({-lo_dc} {a_lo} 78.5g 0 0 0)
+* LO: f_lo behind 50 ohm a side at VDD - lo_dc; Q leads I by 90 deg
+Vlip lsip vdd dc {-lo_dc} sin({-lo_dc} {a_lo} {f_lo} 0 0 0)
 Rlip lsip lipx 50
 Vslip lipx lip 0
-Vlin lsin vdd dc {-lo_dc} sin({-lo_dc} {a_lo} 78.5g 0 0 180)
+Vlin lsin vdd dc {-lo_dc} sin({-lo_dc} {a_lo} {f_lo} 0 0 180)
 Rlin lsin linx 50
 Vslin linx lin 0
-Vlqp lsqp vdd dc {-lo_dc} sin({-lo_dc} {a_lo} 78.5g 0 0 90)
+Vlqp lsqp vdd dc {-lo_dc} sin({-lo_dc} {a_lo} {f_lo} 0 0 90)
 Rlqp lsqp lqpx 50
 Vslqp lqpx lqp 0
-Vlqn lsqn vdd dc {-lo_dc} sin({-lo_dc} {a_lo} 78.5g 0 0 270)
+Vlqn lsqn vdd dc {-lo_dc} sin({-lo_dc} {a_lo} {f_lo} 0 0 270)
 Rlqn lsqn lqnx 50
 Vslqn lqnx lqn 0
 
@@ -74,9 +70,6 @@ Cifin ifin 0 100f
 Rlqf ifqp ifqn 1k noisy=0
 Cifqp ifqp 0 100f
 Cifqn ifqn 0 100f
-
-* the core's operating point fails under KLU at slow_hot: the sparse solver
-.option sparse
 
 .control
 save bp bn lip lin lqp lqn ifip ifin ifqp ifqn tip tin vgbi vgbq vsbp#branch vsbn#branch

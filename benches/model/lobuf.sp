@@ -2,7 +2,8 @@ Kazmix model bench: one LO buffer into the core's LO input
 * ==========================================================================
 * lobuf.sp    model block run: LO buffer swing and DC level
 * ==========================================================================
-* The first pass has no core load (c_lo and g_lo zero) and gives the DC level alone.
+* The model bench writes f_lo, c_lo, g_lo and c_wire. The first pass has no core load (c_lo and
+* g_lo zero) and gives the DC level alone.
 
 * supply and bias
 Vdd vdd 0 {vdd}
@@ -11,9 +12,9 @@ Xbias iref vbg vbg vbl vli vref erb vdd 0 bias
 Rerb erb 0 25                            ; the replica's return as gm_return gives it, without the cells
 
 * LO: 0 dBm a side from 50 ohm, as the benches' fixture
-Vlip lsip 0 sin(0 {sqrt(0.8)/2} 78.5g 0 0 0)
+Vlip lsip 0 sin(0 {sqrt(0.8)/2} {f_lo} 0 0 0)
 Rlip lsip loip 50
-Vlin lsin 0 sin(0 {sqrt(0.8)/2} 78.5g 0 0 180)
+Vlin lsin 0 sin(0 {sqrt(0.8)/2} {f_lo} 0 0 180)
 Rlin lsin loin 50
 Xlo loip loin lop lon vli vbl vdd 0 lo_buffer
 
