@@ -92,12 +92,16 @@ def run_ngspice(name, lines, run_dir):
 
 
 def conversion_deck(run_dir):
-    """benches/conversion.sp with its includes made absolute, as the conversion bench runs it."""
+    """benches/conversion.sp with its includes made absolute, run to the end of its first window:
+    the I/Q relation needs one, and the second serves the conversion bench's off-grid check."""
     with open(os.path.join(ROOT, "benches", "conversion.sp")) as fh:
         text = fh.read()
     bench = os.path.join(ROOT, "benches")
     text = re.sub(r"^\.include\s+(\S+)", lambda m: ".include " + os.path.normpath(
         os.path.join(bench, m.group(1))), text, flags=re.M)
+    text, n = re.subn(r"^tran 0\.5p 6\.25n ", "tran 0.5p 4.25n ", text, flags=re.M)
+    if n != 1:
+        raise BenchError("benches/conversion.sp: no 6.25 ns transient to end at 4.25 ns")
     path = os.path.join(run_dir, "conversion_src.sp")
     with open(path, "w") as fh:
         fh.write(text)

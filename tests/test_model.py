@@ -333,6 +333,20 @@ def test_wiring_estimates_read_and_missing(tmp_path):
         mb.wire_caps(str(top))
 
 
+def test_conversion_deck_ends_after_one_window(tmp_path, monkeypatch):
+    bench = tmp_path / "benches"
+    bench.mkdir()
+    (bench / "conversion.sp").write_text("title\n.include fixture.sp\n.control\n"
+                                         "tran 0.5p 6.25n 0 0.5p\n.endc\n.end\n")
+    monkeypatch.setattr(mb, "ROOT", str(tmp_path))
+    text = open(mb.conversion_deck(str(tmp_path))).read()
+    assert f".include {bench / 'fixture.sp'}" in text
+    assert "tran 0.5p 4.25n 0 0.5p" in text and "6.25n" not in text
+    (bench / "conversion.sp").write_text("title\n.control\ntran 0.5p 4.25n 0 0.5p\n.endc\n.end\n")
+    with pytest.raises(mb.BenchError):
+        mb.conversion_deck(str(tmp_path))
+
+
 def test_bench_refuses_to_run_outside_signoff(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(mb.BenchError):
