@@ -67,6 +67,10 @@ Rlqf ifqp ifqn 1k noisy=0
 Cifqp ifqp 0 100f
 Cifqn ifqn 0 100f
 
+* IF and tail levels to start from: without them KLU loses the operating point at tt and fast_hot
+.nodeset v(ifip)={vdd-0.15} v(ifin)={vdd-0.15} v(ifqp)={vdd-0.15} v(ifqn)={vdd-0.15}
+.nodeset v(tip)=1.1 v(tin)=1.1 v(tqp)=1.1 v(tqn)=1.1
+
 .control
 save bp bn ifip ifin ifqp ifqn vdd vdd#branch vgbi vgbq
 tran 0.5p 6.25n 0 0.5p

@@ -370,3 +370,27 @@ Old voltages from a scratch copy of the headroom deck that wrote every lv device
     fault, five corners) were found alone, but the CI run of c156611 lost the one at fast_hot
     within its transient. Not fixed: the model's core decks stay on the sparse solver, whose
     time varies, and the CPU sum with them (ci_cpu_budget).
+
+## Stage 6: the model across the band
+
+59. **The model's band curve sat 1.25 dB under the band bench at 76 GHz and 0.9 dB over it at
+    81 GHz** (fast_cold, CI run of 23cd1c4), with the opposite slope. Its core run held the LO
+    at 78.5 GHz and took 76 and 80.5 GHz as further RF tones, so 76 GHz was a lower sideband at
+    a 2.5 GHz IF, read with upper-sideband phase, and neither edge saw the quads switched at its
+    own LO frequency or the LO buffer's swing there. Fix: each band point has its own core run
+    with the LO 0.5 GHz below it (75.5, 78.5, 80.5 GHz), upper sideband only; the LO amplitude
+    sweep stays at 78.5 GHz, and the edges are moved to the buffer's swing at their own LO by
+    the sweep's LO dependence. The model then lies within 0.15 dB of the band bench at 76, 79
+    and 81 GHz at every corner (signoff sim runs of the model bench at the five corners,
+    against the band bench of the CI run of 23cd1c4).
+60. **The model's core decks under KLU lost the operating point at fast_hot** (timestep too
+    small in the transient's operating point, after gmin stepping failed with the IF pins'
+    node singular), as they had at slow_hot in stage 3. Fix: .nodesets on the IF and tail
+    nodes, after which all five corners converged under KLU at 27-38 s a run (the sparse
+    solver had taken 45-611 s); the sparse solver stays as a fallback that the bench reports
+    on stderr. benches/core.sp gets the same nodesets.
+61. **The core's own configuration ran on the sparse solver** (about 840 CPU-s a CI run), as
+    its bench lost the operating point under KLU at tt and fast_hot. With the model core deck's
+    .nodesets on the IF and tail nodes it converges under KLU and the 300 Mohm shunt at all
+    five corners in 281 CPU-s (signoff sim of the five corners), its gain 0.02 dB and its power
+    0.3 % under the sparse solver's. signoff/core.toml now uses kazmix.toml's options.
