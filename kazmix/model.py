@@ -79,6 +79,12 @@ def at_lo(amps, values, a):
     return float(np.polyval(np.polyfit(amps, values, deg), a))
 
 
+def moved_to_swing(value, a_run, amps, sweep, a):
+    """A figure read at LO amplitude a_run, moved to amplitude a by the LO dependence of a sweep
+    (sweep against amps) taken at another LO frequency: value F(a) / F(a_run)."""
+    return value * at_lo(amps, sweep, a) / at_lo(amps, sweep, a_run)
+
+
 def over_band(freqs, values, f):
     """A figure known at three RF frequencies, at f: a parabola in f (magnitude and phase of
     a complex figure apart, so a resonance's phase turn does not cancel its magnitude)."""
@@ -180,9 +186,9 @@ def nf_dsb_estimate(temp_c, n_match, i_gm, gm_dc, h_emf, n_if, cg_emf):
     F = 1 + (N_match + N_gm) / N_src + N_IF / (2 N_src |CG|^2),
     N_src = 4 k T R_s, N_gm = q I_gm / (Gm_dc^2 |H|^2) (collector shot noise, I_gm a side).
 
-    The quads' switching noise, the HBTs' base resistance and the noise folded from the LO's
-    harmonics are left out, so the figure is low by those; the noise bench gives the
-    transistor-level estimate."""
+    The quads' switching noise, the HBTs' base resistance, the bleed PMOS pair's channel noise,
+    the tail coil's loss and the noise folded from the LO's harmonics are left out, so the
+    figure is low by those; the noise bench gives the transistor-level estimate."""
     n_src = 4 * K_B * (temp_c + 273.15) * R_SOURCE
     n_gm = Q_E * i_gm / (gm_dc ** 2 * abs(h_emf) ** 2)
     f = 1 + (n_match + n_gm) / n_src + n_if / (2 * n_src * abs(cg_emf) ** 2)

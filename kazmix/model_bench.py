@@ -52,7 +52,8 @@ def wire_caps(path=os.path.join("cells", "kazmix.sp")):
 
 def run_deck(name, params, run_dir, body=None, fallback=None):
     """Write run folder deck NAME.sp (title, header, cells, coils, params, body) and run it.
-    A fallback line (an .option) is added to a second run when the first fails."""
+    A fallback line (an .option) is added to a second run when the first fails; the first
+    run's log is kept as NAME_first.log. Returns the number of fallbacks taken (0 or 1)."""
     src = body or os.path.join(ROOT, DECKS, name + ".sp")
     with open(src) as fh:
         lines = fh.read().splitlines()
@@ -64,14 +65,22 @@ def run_deck(name, params, run_dir, body=None, fallback=None):
         head.append(".param " + " ".join(f"{k}={v:.9g}" for k, v in params.items()))
     try:
         run_ngspice(name, head + lines[1:], run_dir)
+        return 0
     except BenchError as e:
         if not fallback:
             raise
         print(f"kazmix.model_bench: {e}; run again with {fallback}", file=sys.stderr)
-        run_ngspice(name, head + [fallback] + lines[1:], run_dir)
+        os.replace(os.path.join(run_dir, name + ".log"), os.path.join(run_dir, name + "_first.log"))
+    run_ngspice(name, head + [fallback] + lines[1:], run_dir)
+    return 1
 
 
 def run_ngspice(name, lines, run_dir):
+    # an output left by an earlier run must not pass for this one's
+    for ln in lines:
+        m = re.match(r"\s*wrdata\s+(\S+)", ln, re.I)
+        if m and os.path.exists(os.path.join(run_dir, m.group(1))):
+            os.remove(os.path.join(run_dir, m.group(1)))
     deck = os.path.join(run_dir, name + ".sp")
     with open(deck, "w") as fh:
         fh.write("\n".join(lines) + "\n")
@@ -205,6 +214,9 @@ def main():
     def lo_swing(f_lo, y_lo):
         """The LO buffer's swing at f_lo into the wiring and the core's LO input y_lo."""
         c_lo, g_lo = side_load(y_lo, f_lo) if y_lo is not None else (0.0, 0.0)
+        if g_lo < 0:
+            raise BenchError(f"the core's LO input conductance at {f_lo / 1e9:g} GHz is negative "
+                             f"({g_lo * 1e3:.3g} mS a side)")
         run_deck("lobuf", {"f_lo": f_lo, "c_lo": c_lo, "g_lo": max(g_lo, 1e-9),
                            "c_wire": caps["LIP"]}, run_dir)
         return lobuf_figures(run_dir, f_lo)
@@ -215,9 +227,12 @@ def main():
     # core at one band point and LO EMF; KLU first, the sparse solver if KLU loses the run
     a_rf = md.source_emf(P_SMALL) / 2       # a side, as the fixture's -40 dBm source
 
+    fallbacks = []
+
     def core_run(f_rf, a_lo, tag):
-        run_deck("core", {"f_lo": lo_of(f_rf), "f_rf": f_rf, "a_lo": a_lo, "lo_dc": lo_dc,
-                          "a_rf": a_rf, "c_if": caps["IFIP"]}, run_dir, fallback=".option sparse")
+        fallbacks.append(run_deck("core", {"f_lo": lo_of(f_rf), "f_rf": f_rf, "a_lo": a_lo,
+                                           "lo_dc": lo_dc, "a_rf": a_rf, "c_if": caps["IFIP"]},
+                                  run_dir, fallback=".option sparse"))
         fig = core_figures(run_dir, f_rf, lo_of(f_rf))
         os.replace(os.path.join(run_dir, "m_core.txt"), os.path.join(run_dir, f"m_core_{tag}.txt"))
         return fig
@@ -251,8 +266,8 @@ def main():
         figure moved from its own LO amplitude to the swing by the centre's LO dependence."""
         if f == 79e9:
             return at_centre(key, swing[f])
-        run = edge[f]
-        return run[key] * at_centre(key, swing[f]) / at_centre(key, run["lo_amp"])
+        return md.moved_to_swing(edge[f][key], edge[f]["lo_amp"], amps,
+                                 np.array([c[key] for c in sweep]), swing[f])
 
     g_i = {f: core_at("g_i", f) for f in BAND}
     g_q = {f: core_at("g_q", f) for f in BAND}
@@ -343,6 +358,7 @@ def main():
         "offset_i_mv": offset[0] * 1e3, "offset_q_mv": offset[1] * 1e3,
         "nf_dsb_db": nf,
         "range_m": r_found, "range_error_m": abs(r_found - md.CHIRP["range"]),
+        "solver_fallbacks": sum(fallbacks),
     }
     for f in BAND:
         tag = f"{f / 1e9:.0f}g"
@@ -375,7 +391,7 @@ def main():
     for key, make in curves.items():
         try:
             out[key] = make()
-        except (md.ModelError, ValueError, FloatingPointError) as e:
+        except Exception as e:      # a plot curve: named, never a stop after the figures
             out["not_drawn"][key] = str(e)
             print(f"kazmix.model_bench: curve {key} not drawn: {e}", file=sys.stderr)
     with open(os.path.join(run_dir, "model.json"), "w") as fh:

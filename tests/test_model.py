@@ -2,6 +2,7 @@
 # test_model.py    tests of the model and its bench's readers
 # ==========================================================================
 import math
+import os
 
 import numpy as np
 import pytest
@@ -39,6 +40,18 @@ def test_lo_interpolation_exact_on_a_parabola():
     vals = 1 + 2 * amps - 3 * amps ** 2
     assert md.at_lo(amps, vals, 0.45) == pytest.approx(1 + 0.9 - 3 * 0.2025, rel=1e-9)
     assert md.at_lo(amps[::-1], vals[::-1], 0.45) == pytest.approx(1 + 0.9 - 3 * 0.2025, rel=1e-9)
+
+
+def test_edge_moved_to_the_swing():
+    # the edge's LO law is the centre's scaled by 0.8 e^(j 0.3): read at 0.42 V, moved to 0.47 V
+    amps = np.array([0.3, 0.45, 0.6])
+
+    def law(a):
+        return (1 + 2 * a - 3 * a ** 2) + 1j * (0.5 - a + a ** 2)
+    edge = 0.8 * np.exp(0.3j)
+    moved = md.moved_to_swing(edge * law(0.42), 0.42, amps, law(amps), 0.47)
+    assert moved == pytest.approx(edge * law(0.47), rel=1e-9)
+    assert abs(moved - edge * law(0.42) * law(0.42) / law(0.47)) > 1e-3
 
 
 def test_band_interpolation_magnitude_and_phase():
@@ -244,6 +257,23 @@ def test_chirp_sideband_sets_the_sign_of_the_range():
     assert r < 0 and abs(abs(r) - md.CHIRP["range"]) < 0.05
 
 
+def test_chirp_reads_the_group_delay():
+    # a delay tau in the chain, c(f) = e^(-j 2 pi f tau), moves the range by c tau / 2: 15 mm
+    # for 100 ps; its conjugate, a swapped sideband's, by -15 mm
+    tau = 100e-12
+    flat_range, _, _ = mb.chirp_with_relation(flat, 1.0, 90.0, (0.0, 0.0), 0.0)
+
+    def delayed(f):
+        return np.exp(-2j * np.pi * np.asarray(f) * tau)
+
+    def conjugate(f):
+        return np.conj(delayed(f))
+    r, _, _ = mb.chirp_with_relation(delayed, 1.0, 90.0, (0.0, 0.0), 0.0)
+    assert r - flat_range == pytest.approx(md.C_LIGHT * tau / 2, abs=2e-3)
+    r, _, _ = mb.chirp_with_relation(conjugate, 1.0, 90.0, (0.0, 0.0), 0.0)
+    assert r - flat_range == pytest.approx(-md.C_LIGHT * tau / 2, abs=2e-3)
+
+
 def test_chirp_with_offset_noise_and_imbalance():
     r, _, _ = mb.chirp_with_relation(flat, 10 ** (0.4 / 20), 93.0, (5e-3, -3e-3), 1e-17)
     assert abs(r - md.CHIRP["range"]) < 0.0375
@@ -345,6 +375,59 @@ def test_conversion_deck_ends_after_one_window(tmp_path, monkeypatch):
     (bench / "conversion.sp").write_text("title\n.control\ntran 0.5p 4.25n 0 0.5p\n.endc\n.end\n")
     with pytest.raises(mb.BenchError):
         mb.conversion_deck(str(tmp_path))
+
+
+def fake_ngspice(folder, fails_unless):
+    """An ngspice that fails unless its deck holds the given line, and writes out.txt."""
+    path = folder / "ngspice"
+    path.write_text("#!/bin/sh\n"
+                    f"if grep -q '^{fails_unless}' \"$2\"; then echo ok > out.txt; exit 0; fi\n"
+                    "echo 'Error: Transient op failed, timestep too small'; exit 1\n")
+    path.chmod(0o755)
+
+
+def block_deck(tmp_path, monkeypatch):
+    root = tmp_path / "root"
+    (root / "benches" / "model").mkdir(parents=True)
+    (root / "benches" / "model" / "blk.sp").write_text("title\n.control\nwrdata out.txt x\n.endc\n.end\n")
+    for name in ("header.spice", "cells.spice"):
+        (tmp_path / name).write_text("* empty\n")
+    monkeypatch.setattr(mb, "ROOT", str(root))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    run_dir = tmp_path / "run"
+    run_dir.mkdir()
+    return run_dir
+
+
+def test_solver_fallback_taken_counted_and_logged(tmp_path, monkeypatch):
+    run_dir = block_deck(tmp_path, monkeypatch)
+    bin_dir = tmp_path / "bin"
+    bin_dir.mkdir()
+    fake_ngspice(bin_dir, ".option sparse")
+    monkeypatch.setenv("PATH", f"{bin_dir}:{os.environ['PATH']}")
+    assert mb.run_deck("blk", {"a": 1.0}, str(run_dir), fallback=".option sparse") == 1
+    assert "timestep too small" in (run_dir / "blk_first.log").read_text()
+    assert ".option sparse" in (run_dir / "blk.sp").read_text()
+    # no fallback allowed, or the fallback fails too: the bench stops
+    with pytest.raises(mb.BenchError):
+        mb.run_deck("blk", {}, str(run_dir))
+    fake_ngspice(bin_dir, ".option never")
+    with pytest.raises(mb.BenchError):
+        mb.run_deck("blk", {}, str(run_dir), fallback=".option sparse")
+
+
+def test_stale_output_removed_before_a_run(tmp_path, monkeypatch):
+    # a run that fails leaves no earlier run's output behind to be read
+    run_dir = block_deck(tmp_path, monkeypatch)
+    (run_dir / "out.txt").write_text("stale\n")
+    bin_dir = tmp_path / "bin"
+    bin_dir.mkdir()
+    fake_ngspice(bin_dir, ".option never")
+    monkeypatch.setenv("PATH", f"{bin_dir}:{os.environ['PATH']}")
+    with pytest.raises(mb.BenchError):
+        mb.run_deck("blk", {}, str(run_dir))
+    assert not (run_dir / "out.txt").exists()
 
 
 def test_bench_refuses_to_run_outside_signoff(monkeypatch):
