@@ -7,7 +7,9 @@ Kazmix headroom bench: bias and headroom of every stage, LO off and LO on
 * 2.25 ns, in which the bleed gate bias must hold still. Each vector is one device or side,
 * and kazmix.measure.headroom takes the worst.
 
-.param f_rf=79g f_lo=78.5g p_rf=-40 rf_on=1 lo_on=1 ac_rf=0 f_rf2=76g f_rf3=81g rf23_on=0
+* The LO runs at 75.5 GHz, the band's lowest, where the LO buffer swings most (5-6 % over 78.5
+* GHz): the LO pair's Vce is highest there (worst 1.453 V, 1.441 V with the LO at 78.5 GHz).
+.param f_rf=76g f_lo=75.5g p_rf=-40 rf_on=1 lo_on=1 ac_rf=0 f_rf2=76g f_rf3=81g rf23_on=0
 .include fixture.sp
 .include ../cells/kazmix.sp
 .include ../models/coil.sp

@@ -395,6 +395,8 @@ def phase_margin(f, loop):
 F_LO = 78.5e9
 F_RF = 79.0e9
 F_IF = 0.5e9
+HEADROOM_F_LO = 75.5e9      # the headroom bench's LO: the band's lowest, the largest LO swing
+HEADROOM_F_RF = 76.0e9
 
 
 def windows(t):
@@ -568,7 +570,7 @@ def headroom(run):
     def op_of(prefix):
         return [float(x[0]) for x in pick(op, prefix).values()]
 
-    settled_bias(tr, t0, t1, F_LO, F_RF)
+    settled_bias(tr, t0, t1, HEADROOM_F_LO, HEADROOM_F_RF)
 
     vce_tr = [resample(t, x, t0, t1)[1].max() for x in pick(tr, "vce_").values()]
     parts = [read_wrdata(os.path.join(run, f"hd_soa_{part}.txt"), ("time",)) for part in ("bias", "i", "q")]

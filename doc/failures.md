@@ -394,3 +394,9 @@ Old voltages from a scratch copy of the headroom deck that wrote every lv device
     .nodesets on the IF and tail nodes it converges under KLU and the 300 Mohm shunt at all
     five corners in 281 CPU-s (signoff sim of the five corners), its gain 0.02 dB and its power
     0.3 % under the sparse solver's. signoff/core.toml now uses kazmix.toml's options.
+62. **The headroom bench read every HBT's Vce with the LO at 78.5 GHz only**, where the model
+    bench now shows the LO buffer swinging 5-6 % less than at 75.5 GHz, the band's lowest LO.
+    The LO pair's Vce rises with the swing: 1.453 V worst at 75.5 GHz (fast_cold) against
+    1.441 V at 78.5 GHz (slow_cold), limit 1.5 V (signoff sim of the headroom bench at five
+    corners with the LO at 75.5 GHz). Fix: the headroom bench runs at 75.5 GHz (RF 76 GHz),
+    where the swing-driven rows (HBT Vce, quad Vbc, LO drop) are worst.
