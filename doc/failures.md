@@ -398,5 +398,6 @@ Old voltages from a scratch copy of the headroom deck that wrote every lv device
     bench now shows the LO buffer swinging 5-6 % less than at 75.5 GHz, the band's lowest LO.
     The LO pair's Vce rises with the swing: 1.453 V worst at 75.5 GHz (fast_cold) against
     1.441 V at 78.5 GHz (slow_cold), limit 1.5 V (signoff sim of the headroom bench at five
-    corners with the LO at 75.5 GHz). Fix: the headroom bench runs at 75.5 GHz (RF 76 GHz),
-    where the swing-driven rows (HBT Vce, quad Vbc, LO drop) are worst.
+    corners with the LO at 75.5 GHz). Fix: the headroom bench runs at 75.5 GHz (RF 76 GHz).
+    Its other rows (quad Vbc, gm Vce, IF drop, mos_soa) read within 0.1 mV of their 78.5 GHz
+    figures.
