@@ -4,7 +4,8 @@ Kazmix design review table
 The project's review table. Rows R1-R13 are the findings of the first review of the plan
 ("Design review of the Kazmix plan", the project's design-review record); rows C1-C2 are the
 cases of the second review of the plan; later rows carry the review they come from in
-brackets (D, K and V: the review of the stage 3 landing, same record). Each row: the failing case, its severity, the fix (or
+brackets (D, K and V: the review of the stage 3 landing, same record; S5 and S6: the fresh
+reviews of stages 5 and 6). Each row: the failing case, its severity, the fix (or
 the reason for none) and the test or run that covers it. "Run" names a bench of
 ``signoff/kazmix.toml``; its figures are schematic figures from ngspice unless said otherwise.
 Where a figure is quoted, it names the run that made it.
@@ -380,37 +381,48 @@ Where a figure is quoted, it names the run that made it.
        while the band bench and a chirp move the LO with the RF: at fast_cold its band curve sits
        1.25 dB under the band bench at 76 GHz and 0.9 dB over it at 81 GHz.
      - serious
-     - Stage 6: the core run with the LO 0.5 GHz below each RF point; the LO amplitude sweep at
-       78.5 GHz only. Not built yet.
-     - open (stage 6): the model bench at every corner; the band plot
+     - Each band point (76, 79, 81 GHz) has its own core run with the LO 0.5 GHz below it; the
+       LO amplitude sweep stays at 78.5 GHz, and the edges are moved to the LO buffer's swing at
+       their own LO (``doc/failures.md``, 59). ``make plots`` prints the model's difference from
+       the band bench at every corner; datasheet section 6.3 gives it from the CI run.
+     - closed: the model bench at every corner; ``make plots`` (in ``.ci/run``); the band plot
    * - D2
      - (stage 3 review) The fixed-LO 76 GHz point is a lower sideband read with upper-sideband
        phase, so the chirp's range error moves with the base node's absolute phase.
      - serious
-     - Stage 6: upper sideband only; the datasheet says what chirp_range can catch. Not built yet.
-     - open (stage 6): row ``chirp_range``; a model test
+     - Upper sideband only: ``core_figures`` refuses an RF below its LO. Datasheet section 6.2
+       says what ``chirp_range`` can catch (the sign of the I/Q relation, the group delay) and
+       what it cannot (gain slope and level, a phase error short of 90 deg).
+     - closed: row ``chirp_range``; ``test_core_reads_the_upper_sideband``,
+       ``test_chirp_sideband_sets_the_sign_of_the_range``, ``test_chirp_reads_the_group_delay``
    * - D3
      - (stage 3 review) The datasheet's image-rejection row gives the circuit without mismatch
        (98 dB) where the worst mismatch sample gives 21.5 dB.
      - serious
-     - Stage 6: the least figure, said to be without mismatch, and beside it the figure at the
-       worst iq sample of the same run. Not built yet.
-     - open (stage 6): datasheet section 4; ``make plots``
+     - The row gives its least figure and says it is the circuit without mismatch; beside it the
+       image rejection at the worst iq sample of the same run and at the I/Q rows' limits, by
+       the model's formula (``kazmix.plots.image_rejection``, printed by ``make plots``).
+     - closed: datasheet sections 4 and 6.3; ``tests/test_plots.py``
    * - D4
      - (stage 3 review) No known-answer test covers the model bench's block readers or the
        noise estimate: a factor-2 slip there passes every test.
      - serious
-     - Stage 6: known-answer tests tight enough to catch a factor of 2 and a swapped sideband.
-       Not built yet.
-     - open (stage 6): ``tests/test_model.py``
+     - Known-answer tests of ``core_figures`` (per-side factors, ``i_gm = ivss / 4``, the
+       sideband), ``side_load``, ``nf_dsb_estimate`` and ``output_noise``, the band
+       interpolation between points, and the core deck's own reading lines run by ngspice on a
+       known linear circuit; each tested against a planted factor of 2 or swapped sideband.
+     - closed: ``tests/test_model.py``, ``tests/test_model_decks.py``
    * - D5
      - (stage 3 review) The datasheet says every model parameter comes from block runs (the I/Q
        relation comes from the whole circuit); its noise estimate leaves out the bleed pair and
        the tail coil's loss without saying so; README's bleed share is not the measured one.
      - minor
-     - Stage 6: say so plainly. README's bleed share was corrected in stage 5 (about three
-       quarters, 0.74-0.75 measured); the datasheet's statements are not done yet.
-     - open (stage 6): datasheet
+     - Datasheet section 6 says the I/Q relation comes from the whole-circuit run and why, and
+       section 6.1 and ``nf_dsb_estimate`` name the bleed pair's noise and the tail coil's loss
+       among what the estimate leaves out. README gives the measured share (stage 5). The model
+       bench prints its gated figures before any plot curve, and a curve it cannot compute is
+       named in ``model.json`` and fails ``make plots``.
+     - closed: datasheet section 6; ``test_curve_not_drawn_names_reason``
    * - V1
      - (stage 3 review, for stage 7) In power-down the quads follow their bases, the bleed PMOS
        leak lifts the tails, and a transconductor unit would see 1.8-2.05 V.
@@ -491,3 +503,56 @@ Where a figure is quoted, it names the run that made it.
      - ``tests/test_loop_decks.py`` runs each loop deck's own injection and control lines on
        circuits of known loop gain (``tests/cases/loop_*.sp``); a doubled injection fails it.
      - ``tests/test_loop_decks.py``
+   * - S6-1
+     - (stage 6 review) The headroom bench reads every HBT's Vce with the LO at 78.5 GHz, where
+       the LO buffer swings 5-6 % less than at 75.5 GHz, the band's lowest LO; the LO pair's
+       Vce rises with the swing.
+     - minor
+     - The headroom bench runs at 75.5 GHz: 1.453 V worst against 1.441 V at 78.5 GHz, limit
+       1.5 V (``doc/failures.md``, 62).
+     - row ``hbt_vce`` at every corner
+   * - S6-2
+     - (stage 6 review) The edge points' move to the LO swing (a ratio of the centre sweep's
+       values) and the solver fallback lie in the bench's main routine, which no test reaches.
+     - minor
+     - ``kazmix.model.moved_to_swing``, tested on a known LO law against the inverted ratio;
+       ``run_deck``'s fallback tested with a stand-in ngspice that fails once, and twice.
+     - ``test_edge_moved_to_the_swing``, ``test_solver_fallback_taken_counted_and_logged``
+   * - S6-3
+     - (stage 6 review) A sparse-solver fallback leaves one stderr line and overwrites the KLU
+       run's log, so its cost cannot be counted.
+     - minor
+     - The first run's log is kept (``NAME_first.log``) and the bench prints
+       ``model.solver_fallbacks``.
+     - the model bench at every corner
+   * - S6-4
+     - (stage 6 review) A block run that writes nothing and logs no error would leave the
+       previous run's output to be read (seven LO buffer runs share ``m_lobuf.txt``).
+     - minor
+     - Every file a deck writes with ``wrdata`` is removed before the run.
+     - ``test_stale_output_removed_before_a_run``
+   * - S6-5
+     - (stage 6 review) A negative LO input conductance was silently taken as none.
+     - minor
+     - The bench fails on it, naming the LO frequency.
+     - the model bench at every corner
+   * - S6-6
+     - (stage 6 review) The sideband test repeats the inverted-Q case; a conjugated gain (a
+       swapped sideband in the gain itself) flips the group delay's sign, which no test caught.
+     - minor
+     - A 100 ps delay in the gain reads +15 mm, its conjugate -15 mm.
+     - ``test_chirp_reads_the_group_delay``
+   * - S6-7
+     - (stage 6 review) The core deck's halving and summing ``let`` lines were not covered by
+       the readers' tests.
+     - minor
+     - The deck's control section is run by ngspice on a known linear circuit
+       (``tests/cases/model_core_known.sp``) and read by ``core_figures``; planted slips (no
+       ``/ 2`` on the input current, one transconductor in ``ivss``) are caught.
+     - ``tests/test_model_decks.py``
+   * - S6-8
+     - (stage 6 review) A plot curve failing on an error other than the model's would still
+       stop the bench after its figures.
+     - minor
+     - Every error in a plot curve is named in ``model.json`` and the bench goes on.
+     - ``test_curve_not_drawn_names_reason`` (the reading side)

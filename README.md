@@ -31,13 +31,12 @@ pairs) is drawn in KLayout as mirror-image I and Q halves and signed off extract
 
 ## Results
 
-From the clean-clone CI run of commit 23cd1c4 (`make test`: `signoff run signoff/core.toml`,
+From the clean-clone CI run of commit 2fffd8b (`make test`: `signoff run signoff/core.toml`,
 then `signoff run signoff/kazmix.toml`; build/signoff/*/spec/table.md), alone on the machine.
-CI took 3,883 s on 8 cores and exited 0. Its run folders' spans (each folder's first to last
-file write) sum to 15,307 CPU-seconds of simulation, over the 11,000 of the budget
-(signoff/pending, ci_cpu_budget): the spec runs 12,953 (kazmix 12,113: iq 6,329, model 2,212, band 874, headroom 790, compression 554, conversion 428, noise 391, s11 285, kick 138, cmloop 56, bleed 32, biasloop 23, coil 0; core 840) and the faults' reruns 2,354 (q_lo_crossed 2,296, cm_sense_swapped 39, vbg_cap_on_mirror 19). The model bench's core decks, on the
-sparse solver, took 1,021 s at slow_hot and 1,080 s in the fault's rerun there, three times the
-run before (doc/failures.md, 58). Every whole-circuit figure comes from ngspice with the core extracted
+CI took 2459 s on 8 cores and exited 0. Its run folders' spans (each folder's first to last
+file write) sum to 12,035 CPU-seconds of simulation, over the 11,000 of the budget (signoff/pending, ci_cpu_budget):
+the spec runs 10,364 (kazmix 10,035: iq 4,791, model 1,868, band 842, headroom 778, conversion 506, compression 423, noise 355, s11 241, kick 127, cmloop 53, bleed 30, biasloop 22, coil 0; core 329) and the faults' reruns 1,671 (q_lo_crossed 1,615, cm_sense_swapped 39, vbg_cap_on_mirror 17).
+Every whole-circuit figure comes from ngspice with the core extracted
 from its layout (Magic, capacitance only) and the other blocks (rf_match, lo_buffer, bias,
 gm_return, cm_loop, if_load) as schematics; signoff's status column calls that "on the
 schematic" because those blocks are not drawn. The model rows compare kazmix/model.py, built
@@ -51,7 +50,7 @@ LVS match, its own row met and its layout fault caught (SIGNOFF PASS):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Conversion gain of the extracted core at 79 GHz, IF over v(BP) - v(BN), lower of I and Q | at least 3 | 4.5959 | dB | slow_hot | 4.5959 | 11.462 | met |
+| Conversion gain of the extracted core at 79 GHz, IF over v(BP) - v(BN), lower of I and Q | at least 3 | 4.5791 | dB | slow_hot | 4.5791 | 11.433 | met |
 
 The whole circuit (SIGNOFF OPEN: every failure is on the pending list):
 
@@ -69,20 +68,20 @@ The whole circuit (SIGNOFF OPEN: every failure is on the pending list):
 | Supply power with the LO on, typical corner | at most 75 | 71.99 | mW | tt | 71.99 | 71.99 | met on the schematic |
 | Double-sideband noise figure at 79 GHz, estimated from .noise with a switching factor | at most 18 | 12.522 | dB | slow_hot | 8.3321 | 12.522 | met on the schematic (stretch) |
 | Highest DC base-collector voltage of any quad HBT, LO off and LO on (reverse bias is below 0) | at most 0 | -0.071216 | V | slow_cold | -0.094009 | -0.071216 | met on the schematic |
-| Highest collector-emitter voltage of any HBT, over a transient with the LO on | at most 1.5 | 1.4412 | V | slow_cold | 1.2963 | 1.4412 | met on the schematic |
+| Highest collector-emitter voltage of any HBT, over a transient with the LO on | at most 1.5 | 1.4527 | V | fast_cold | 1.3125 | 1.4527 | met on the schematic |
 | Lowest transconductor collector-emitter voltage at DC, at 1.9 V and -40 C | at least 0.6 | 0.68201 | V | slow_cold temp=-40 vdd=1.9 | 0.68201 | 0.73015 | met on the schematic |
-| Largest DC drop across an IF load resistor, LO off and LO on | at most 0.15 | 0.13955 | V | slow_hot | 0.11312 | 0.13955 | met on the schematic |
+| Largest DC drop across an IF load resistor, LO off and LO on | at most 0.15 | 0.13945 | V | slow_hot | 0.11364 | 0.13945 | met on the schematic |
 | Quality factor of every lumped coil at 79 GHz | at least 9.8, at most 10.2 | 10 |  | tt | 10 | 10 | met |
 | Share of the transconductor current that the bleed PMOS pair supplies (about half) | at least 0.4, at most 0.6 | 0.75145 |  | fast_hot | 0.73758 | 0.75145 | missed on the schematic (stretch) |
 | Bleed PMOS source-drain voltage less the quad Vbe (about 0.2 V) | at least 0.1, at most 0.3 | 0.20996 | V | slow_hot | 0.20356 | 0.20996 | met on the schematic (stretch) |
-| LO buffer output DC level below VDD (about 0.2 V) | at least 0.1, at most 0.3 | 0.21112 | V | slow_hot | 0.20356 | 0.21112 | met on the schematic (stretch) |
+| LO buffer output DC level below VDD (about 0.2 V) | at least 0.1, at most 0.3 | 0.21116 | V | slow_hot | 0.20356 | 0.21116 | met on the schematic (stretch) |
 | Tail ringing 1.0 to 1.5 ns after a kick over the first 0.5 ns, LO and RF off; worse of differential and common-mode kicks | at most 0.1 | 0.00082392 |  | slow_cold | 0.00020592 | 0.00082392 | met on the schematic |
 | Lowest real part of the differential admittance of a bleed pair with its tail coil and no quad, 10 to 300 GHz | at least 0 | 1.698 | mS | fast_cold | 1.698 | 4.4163 | met on the schematic |
 | Phase margin of the IF common-mode loop | at least 45 | 51.645 | deg | slow_cold | 51.645 | 75.796 | met on the schematic |
 | Phase margin of the transconductor bias loop that drives VBG | at least 45 | 82.608 | deg | fast_hot | 82.608 | 89.6 | met on the schematic |
-| Model conversion gain at 79 GHz against the transistors, same corner, absolute error | at most 0.5 | 0.15094 | dB | fast_hot | 0.024784 | 0.15094 | met on the schematic |
-| Range error of a point target found by the model from a 4 GHz chirp, R = T c f_b / (2B) | at most 0.0375 | 0.0076707 | m | slow_cold | 0.0055895 | 0.0076707 | met on the schematic |
-| Image rejection that the model derives from the I/Q gain and phase imbalance | no limit | 92.198 | dB | tt | 75.493 | 96.205 | measured on the schematic (stretch) |
+| Model conversion gain at 79 GHz against the transistors, same corner, absolute error | at most 0.5 | 0.14949 | dB | fast_hot | 0.025715 | 0.14949 | met on the schematic |
+| Range error of a point target found by the model from a 4 GHz chirp, R = T c f_b / (2B) | at most 0.0375 | 0.0031849 | m | fast_cold | 0.0017723 | 0.0031849 | met on the schematic |
+| Image rejection that the model derives from the I/Q gain and phase imbalance | no limit | 79.835 | dB | tt | 71.058 | 80.908 | measured on the schematic (stretch) |
 | Highest \|Vgs\|, \|Vgd\| or \|Vds\| of any lv MOS, over the headroom bench's LO-on transient | at most 1.6 | 1.5191 | V | fast_cold | 1.1806 | 1.5191 | met on the schematic |
 
 ## Use
@@ -108,7 +107,9 @@ core):
 `make tables` rebuilds the sizing tables alone (build/tables/, doc/plots/npn13g2_ft.png);
 `make layout` draws build/gds/core.gds; `make layout-png` also redraws doc/plots/core_layout.png;
 `make plots` draws the datasheet's curves (doc/plots/) from the last sign-off run in
-build/signoff/kazmix and writes the S11 Touchstone files to build/plots/.
+build/signoff/kazmix, writes the S11 Touchstone files to build/plots/, and prints the model's
+difference from the band bench at each corner and the image rejection at the worst iq sample
+(CI runs it after `make test`).
 
 The datasheet is doc/datasheet.rst: pins, operating conditions, the electrical characteristics
 from the CI run, typical curves, the model's equations and agreement, the layout and the open
