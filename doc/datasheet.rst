@@ -2,7 +2,7 @@ Kazmix: 76-81 GHz quadrature down-conversion mixer
 ==================================================
 
 IHP SG13G2 hard macro. Figures in this datasheet come from the clean-clone CI run of commit
-23cd1c4 (``make test``; ``build/signoff/kazmix/spec/`` and ``build/signoff/core/spec/``)
+2fffd8b (``make test``; ``build/signoff/kazmix/spec/`` and ``build/signoff/core/spec/``)
 unless a section names another run.
 
 1. Description
@@ -175,7 +175,9 @@ corner, and the I/Q and offset rows at 20 mismatch samples of each corner. "Wors
 figure over the corners and samples, "where" the corner (and sample) that gave it. Rows
 marked stretch are goals, not limits. Whole-circuit rows come from ngspice with the core
 extracted from its layout (capacitance only) and the other blocks as schematics. Figures of
-the CI run of 23cd1c4; the last row is the project's own (section 4.2).
+the CI run of 2fffd8b; the last row is the project's own (section 4.2). The headroom rows are
+read with the LO at 75.5 GHz (RF 76 GHz), the band's lowest LO, where the LO buffer swings
+most; the other LO-on rows with the LO at 78.5 GHz (RF 79 GHz).
 
 .. list-table::
    :header-rows: 1
@@ -261,9 +263,9 @@ the CI run of 23cd1c4; the last row is the project's own (section 4.2).
      - met, whole circuit, core extracted
    * - Highest collector-emitter voltage of any HBT, over a transient with the LO on
      - at most 1.5
-     - 1.4412
+     - 1.4527
      - V
-     - slow_cold
+     - fast_cold
      - met, whole circuit, core extracted
    * - Lowest transconductor collector-emitter voltage at DC, at 1.9 V and -40 C
      - at least 0.6
@@ -273,7 +275,7 @@ the CI run of 23cd1c4; the last row is the project's own (section 4.2).
      - met, whole circuit, core extracted
    * - Largest DC drop across an IF load resistor, LO off and LO on
      - at most 0.15
-     - 0.13955
+     - 0.13945
      - V
      - slow_hot
      - met, whole circuit, core extracted
@@ -297,7 +299,7 @@ the CI run of 23cd1c4; the last row is the project's own (section 4.2).
      - met (stretch), whole circuit, core extracted
    * - LO buffer output DC level below VDD (about 0.2 V)
      - at least 0.1, at most 0.3
-     - 0.21112
+     - 0.21116
      - V
      - slow_hot
      - met (stretch), whole circuit, core extracted
@@ -327,21 +329,21 @@ the CI run of 23cd1c4; the last row is the project's own (section 4.2).
      - met, whole circuit, core extracted
    * - Model conversion gain at 79 GHz against the transistors, same corner, absolute error
      - at most 0.5
-     - 0.15094
+     - 0.14949
      - dB
      - fast_hot
      - met, model
    * - Range error of a point target found by the model from a 4 GHz chirp, R = T c f_b / (2B)
      - at most 0.0375
-     - 0.0076707
+     - 0.0031849
      - m
-     - slow_cold
+     - fast_cold
      - met, model
-   * - Image rejection that the model derives from the I/Q gain and phase imbalance
+   * - Image rejection that the model derives from the I/Q gain and phase imbalance, the circuit without mismatch (least over the corners; at the worst iq sample below the table)
      - no limit
-     - 92.198
+     - 71.058
      - dB
-     - tt
+     - slow_cold
      - measured (stretch), model
    * - Highest \|Vgs\|, \|Vgd\| or \|Vds\| of any lv MOS, over the headroom bench's LO-on transient
      - at most 1.6
@@ -349,6 +351,11 @@ the CI run of 23cd1c4; the last row is the project's own (section 4.2).
      - V
      - fast_cold
      - met, whole circuit, core extracted (project row)
+
+The image-rejection row is the circuit without mismatch: its I/Q imbalance comes from the
+extracted layout alone, and the bench cannot resolve it (71-81 dB over the corners). By the
+model's formula (section 6.1) the worst iq sample of the same run, fast_cold sample 10 (0.03 dB,
+4.91 deg), gives 27.3 dB, and the I/Q rows' limits (0.4 dB, 3 deg) give 29.2 dB.
 
 4.1 I/Q matching
 ~~~~~~~~~~~~~~~~
@@ -371,7 +378,7 @@ figures below is signed off.
    * - tt, kit as installed (sign-off)
      - 0.252 (sample 20)
      - 4.72 (sample 10)
-     - CI run of 23cd1c4
+     - CI run of 2fffd8b
    * - tt, every device, HBTs size-scaled
      - 0.133 (sample 5)
      - 0.49 (sample 3)
@@ -387,7 +394,7 @@ figures below is signed off.
    * - fast_cold, kit as installed (sign-off)
      - 0.214 (sample 20)
      - 4.91 (sample 10)
-     - CI run of 23cd1c4
+     - CI run of 2fffd8b
    * - fast_cold, every device, HBTs size-scaled
      - 0.113 (sample 5)
      - 0.57 (sample 18)
@@ -413,7 +420,7 @@ The kit's sg13_lv cards set VGS_MAX, VGD_MAX and VDS_MAX to 1.6 V, under a suppl
 LO-on window (2.25-4.25 ns) at every corner, and row mos_soa (the project's own, in
 ``signoff/kazmix.toml``) takes the highest of \|Vgs\|, \|Vgd\| and \|Vds\|. The bleed pairs are read
 by the extracted core's nets (tails and gate lines), which each pair's fingers share. Worst
-figures, CI run of 23cd1c4 (extracted core):
+figures, CI run of 2fffd8b (extracted core):
 
 .. list-table::
    :header-rows: 1
@@ -478,7 +485,7 @@ unit, its collector current halved into an NMOS diode and sunk 6 times from VBG 
 (``kazmix_open``, no ideal element in the circuit), with every load of VBG in place (the
 replica's 2 pF, the match's 4.1 pF and its bias resistors, both transconductors' 32 bases a
 side, the wiring), the IF common-mode loops closed and the units' emitter current returning
-through ``gm_return`` as in use, and reads the loop gain by double injection. CI run of 23cd1c4,
+through ``gm_return`` as in use, and reads the loop gain by double injection. CI run of 2fffd8b,
 LO off:
 
 .. list-table::
@@ -520,7 +527,8 @@ VBG comes back at the replica's emitter (``doc/design_review.rst``, G7 and L1).
 The curves are drawn by ``make plots`` (``kazmix/plots.py``) from the same CI run's folders.
 Points are transistor-level figures with the core extracted; lines are the model's.
 
-Conversion gain against RF frequency, at three corners (band bench points, model lines):
+Conversion gain against RF frequency, at three corners (band bench points, model lines; both
+with the LO 0.5 GHz below the RF, as a chirp sees it):
 
 .. image:: plots/gain_band.png
 
@@ -619,7 +627,7 @@ error is that group delay plus the peak interpolation's own error.
 6.3 Agreement
 ~~~~~~~~~~~~~
 
-The model bench printed the following at each corner, CI run of commit 23cd1c4. The gain error
+The model bench printed the following at each corner, CI run of commit 2fffd8b. The gain error
 is the larger of the I and Q channels' errors against the whole circuit's conversion run; the
 I/Q relation of that run gives the image rejection.
 
@@ -637,56 +645,95 @@ I/Q relation of that run gives the image rejection.
      - NF est. (dB)
    * - tt
      - 8.19
-     - 8.09
-     - 0.094
-     - 6.6
-     - 92
+     - 8.10
+     - 0.090
+     - 2.6
+     - 80
      - 0.014
      - 6.6
    * - slow_cold
-     - 8.62
+     - 8.63
      - 8.60
-     - 0.025
-     - 7.7
-     - 75
+     - 0.026
+     - 2.3
+     - 71
      - 0.017
      - 7.3
    * - slow_hot
      - 4.08
-     - 4.17
-     - 0.117
-     - 7.6
-     - 90
+     - 4.18
+     - 0.121
+     - 1.8
+     - 80
      - 0.006
      - 8.8
    * - fast_cold
      - 11.10
      - 10.97
-     - 0.136
-     - 5.6
-     - 81
+     - 0.134
+     - 3.2
+     - 79
      - 0.032
      - 5.2
    * - fast_hot
      - 7.27
      - 7.12
-     - 0.151
-     - 5.6
-     - 96
+     - 0.149
+     - 2.8
+     - 81
      - 0.005
      - 6.1
 
 The model's gain agrees with the transistors within 0.15 dB at every corner, against a limit of
-0.5 dB, and it reads high at 4 corners of five. The image rejection of 75-96 dB is that of
-the circuit without mismatch, whose I/Q imbalance comes from the extracted layout alone. At the
-iq bench's worst samples of the same run the same formula gives 27.3 dB (fast_cold sample 10:
-0.03 dB, 4.91 deg) and 33.4 dB (slow_cold sample 20: 0.35 dB, 0.82 deg), and at the I/Q rows'
-limits (0.4 dB, 3 deg) it gives 29.2 dB.
+0.5 dB, and it reads high at 4 corners of five. The image rejection of 71-81 dB is that of the
+circuit without mismatch, whose I/Q imbalance comes from the extracted layout alone and lies
+under the bench's resolution. At the iq bench's worst sample of the same run the same formula
+gives 27.3 dB (fast_cold sample 10: 0.03 dB, 4.91 deg), and at the I/Q rows' limits (0.4 dB,
+3 deg) 29.2 dB; ``make plots`` prints all three.
+
+Across the band the model is compared with the band bench of the same run, both with the LO
+0.5 GHz below the RF. The table gives the model's gain, the band bench's and their difference
+(model less transistors, lower of I and Q), in dB, as ``make plots`` printed them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - corner
+     - 76 GHz
+     - 79 GHz
+     - 81 GHz
+   * - tt
+     - 8.51 / 8.44 (+0.08)
+     - 8.18 / 8.10 (+0.08)
+     - 7.89 / 7.85 (+0.04)
+   * - slow_cold
+     - 9.00 / 8.94 (+0.06)
+     - 8.62 / 8.60 (+0.02)
+     - 8.21 / 8.19 (+0.01)
+   * - slow_hot
+     - 4.67 / 4.65 (+0.02)
+     - 4.06 / 4.18 (-0.12)
+     - 3.57 / 3.59 (-0.02)
+   * - fast_cold
+     - 11.95 / 11.81 (+0.15)
+     - 11.10 / 10.97 (+0.13)
+     - 10.58 / 10.46 (+0.12)
+   * - fast_hot
+     - 7.69 / 7.60 (+0.08)
+     - 7.24 / 7.12 (+0.12)
+     - 6.87 / 6.81 (+0.06)
+
+The largest difference is +0.15 dB (fast_cold, 76 GHz), inside the 0.5 dB target at every band
+point and corner. The model reads 0.1-0.15 dB high at the fast corners, as its 79 GHz gain does
+against the conversion run. Before the LO moved with each band point (stage 5 and earlier), the
+76 GHz point was a lower sideband read with the LO at 78.5 GHz, and it sat 1.25 dB under the
+band bench at fast_cold (``doc/failures.md``, 59).
 
 Two of the model's side figures read lower than their transistor-level counterparts, and gate
-nothing. Its gain drop at -22 dBm, 0.004-0.029 dB, lies under the compression bench's
-0.045-0.144 dB, because the quasi-static transfer leaves out the tails' and bases' dynamics. Its
-noise figure estimate, 5.2-8.6 dB, lies under the noise bench's 8.3-12.4 dB for the noise
+nothing. Its gain drop at -22 dBm, 0.005-0.032 dB, lies under the compression bench's
+0.044-0.127 dB, because the quasi-static transfer leaves out the tails' and bases' dynamics. Its
+noise figure estimate, 5.2-8.8 dB, lies under the noise bench's 8.3-12.5 dB for the noise
 sources named in section 6.1.
 
 7. Layout
@@ -702,7 +749,7 @@ rail), joined by a Metal2 strap to the pins ECI and ECQ; gm_return's resistors s
 core until the top level is drawn. The substrate ties sit on the axis with their own VSS strap.
 
 The core's sign-off (``signoff/core.toml``, kind analog) gave the following, CI run of
-commit 23cd1c4:
+commit 2fffd8b:
 
 .. list-table::
    :header-rows: 1
@@ -717,7 +764,7 @@ commit 23cd1c4:
    * - LVS (Magic extraction, netgen)
      - match
    * - conversion gain of the extracted core between its own ports, 79 GHz, worst corner
-     - 4.60 dB at slow_hot (at least 3; 11.46 dB at the best corner)
+     - 4.58 dB at slow_hot (at least 3; 11.43 dB at the best corner)
    * - planted layout fault (a Q-half wire on the wrong net)
      - caught by LVS
 
@@ -753,13 +800,12 @@ These rows and parts stand in ``signoff/pending``:
      - The quad current is the IF drop over the IF load. A share of 0.6 needs a 78 ohm load,
        which left 1.65 dB of conversion gain at slow_hot, under its 3 dB limit.
    * - CPU time of CI (at most 11,000 CPU-s in sum)
-     - 15,307 CPU-s, CI run of 23cd1c4
-     - The iq bench is 100 whole-circuit runs of 45-50 s each, and the PSP finger instances of
-       the extracted bleed pairs take 23 % of every such run; no lever was found that keeps
-       every row, corner, sample and the step's accuracy (``doc/failures.md``, 57).
-   * - model band with a moving LO, readers' tests
-     - not built
-     - Stage 6 (``doc/design_review.rst``, D1-D5).
+     - 12,035 CPU-s, CI run of 2fffd8b
+     - The iq bench is 100 whole-circuit runs (4,791 CPU-s, 40 s a run alone and 48 s in CI),
+       and the model bench (1,868) runs again at five corners for the crossed-Q fault (1,615).
+       PSP evaluation is about 45 % of a whole-circuit run, the extracted bleed pairs' 44
+       finger instances 25 %; no lever was found that keeps every row, corner, sample and the
+       step's accuracy (``doc/failures.md``, 57 and 63).
    * - power-down mode
      - not built
      - Stage 7: pin PD, rows pd_current, pd_vce and wake_time, the lv limits (and Vgb) in

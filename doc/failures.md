@@ -401,3 +401,12 @@ Old voltages from a scratch copy of the headroom deck that wrote every lv device
     corners with the LO at 75.5 GHz). Fix: the headroom bench runs at 75.5 GHz (RF 76 GHz).
     Its other rows (quad Vbc, gm Vce, IF drop, mos_soa) read within 0.1 mV of their 78.5 GHz
     figures.
+63. **All of CI took 12,035 CPU-s** (the CI run of 2fffd8b, alone on the machine: 10,364 in the
+    spec runs, 1,671 in the fault reruns) against 11,000, down from 15,307 in that of 23cd1c4.
+    The model's core decks under KLU (60) took 27-38 s a run alone and 45-60 s in CI, five a
+    corner; the core's configuration under KLU (61) 329 s. A profile of one iq run (perf, tt
+    sample 1, 40 s alone) gives the PSP model's evaluation 35 % of the samples and the maths
+    library's pow, exp and log, which PSP calls most, 15 % more; the rppd resistors' model 4 %;
+    ngspice's own code (the HBTs' VBIC, the KLU solve, step control) 37 %. Eight copies of that
+    run at once took 41 s each against 40 s alone, so the machine's load, not the eight-wide
+    schedule, made the CI run of 23cd1c4 slower (63 s an iq run). Open: ci_cpu_budget.
