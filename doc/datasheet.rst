@@ -177,7 +177,8 @@ marked stretch are goals, not limits. Whole-circuit rows come from ngspice with 
 extracted from its layout (capacitance only) and the other blocks as schematics. Figures of
 the CI run of 2fffd8b; the last row is the project's own (section 4.2). The headroom rows are
 read with the LO at 75.5 GHz (RF 76 GHz), the band's lowest LO, where the LO buffer swings
-most; the other LO-on rows with the LO at 78.5 GHz (RF 79 GHz).
+most; the band rows with the LO 0.5 GHz below each of 76, 79 and 81 GHz; the other LO-on rows
+with the LO at 78.5 GHz (RF 79 GHz).
 
 .. list-table::
    :header-rows: 1
