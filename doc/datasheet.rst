@@ -2,7 +2,7 @@ Kazmix: 76-81 GHz quadrature down-conversion mixer
 ==================================================
 
 IHP SG13G2 hard macro. Figures in this datasheet come from the clean-clone CI run of commit
-2fffd8b (``make test``; ``build/signoff/kazmix/spec/`` and ``build/signoff/core/spec/``)
+cccdd7b (``make test``; ``build/signoff/kazmix/spec/`` and ``build/signoff/core/spec/``)
 unless a section names another run.
 
 1. Description
@@ -175,7 +175,7 @@ corner, and the I/Q and offset rows at 20 mismatch samples of each corner. "Wors
 figure over the corners and samples, "where" the corner (and sample) that gave it. Rows
 marked stretch are goals, not limits. Whole-circuit rows come from ngspice with the core
 extracted from its layout (capacitance only) and the other blocks as schematics. Figures of
-the CI run of 2fffd8b; the last row is the project's own (section 4.2). The headroom rows are
+the CI run of cccdd7b; the last row is the project's own (section 4.2). The headroom rows are
 read with the LO at 75.5 GHz (RF 76 GHz), the band's lowest LO, where the LO buffer swings
 most; the band rows with the LO 0.5 GHz below each of 76, 79 and 81 GHz; the other LO-on rows
 with the LO at 78.5 GHz (RF 79 GHz).
@@ -379,7 +379,7 @@ figures below is signed off.
    * - tt, kit as installed (sign-off)
      - 0.252 (sample 20)
      - 4.72 (sample 10)
-     - CI run of 2fffd8b
+     - CI run of cccdd7b
    * - tt, every device, HBTs size-scaled
      - 0.133 (sample 5)
      - 0.49 (sample 3)
@@ -395,7 +395,7 @@ figures below is signed off.
    * - fast_cold, kit as installed (sign-off)
      - 0.214 (sample 20)
      - 4.91 (sample 10)
-     - CI run of 2fffd8b
+     - CI run of cccdd7b
    * - fast_cold, every device, HBTs size-scaled
      - 0.113 (sample 5)
      - 0.57 (sample 18)
@@ -421,7 +421,7 @@ The kit's sg13_lv cards set VGS_MAX, VGD_MAX and VDS_MAX to 1.6 V, under a suppl
 LO-on window (2.25-4.25 ns) at every corner, and row mos_soa (the project's own, in
 ``signoff/kazmix.toml``) takes the highest of \|Vgs\|, \|Vgd\| and \|Vds\|. The bleed pairs are read
 by the extracted core's nets (tails and gate lines), which each pair's fingers share. Worst
-figures, CI run of 2fffd8b (extracted core):
+figures, CI run of cccdd7b (extracted core):
 
 .. list-table::
    :header-rows: 1
@@ -486,7 +486,7 @@ unit, its collector current halved into an NMOS diode and sunk 6 times from VBG 
 (``kazmix_open``, no ideal element in the circuit), with every load of VBG in place (the
 replica's 2 pF, the match's 4.1 pF and its bias resistors, both transconductors' 32 bases a
 side, the wiring), the IF common-mode loops closed and the units' emitter current returning
-through ``gm_return`` as in use, and reads the loop gain by double injection. CI run of 2fffd8b,
+through ``gm_return`` as in use, and reads the loop gain by double injection. CI run of cccdd7b,
 LO off:
 
 .. list-table::
@@ -628,7 +628,7 @@ error is that group delay plus the peak interpolation's own error.
 6.3 Agreement
 ~~~~~~~~~~~~~
 
-The model bench printed the following at each corner, CI run of commit 2fffd8b. The gain error
+The model bench printed the following at each corner, CI run of commit cccdd7b. The gain error
 is the larger of the I and Q channels' errors against the whole circuit's conversion run; the
 I/Q relation of that run gives the image rejection.
 
@@ -750,7 +750,7 @@ rail), joined by a Metal2 strap to the pins ECI and ECQ; gm_return's resistors s
 core until the top level is drawn. The substrate ties sit on the axis with their own VSS strap.
 
 The core's sign-off (``signoff/core.toml``, kind analog) gave the following, CI run of
-commit 2fffd8b:
+commit cccdd7b:
 
 .. list-table::
    :header-rows: 1
@@ -801,9 +801,9 @@ These rows and parts stand in ``signoff/pending``:
      - The quad current is the IF drop over the IF load. A share of 0.6 needs a 78 ohm load,
        which left 1.65 dB of conversion gain at slow_hot, under its 3 dB limit.
    * - CPU time of CI (at most 11,000 CPU-s in sum)
-     - 12,035 CPU-s, CI run of 2fffd8b
-     - The iq bench is 100 whole-circuit runs (4,791 CPU-s, 40 s a run alone and 48 s in CI),
-       and the model bench (1,868) runs again at five corners for the crossed-Q fault (1,615).
+     - 11,315 CPU-s, CI run of cccdd7b (12,035 in that of 2fffd8b)
+     - The iq bench is 100 whole-circuit runs (4,816 CPU-s, 40 s a run alone and 48 s in CI),
+       and the model bench (1,537) runs again at five corners for the crossed-Q fault (1,508).
        PSP evaluation is about 45 % of a whole-circuit run, the extracted bleed pairs' 44
        finger instances 25 %; no lever was found that keeps every row, corner, sample and the
        step's accuracy (``doc/failures.md``, 57 and 63).

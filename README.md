@@ -31,26 +31,26 @@ pairs) is drawn in KLayout as mirror-image I and Q halves and signed off extract
 
 ## Results
 
-From the clean-clone CI run of commit 2fffd8b (`make test`: `signoff run signoff/core.toml`,
+From the clean-clone CI run of commit cccdd7b (`make test`: `signoff run signoff/core.toml`,
 then `signoff run signoff/kazmix.toml`; build/signoff/*/spec/table.md), alone on the machine. CI
-(`make test`, then `make plots`) took 2,459 s on 8 cores and exited 0. Its run folders' spans
-(each folder's first to last file write) sum to 12,035 CPU-seconds of simulation, over the
-11,000 of the budget (signoff/pending, ci_cpu_budget): the spec runs 10,364 (kazmix 10,035: iq
-4,791, model 1,868, band 842, headroom 778, conversion 506, compression 423, noise 355, s11 241,
-kick 127, cmloop 53, bleed 30, biasloop 22, coil 0; core 329) and the faults' reruns 1,671
-(q_lo_crossed 1,615, cm_sense_swapped 39, vbg_cap_on_mirror 17). Every whole-circuit figure
-comes from ngspice with the core extracted from its layout (Magic, capacitance only) and the
-other blocks (rf_match, lo_buffer, bias, gm_return, cm_loop, if_load) as schematics; signoff's
-status column calls that "on the schematic" because those blocks are not drawn. The model rows
-compare kazmix/model.py, built from block simulations at each corner (each band point with its
-own LO, 0.5 GHz below it), with the whole circuit's conversion run, from which the model also
-takes its I/Q relation. Corners: tt 2.0 V 27 C; slow_cold and slow_hot ss/wcs 1.9 V at -40 and
-125 C; fast_cold and fast_hot ff/bcs 2.1 V. The I/Q rows take the worst of 20 mismatch samples
-at each corner. Rows missed here are in signoff/pending with their reasons; the last row,
-mos_soa, is the project's own. The three planted faults of kazmix.toml were caught
-(cm_sense_swapped by cm_loop_pm, q_lo_crossed by chirp_range, vbg_cap_on_mirror by
-bias_loop_pm). The core: 179.8 x 56.8 um, zero DRC errors, LVS match, its own row met and its
-layout fault caught (SIGNOFF PASS):
+(`make test`, then `make plots`) took 2,270 s on 8 cores and exited 0. Its run folders' spans
+(each folder's first to last file write) sum to 11,315 CPU-seconds of simulation, over the
+11,000 of the budget (signoff/pending, ci_cpu_budget; 12,035 in the CI run of 2fffd8b, whose
+figures are the same): the spec runs 9,754 (kazmix 9,430: iq 4,816, model 1,537, band 877,
+headroom 524, compression 507, conversion 396, noise 333, s11 274, kick 95, cmloop 36, bleed 20,
+biasloop 15, coil 0; core 324) and the faults' reruns 1,561 (q_lo_crossed 1,508,
+cm_sense_swapped 37, vbg_cap_on_mirror 15). Every whole-circuit figure comes from ngspice with
+the core extracted from its layout (Magic, capacitance only) and the other blocks (rf_match,
+lo_buffer, bias, gm_return, cm_loop, if_load) as schematics; signoff's status column calls that
+"on the schematic" because those blocks are not drawn. The model rows compare kazmix/model.py,
+built from block simulations at each corner (each band point with its own LO, 0.5 GHz below it),
+with the whole circuit's conversion run, from which the model also takes its I/Q relation.
+Corners: tt 2.0 V 27 C; slow_cold and slow_hot ss/wcs 1.9 V at -40 and 125 C; fast_cold and
+fast_hot ff/bcs 2.1 V. The I/Q rows take the worst of 20 mismatch samples at each corner. Rows
+missed here are in signoff/pending with their reasons; the last row, mos_soa, is the project's
+own. The three planted faults of kazmix.toml were caught (cm_sense_swapped by cm_loop_pm,
+q_lo_crossed by chirp_range, vbg_cap_on_mirror by bias_loop_pm). The core: 179.8 x 56.8 um, zero
+DRC errors, LVS match, its own row met and its layout fault caught (SIGNOFF PASS):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|

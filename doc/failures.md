@@ -409,4 +409,6 @@ Old voltages from a scratch copy of the headroom deck that wrote every lv device
     library's pow, exp and log, which PSP calls most, 15 % more; the rppd resistors' model 4 %;
     ngspice's own code (the HBTs' VBIC, the KLU solve, step control) 37 %. Eight copies of that
     run at once took 41 s each against 40 s alone, so the machine's load, not the eight-wide
-    schedule, made the CI run of 23cd1c4 slower (63 s an iq run). Open: ci_cpu_budget.
+    schedule, made the CI run of 23cd1c4 slower (63 s an iq run). The CI run of cccdd7b, the
+    same circuit and benches with documents changed, summed 11,315 (headroom 524 against 778,
+    the model 1,537 against 1,868), so one run's sum moves by 6 % or more. Open: ci_cpu_budget.
