@@ -392,7 +392,7 @@ Old voltages from a scratch copy of the headroom deck that wrote every lv device
 61. **The core's own configuration ran on the sparse solver** (about 840 CPU-s a CI run), as
     its bench lost the operating point under KLU at tt and fast_hot. With the model core deck's
     .nodesets on the IF and tail nodes it converges under KLU and the 300 Mohm shunt at all
-    five corners in 281 CPU-s (signoff sim of the five corners), its gain 0.02 dB and its power
+    five corners in 281 CPU-s (signoff sim of the five corners), its gain 0.02-0.03 dB and its power
     0.3 % under the sparse solver's. signoff/core.toml now uses kazmix.toml's options.
 62. **The headroom bench read every HBT's Vce with the LO at 78.5 GHz only**, where the model
     bench now shows the LO buffer swinging 5-6 % less than at 75.5 GHz, the band's lowest LO.
