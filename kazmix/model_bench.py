@@ -241,8 +241,11 @@ def main():
     sweep = [core_run(79e9, a_lo, f"79g_{k}") for k, a_lo in enumerate(A_LO_SWEEP)]
     amps = np.array([c["lo_amp"] for c in sweep])
 
+    def centre(key):
+        return np.array([c[key] for c in sweep])
+
     def at_centre(key, a):
-        return md.at_lo(amps, np.array([c[key] for c in sweep]), a)
+        return md.at_lo(amps, centre(key), a)
 
     # LO buffer into the core's LO input: two passes, the load taken at the swing found
     a_buf = float(np.mean(amps))
@@ -266,8 +269,7 @@ def main():
         figure moved from its own LO amplitude to the swing by the centre's LO dependence."""
         if f == 79e9:
             return at_centre(key, swing[f])
-        return md.moved_to_swing(edge[f][key], edge[f]["lo_amp"], amps,
-                                 np.array([c[key] for c in sweep]), swing[f])
+        return md.moved_to_swing(edge[f][key], edge[f]["lo_amp"], amps, centre(key), swing[f])
 
     g_i = {f: core_at("g_i", f) for f in BAND}
     g_q = {f: core_at("g_q", f) for f in BAND}
