@@ -120,6 +120,11 @@ Every figure of section 4 holds over the following conditions:
      - 1 kohm || 100 fF
      -
 
+IREF must flow whenever VDD is applied. Ramp VDD and IREF together, with VDD rising over
+100 ns or longer. If VDD is up without IREF, or rises faster, the LO buffer and bias-replica
+HBTs see more than 1.5 V from collector to emitter, and bias-block MOS devices see more than
+1.6 V.
+
 The five sign-off corners pair the kit's process corners with the supply and temperature
 extremes:
 
@@ -158,14 +163,10 @@ extremes:
      - 2.1
      - 125
 
-Crossed corners were run once outside CI on the stage 2 circuit, extracted core, nominal, in
-scratch copies of the kick, bleed, cmloop and conversion decks (``doc/failures.md``, section
-Crossed corners); they were not run again on the stage 4 circuit.
-No block stops working with ss transistors and bcs passives at 1.9 V, -40 and 125 C, with ff
-transistors and wcs passives at 2.1 V and 125 C, or with ff and bcs at 1.9 V and 125 C.
-One figure falls short there: the conversion gain is 1.92 dB with ss transistors, bcs passives,
-1.9 V and 125 C, because the input match detunes by 3.3 dB (``doc/failures.md``, 29). That
-combination lies outside the corners above and is not covered by this datasheet.
+With the passives crossed against the transistors the conversion gain falls below 3 dB (ss
+transistors and bcs passives at 125 C), and S11 rises above -7 dB (ss transistors and bcs
+passives at 1.9 V, and ff transistors and wcs passives at 1.9 V and -40 C). These combinations
+lie outside the corners above and are not covered by this datasheet.
 
 4. Electrical characteristics
 -----------------------------
